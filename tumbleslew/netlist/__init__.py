@@ -1,0 +1,37 @@
+"""SPICE netlists of the primitives."""
+
+import io
+import sys
+from pathlib import Path
+
+BACKENDS = ("auto", "hdl21", "jinja2")
+
+
+def write_pair(params, path, cell="pair_cmp", backend="auto"):
+    """Write a PairParams pair to path as one subcircuit named cell; returns the backend used.
+
+    "auto" takes Hdl21 where it imports and falls back to the jinja2 template,
+    saying so on stderr.
+    """
+    if backend not in BACKENDS:
+        raise ValueError(f"backend: {backend!r} is not one of {', '.join(BACKENDS)}")
+
+    if backend == "auto":
+        try:
+            from tumbleslew.netlist import pair as netlister
+            backend = "hdl21"
+        except ImportError as error:
+            print(f"netlist: hdl21 does not import ({error}), {cell} is written with jinja2", file=sys.stderr)
+            backend = "jinja2"
+    if backend == "hdl21":
+        from tumbleslew.netlist import pair as netlister
+    else:
+        from tumbleslew.netlist import spice as netlister
+
+    # whole text first, so a failing backend leaves no partial file
+    text = io.StringIO()
+    netlister.write(params, text, cell)
+    path = Path(path)
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text(text.getvalue())
+    return backend
