@@ -1,0 +1,127 @@
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+import pytest
+
+import tumbleslew.netlist
+from tumbleslew import kit
+from tumbleslew.netlist import write_pair
+from tumbleslew.netlist.__main__ import main
+from tumbleslew.params import COMPARATOR_PAIR, PairParams
+
+CASES = Path(__file__).parent / "cases"
+
+PAIRS = {
+    "comparator": COMPARATOR_PAIR,
+    "pfet": PairParams(device="pfet_g5v0d10v5", w=2.5, l=0.5, fingers=4, rows=1, dummies=2),
+}
+
+
+def cards(text):
+    """SPICE cards with continuations joined and comments dropped."""
+    joined = []
+    for line in text.splitlines():
+        line = line.strip()
+        if not line or line.startswith("*"):
+            continue
+        if line.startswith("+"):
+            joined[-1] += " " + line[1:].strip()
+        else:
+            joined.append(line)
+    return joined
+
+
+def parse(text):
+    """Subckt line and {instance: (nodes, model, params)} of a one-subckt netlist."""
+    subckt, instances, others = None, {}, []
+    for card in cards(text):
+        head = card.split()[0].lower()
+        if head == ".subckt":
+            assert subckt is None, "more than one .subckt"
+            subckt = card.split()
+        elif head.startswith("x"):
+            positional = card.split("=")[0].split()[:-1] if "=" in card else card.split()
+            name, *nodes, model = positional
+            params = dict(re.findall(r"(\w+)=('[^']*'|\S+)", card))
+            assert name not in instances, f"{name} twice"
+            instances[name] = (tuple(nodes), model, params)
+        elif head != ".ends":
+            others.append(card)
+    assert not others, f"cards outside the subcircuit: {others}"
+    return subckt, instances
+
+
+def expected_names(params):
+    return {f"r{row}f{index}" for row in range(params.rows) for index in range(len(params.row(row)))}
+
+
+def test_hdl21_is_the_auto_backend(tmp_path):
+    assert write_pair(COMPARATOR_PAIR, tmp_path / "pair.spice") == "hdl21"
+
+
+def test_auto_falls_back_to_jinja2(tmp_path, monkeypatch, capsys):
+    monkeypatch.delattr(tumbleslew.netlist, "pair", raising=False)
+    monkeypatch.setitem(sys.modules, "tumbleslew.netlist.pair", None)
+    assert write_pair(COMPARATOR_PAIR, tmp_path / "pair.spice") == "jinja2"
+    assert "jinja2" in capsys.readouterr().err
+    assert parse((tmp_path / "pair.spice").read_text())[0][1] == "pair_cmp"
+
+
+@pytest.mark.parametrize("case", PAIRS)
+def test_backends_agree(case, tmp_path):
+    params = PAIRS[case]
+    texts = {}
+    for backend in ("hdl21", "jinja2"):
+        assert write_pair(params, tmp_path / f"{backend}.spice", backend=backend) == backend
+        texts[backend] = (tmp_path / f"{backend}.spice").read_text()
+    subckt, instances = parse(texts["hdl21"])
+    template_subckt, template_instances = parse(texts["jinja2"])
+
+    assert subckt == [".SUBCKT", "pair_cmp", *PairParams.PORTS]
+    assert template_subckt == subckt
+    assert texts["hdl21"].count(".ENDS") == texts["jinja2"].count(".ENDS") == 1
+
+    # one instance a finger, named by row and finger
+    assert {name[1:] for name in instances} == expected_names(params)
+    assert set(template_instances) == set(instances)
+    for name, (nodes, model, values) in instances.items():
+        assert template_instances[name] == (nodes, model, values), name
+        row, index = map(int, name[2:].split("f"))
+        finger = params.row(row)[index]
+        assert nodes == (finger.drain, finger.gate, finger.source, "BULK")
+        assert model == kit.model(params.device)
+        assert float(values["w"].strip("'")) == params.w
+        assert float(values["l"].strip("'")) == params.l
+        assert values["nf"] == values["m"] == values["mult"] == "'1'"
+
+
+def test_command_line(tmp_path):
+    out = tmp_path / "build" / "netlist" / "pair_cmp.spice"
+    assert main(["pair", str(out), "--backend", "jinja2"]) == 0
+    subckt, instances = parse(out.read_text())
+    assert subckt[1] == "pair_cmp"
+    assert len(instances) == 2 * COMPARATOR_PAIR.fingers + 2 * COMPARATOR_PAIR.rows * COMPARATOR_PAIR.dummies
+
+
+def test_ngspice_reads_pair(tmp_path):
+    for backend in ("hdl21", "jinja2"):
+        write_pair(COMPARATOR_PAIR, tmp_path / f"pair_{backend}.spice", cell=f"pair_{backend}", backend=backend)
+    library = kit.pdk_root() / "sky130A/libs.tech/combined/sky130.lib.spice"
+    deck = (CASES / "netlist_pair_op.sp").read_text().replace("@LIBRARY@", str(library))
+    (tmp_path / "pair_op.sp").write_text(deck)
+
+    run = subprocess.run(["ngspice", "-b", "pair_op.sp"], cwd=tmp_path, capture_output=True, text=True,
+                         timeout=120, env={**os.environ, "OMP_NUM_THREADS": "1"})
+    currents = {name: float(value) for name, value in
+                re.findall(r"^(i\(\w+\)) = (\S+)$", run.stdout, re.MULTILINE)}
+    assert len(currents) == 4, run.stdout + run.stderr
+
+    # 200 uA tail split evenly at equal inputs, the same from both netlists
+    for backend in ("h", "j"):
+        plus, minus = currents[f"i(vsensep{backend})"], currents[f"i(vsensen{backend})"]
+        assert 95e-6 < plus < 105e-6 and 95e-6 < minus < 105e-6, currents
+        assert plus + minus == pytest.approx(200e-6, rel=1e-3)
+    assert currents["i(vsenseph)"] == pytest.approx(currents["i(vsensepj)"], rel=1e-9)

@@ -1,0 +1,40 @@
+"""Template netlister, used where Hdl21 does not import."""
+
+from pathlib import Path
+
+import jinja2
+
+from tumbleslew import kit
+from tumbleslew.netlist.fingers import pair_instances
+from tumbleslew.params import PairParams
+
+_ENVIRONMENT = jinja2.Environment(
+    loader=jinja2.FileSystemLoader(Path(__file__).parent / "templates"),
+    undefined=jinja2.StrictUndefined,
+    trim_blocks=True,
+    lstrip_blocks=True,
+    keep_trailing_newline=True,
+)
+
+
+def number(value):
+    """A size as vlsirtools writes it: whole numbers without a point, others in shortest form."""
+    value = float(value)
+    return str(int(value)) if value.is_integer() else repr(value)
+
+
+def pair_text(params, cell="pair_cmp"):
+    # The template's parameter line copies the defaults that sky130-hdl21 7.0.0
+    # writes on every MOS instance, so both backends give the same netlist.
+    return _ENVIRONMENT.get_template("pair.spice.j2").render(
+        cell=cell,
+        ports=PairParams.PORTS,
+        instances=pair_instances(params),
+        model=kit.model(params.device),
+        w=number(params.w),
+        l=number(params.l),
+    )
+
+
+def write(params, stream, cell="pair_cmp"):
+    stream.write(pair_text(params, cell))
