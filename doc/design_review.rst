@@ -1,0 +1,218 @@
+Design review
+=============
+
+Each finding of *Design review of the architecture plan* is listed below
+with the two faults we found before that review (P1 and P2), the case that
+fails, the fix we took and the test or run that covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 14 26 6 26 24
+
+   * - Row
+     - Fault
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - Sensor reset held in idle shorts VDDIO through the first followers
+     - At tt, 27 C, 3.3 V with the pad idle the P chain draws 145 uA, the N
+       chain 459 uA and the wide VT chain about 15 mA. With the bias off a
+       first follower still draws 186 uA.
+     - high
+     - The reset is a pulse in the first CLK cycle after CAL, with the bias
+       on. Power-down switches off only the current sources.
+     - Covered when the sensors and the decider are built, by the static
+       bench before and after a calibration and a test that the reset is
+       low in idle.
+   * - R2
+     - Controls into VDDIO gates come from VDD without an up-shifter
+     - At tt, 27 C, 3.3 V after calibration the ladder switch driven to
+       1.8 V leaks 15.5 uA, and the comparator's precharge PMOS never turns
+       off (64 uA while evaluating).
+     - high
+     - Every control that reaches a VDDIO gate (enables, sensor reset,
+       comparator clock, tap selects) passes through an up-shifter of the
+       leg shifter's design.
+     - Covered when the control shifters are built, by the static bench, a
+       shifter run at fs, -40 C, 3.63 V and the stress scan.
+   * - R3
+     - Poly-resistor corners shrink the class margins
+     - At ss with high resistance and ff with low (27 C, 3.3 V) the bias is
+       0.87 and 1.18 uA, leaving half gaps of 31 mV on pout and 17 mV on
+       nout instead of 44 and 28 mV. With 15 mV comparators the N budget is
+       30 mV and the code yield about 92 %.
+     - high
+     - The code study runs at the locked resistor pairing. The 3 sigma
+       budget holds the comparators to 8 mV, the chain devices to 16/8 or
+       larger and the ladder resistors to 220 um2 or more.
+     - The pair's mismatch is covered now by ``pair_mc`` (40 samples at tt,
+       extracted pair) and the Pelgrom comparison in
+       ``tests/test_pelgrom.py``. The class margins are covered when the
+       sense bench, the code study and the offset benches are written.
+   * - R4
+     - Three legs cannot give 15 % code steps
+     - The pull-up must span 68 to 157 um (2.31 times). The best three legs
+       (32.5, 58.5 and 73 um) leave a worst step of 25 %, or 18 % with a
+       base leg, and a ratio floor near 1.2.
+     - high
+     - The 15 % rule is dropped. The code study minimises the worst-to-best
+       ratio over the grid directly and chooses the leg sizes and whether a
+       base leg is used.
+     - Covered when the code study and the slew bench are written, by the
+       study's predicted slews against the slew bench at 45 points.
+   * - R5
+     - Half-width P1b does not push ss below 0.4 V/ns
+     - At ss, 125 C, 2.97 V with all legs on the slew is 0.640 V/ns, and
+       0.50 to 0.54 V/ns with P1b halved. A 0.4 V/ns limit would catch it
+       only with the design aimed near 0.45 V/ns.
+     - high
+     - The fault is held by a row of our own at the grid point where P1b
+       carries the largest share, with a minimum of 0.9 times the study's
+       predicted slew. The faulty copy's measured slew is recorded in this
+       row.
+     - Covered when the output stage and the code study are built, by the
+       ``[[fault]]`` p1b_half_width. Its measured slew goes into this row
+       then.
+   * - R6
+     - CI cannot finish in 60 minutes on 2 cores
+     - 200 code-yield calibrations at about 45 s, 45 slew runs and 400 ramp
+       offset runs add up to about 240 CPU-minutes. The first CI table
+       was inconsistent (12 minutes on 8 cores is 48 on 2).
+     - high
+     - Every count is kept and each run is shortened. The sense bench starts
+       from the settled operating point (about 150 ns), the offsets bisect
+       with alterparam and the P1b fault runs at one point, all within a
+       CPU-minute budget.
+     - The CI time table in *CI times* and the measured wall time of
+       ``.ci/run`` on a 2-core machine.
+   * - R7
+     - VDDIO before VDD turns P and N legs on together
+     - With VDD at 0 and VDDIO at 3.3 V (tt, 27 C) or 3.63 V (ff, -40 C),
+       9.2 to 12.6 mA flows through P1c and N1c.
+     - medium
+     - ENABLE_H, from the chip's power-on reset as in the kit's own I/O,
+       holds every P gate at VDDIO and every N gate at VSS.
+     - Covered when the power_up bench is written, by the VDDIO current and
+       stress at ff, -40 C, 3.63 V.
+   * - R8
+     - The PTAT reading lies outside the NMOS comparator's range and is
+       loose
+     - The reading is 1.087 V at -40 C, with under 0.1 V of overdrive at
+       fs. It moves 27 to 35 K per 10 % of supply, and its 3 sigma error of
+       about 70 mV (15 K) misclassifies 9 % of samples at two grid points.
+     - medium
+     - The PTAT voltage runs from at least 1.45 V at -40 C to at most
+       VDDIO - 0.45 V at 125 C, with under 40 mV of error at 3 sigma. The
+       code study counts a wrong class at a boundary as one code step. The
+       kit's pnp bandgap is a fixed kit cell and is not used.
+     - Covered when the bias generator and the sense bench are built, by
+       the sense bench's margins and the code study.
+   * - R9
+     - The N comparator's offset had no locked row
+     - The lock read only offset.offset_mv, so the PMOS-input N comparator
+       was held to no limit.
+     - medium
+     - Lock row comparator_offset_n on bench offset_n.
+     - Covered when the N comparator is built, by the offset_n bench at 40
+       samples and five corners.
+   * - P1
+     - The kit's sf and fs corner names are swapped
+     - The library header calls sf slow N and fast P, yet at 27 C, 3.3 V sf
+       gives the highest pout (2.450 V against 2.279 V at tt) and the
+       highest nout (1.692 V against 1.571 V), so it is fast N and slow P.
+       Classes taken from the names load the wrong codes at sf and fs.
+     - high
+     - The expected class of each corner comes from measured drive current,
+       not from its name.
+     - Covered when the code study and the sense bench are written, by the
+       study's classes from drive current and pcode_miss and ncode_miss at
+       the five corners.
+   * - P2
+     - Threshold sensing reads a hot die as fast
+     - Threshold falls by 1.77 mV/K (P) and 1.37 mV/K (N) while drive
+       current falls too. At tt, pout moves 0.51 V from -40 to 125 C, more
+       than its process spread of 0.34 V at 27 C, so a hot die loses legs
+       when it is weakest.
+     - high
+     - A fourth comparator reads the bias generator's PTAT voltage (about
+       1.87 V at 27 C, +6.2 mV/K), and the table corrects the P and N
+       classes for temperature.
+     - Covered when the bias generator and the temperature comparator are
+       built, by the code study over the whole grid and the slew bench at
+       45 points.
+
+Cases from the second review
+----------------------------
+
+These five cases were worked by hand after the review, without simulation,
+and each concerns a part that is not built yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 38 38 20
+
+   * - Row
+     - Case
+     - Rule
+     - Status
+   * - 1
+     - A settling fault goes unseen because no row checks the codes that a
+       real calibration loads. The sense bench starts from a settled
+       operating point, so bias start-up, reset release and the 800 ns
+       settle run only in the slew bench, which prints slew, delay and
+       stress. If pout is still 40 mV high at the compare (half gap
+       31 mV), tt reads slow and loads a stronger code. One 18 to 25 % step
+       takes the slew from 0.63 to at most 0.79 V/ns, inside the window, so
+       every row passes with the wrong Pcode.
+     - The slew bench prints Pcode and Ncode as loaded at READY. A row of
+       our own fails if they differ from the corner's expected codes at any
+       of the five process corners at 27 C, 3.3 V.
+     - not built yet; listed in signoff/pending as
+       ``driver:spec:cal_codes_loaded``
+   * - 2
+     - Neighbouring classes may share a code, and then a misread class
+       costs no miss, so pcode_miss and ncode_miss pass with a wrong class.
+       Process moves the slew only 1.12 to 1.15 times while a code step is
+       18 to 25 %, so a search that minimises the ratio tends to do this.
+     - At 27 C, 3.3 V the code study gives the slow, typical and fast
+       classes three different codes in drive order, for P and for N. The
+       sense bench maps pspeed and nspeed to exactly those codes.
+     - not built yet; listed in signoff/pending as
+       ``driver:spec:distinct_class_codes``
+   * - 3
+     - A code set once at start-up leaves the window when temperature or
+       supply moves. Calibrated at -40 C, 3.63 V to 0.63 V/ns, a die warmed
+       to 125 C with VDDIO dropped to 2.97 V weakens about 1.4 times for
+       each, to 0.32 V/ns. The reverse drift reaches about 1.23 V/ns.
+     - The Operation section of *Slew-compensated output driver and layout
+       primitives* and the datasheet state the temperature and VDDIO change
+       after which a new CAL is needed. Slew rows calibrate at one end of
+       that change and measure at the other, in both directions.
+     - not built yet; listed in signoff/pending as
+       ``driver:spec:slew_after_drift``
+   * - 4
+     - ENABLE_H holds only the leg shifters. With VDD at 0 and VDDIO up the
+       control up-shifters start in random states, and the sensors and
+       ladder can conduct for as long as the core is off. A sensor reset
+       asserted with the bias off draws 186 uA a first follower and the
+       ladder about 16 uA.
+     - While ENABLE_H is low every control shifter's output is forced to
+       idle (bias and ladder off, sensor reset released, comparator clock
+       stopped). A row of our own limits the VDDIO current in the power_up
+       bench to well under the ladder's 16 uA, so one stuck control fails
+       it.
+     - not built yet; listed in signoff/pending as
+       ``driver:spec:power_up_current``
+   * - 5
+     - One offset value a sample cannot stand for three comparators at
+       three common modes. comparator_offset covers the comparators on pout
+       (taps near 2.28 V at 27 C, 3.3 V), on the PTAT voltage (about
+       1.87 V) and on TVout (near VDDIO), and a clocked NMOS-input latch's
+       offset moves with common mode.
+     - Each sample bisects the three comparators in one deck, at the P, VT
+       and temperature taps, and prints the offset of largest magnitude
+       with its sign.
+     - not built yet; listed in signoff/pending as
+       ``driver:spec:comparator_offset``
