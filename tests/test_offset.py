@@ -1,0 +1,55 @@
+from pathlib import Path
+
+import numpy
+import pytest
+
+from tumbleslew.sim import measure, ngspice, offset
+
+CASES = Path(__file__).parent / "cases"
+
+
+def samples(mean, sigma, count=40):
+    spread = numpy.linspace(-1, 1, count)
+    spread = (spread - spread.mean()) / spread.std(ddof=1)
+    return mean + sigma * spread
+
+
+@pytest.mark.parametrize("mean, sigma, passed, worst", [
+    (1.0, 14.01 / 3, False, 15.01),
+    (-1.0, 14.01 / 3, False, -15.01),
+    (1.0, 13.99 / 3, True, 14.99),
+    (-1.0, 13.99 / 3, True, -14.99),
+    (16.0, 0.1, False, 16.3),
+    (-16.0, 0.1, False, -16.3),
+])
+def test_judge(mean, sigma, passed, worst):
+    verdict = offset.judge(samples(mean, sigma))
+    assert verdict.passed is passed
+    assert verdict.worst_mv == pytest.approx(worst)
+    assert (verdict.limit_name, verdict.limit_mv) == ("pair_offset", 15.0)
+
+
+def test_reads_offset():
+    assert measure.figure((CASES / "offset_good.txt").read_text(), "offset_mv") == 2.116541
+
+
+@pytest.mark.parametrize("case", ["nan", "double_point", "failed", "missing", "twice"])
+def test_bad_output_fails(case):
+    with pytest.raises(measure.MeasureError):
+        measure.figure((CASES / f"offset_{case}.txt").read_text(), "offset_mv")
+
+
+def test_pelgrom_needs_models(tmp_path):
+    with pytest.raises(FileNotFoundError):
+        offset.kit_avt(models=tmp_path / "models_global.spice")
+
+    other = tmp_path / "other.spice"
+    other.write_text(".param\n+ sw_mm_vth0_sky130_fd_pr__pfet_g5v0d10v5 = 1.200e-02\n")
+    with pytest.raises(ValueError):
+        offset.kit_avt(models=other)
+
+
+def test_missing_ngspice_fails(tmp_path, monkeypatch):
+    monkeypatch.setenv("PATH", str(tmp_path))
+    with pytest.raises(ngspice.SimulationError):
+        ngspice.run("empty\n.end\n", tmp_path / "run")

@@ -1,0 +1,84 @@
+"""Batch ngspice runs on the kit's combined model library."""
+
+import os
+import re
+import shutil
+import subprocess
+from pathlib import Path
+
+from tumbleslew import kit
+
+SPICEINIT = """\
+set ngbehavior=hsa
+set ng_nomodcheck
+set num_threads=1
+"""
+
+# A run that outlives this is taken as hung and fails.
+HANG_SECONDS = 600
+
+ERROR_LINE = re.compile(
+    r"^\s*(error\b.*|.*\bfatal error\b.*|doanalyses:.*|.*simulation\(s\) aborted.*"
+    r"|.*simulation interrupted.*|warning from checkvalid.*)$",
+    re.IGNORECASE | re.MULTILINE,
+)
+
+
+class SimulationError(RuntimeError):
+    pass
+
+
+def library():
+    return kit.pdk_root() / "sky130A" / "libs.tech" / "combined" / "sky130.lib.spice"
+
+
+def header(netlist, section="tt", seed=None, temp=27, vdd=3.3):
+    """Model section, seed, temperature, supply and cell, as signoff supplies them."""
+    mismatch = section.endswith("_mm")
+    if seed is None and mismatch:
+        raise ValueError(f"section {section} draws mismatch, so it needs a seed to be repeatable")
+    if seed is not None and not mismatch:
+        raise ValueError(f"seed {seed} given with section {section}, which draws no mismatch")
+    netlist = Path(netlist).resolve()
+    if not netlist.is_file():
+        raise FileNotFoundError(f"netlist {netlist} does not exist")
+
+    lines = [f".lib {library()} {section}"]
+    if seed is not None:
+        lines.append(f".option seed={int(seed)}")
+    lines += [f".temp {temp}", f".param vdd={vdd}", f".include {netlist}"]
+    return "\n".join(lines) + "\n"
+
+
+def deck(bench, header_text):
+    """The bench with the header placed under its title line."""
+    title, _, body = bench.partition("\n")
+    return f"{title}\n{header_text}{body}"
+
+
+def run(deck_text, folder, hang_seconds=HANG_SECONDS):
+    """Runs a deck in its own folder and returns the log, raising on any failure."""
+    binary = shutil.which("ngspice")
+    if binary is None:
+        raise SimulationError("ngspice is not on PATH")
+
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / ".spiceinit").write_text(SPICEINIT)
+    (folder / "deck.sp").write_text(deck_text)
+    environment = dict(os.environ, SPICE_USERINIT_DIR=str(folder.resolve()), OMP_NUM_THREADS="1")
+
+    try:
+        result = subprocess.run([binary, "-b", "deck.sp"], cwd=folder, env=environment,
+                                stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True,
+                                timeout=hang_seconds)
+    except subprocess.TimeoutExpired as error:
+        raise SimulationError(f"ngspice in {folder} did not finish within {hang_seconds} s") from error
+    log = result.stdout
+    (folder / "run.log").write_text(log)
+
+    errors = [match.group(0).strip() for match in ERROR_LINE.finditer(log)]
+    if result.returncode != 0 or errors:
+        detail = "\n".join(errors or log.splitlines()[-15:])
+        raise SimulationError(f"ngspice in {folder} exited with {result.returncode}:\n{detail}")
+    return log

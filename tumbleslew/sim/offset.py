@@ -1,0 +1,97 @@
+"""Offset of the differential pair from mismatch, simulated and estimated."""
+
+import math
+import re
+from concurrent.futures import ThreadPoolExecutor
+from dataclasses import dataclass
+from pathlib import Path
+
+import numpy
+
+from tumbleslew import kit
+from tumbleslew.sim import measure, ngspice
+
+BENCH = Path(__file__).resolve().parents[2] / "benches" / "pair_mc.sp"
+LIMIT_MV = 15.0
+LIMIT_NAME = "pair_offset"
+
+
+@dataclass(frozen=True)
+class Statistics:
+    count: int
+    mean: float
+    sigma: float
+
+    @property
+    def low(self):
+        return self.mean - 3 * self.sigma
+
+    @property
+    def high(self):
+        return self.mean + 3 * self.sigma
+
+
+@dataclass(frozen=True)
+class Verdict:
+    limit_name: str
+    limit_mv: float
+    statistics: Statistics
+    worst_mv: float
+    passed: bool
+
+
+def statistics(samples):
+    """Mean and sample sigma (n - 1) of offsets in mV."""
+    values = numpy.asarray(samples, dtype=float)
+    if values.ndim != 1 or values.size < 2:
+        raise ValueError(f"need at least 2 samples, got {values.size}")
+    if not numpy.all(numpy.isfinite(values)):
+        raise ValueError("samples hold a value that is not finite")
+    return Statistics(int(values.size), float(values.mean()), float(values.std(ddof=1)))
+
+
+def judge(samples, limit_mv=LIMIT_MV, limit_name=LIMIT_NAME):
+    """Mean - 3 sigma and mean + 3 sigma must both lie within +/- limit_mv."""
+    result = statistics(samples)
+    worst = result.high if abs(result.high) >= abs(result.low) else result.low
+    passed = -limit_mv <= result.low and result.high <= limit_mv
+    return Verdict(limit_name, float(limit_mv), result, worst, passed)
+
+
+def kit_avt(device="nfet_g5v0d10v5", models=None):
+    """The kit's threshold matching constant of one device, in V um."""
+    if models is None:
+        models = kit.pdk_root() / "sky130A" / "libs.tech" / "combined" / "continuous" / "models_global.spice"
+    models = Path(models)
+    if not models.is_file():
+        raise FileNotFoundError(f"{models} does not exist")
+
+    name = f"sw_mm_vth0_{kit.model(device)}"
+    pattern = re.compile(rf"^\s*\+?\s*{re.escape(name)}\s*=\s*([^\s;]+)", re.MULTILINE)
+    values = pattern.findall(models.read_text())
+    if len(values) != 1:
+        raise ValueError(f"{models} defines {name} {len(values)} times, expected once")
+    if not re.fullmatch(measure.NUMBER, values[0]):
+        raise ValueError(f"{name} = {values[0]} in {models} is not a plain number")
+    return float(values[0])
+
+
+def pelgrom_sigma_mv(params, avt=None):
+    """Sigma of the pair's input offset, sqrt(2) A_vt / sqrt(W L fingers), in mV."""
+    if avt is None:
+        avt = kit_avt(params.device)
+    return 1000 * math.sqrt(2) * avt / math.sqrt(params.w * params.l * params.fingers)
+
+
+def run_samples(netlist, folder, count=40, workers=2, corner="tt", temp=27, vdd=3.3, bench=BENCH):
+    """Offset in mV of seeds 1 to count, each run in its own folder."""
+    text = Path(bench).read_text()
+    folder = Path(folder)
+
+    def sample(seed):
+        head = ngspice.header(netlist, section=f"{corner}_mm", seed=seed, temp=temp, vdd=vdd)
+        log = ngspice.run(ngspice.deck(text, head), folder / f"seed{seed}")
+        return measure.figure(log, "offset_mv")
+
+    with ThreadPoolExecutor(max_workers=workers) as pool:
+        return list(pool.map(sample, range(1, count + 1)))
