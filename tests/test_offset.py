@@ -53,3 +53,17 @@ def test_missing_ngspice_fails(tmp_path, monkeypatch):
     monkeypatch.setenv("PATH", str(tmp_path))
     with pytest.raises(ngspice.SimulationError):
         ngspice.run("empty\n.end\n", tmp_path / "run")
+
+
+def test_library_section_written_out():
+    cards = list(ngspice.section_cards(ngspice.library(), "tt_mm"))
+    assert ".param MC_MM_SWITCH=1" in cards
+    assert not any(card.startswith(".lib") for card in cards)
+    assert any(card.endswith("continuous/models_fet.spice") for card in cards)
+
+
+def test_library_section_missing(tmp_path):
+    with pytest.raises(ValueError, match="no section nokit"):
+        list(ngspice.section_cards(ngspice.library(), "nokit"))
+    with pytest.raises(FileNotFoundError):
+        list(ngspice.section_cards(tmp_path / "sky130.lib.spice", "tt"))

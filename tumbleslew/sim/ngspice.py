@@ -17,6 +17,8 @@ set num_threads=1
 # A run that outlives this is taken as hung and fails.
 HANG_SECONDS = 600
 
+QUOTES = "\"'"
+
 ERROR_LINE = re.compile(
     r"^\s*(error\b.*|.*\bfatal error\b.*|doanalyses:.*|.*simulation\(s\) aborted.*"
     r"|.*simulation interrupted.*|warning from checkvalid.*)$",
@@ -32,6 +34,30 @@ def library():
     return kit.pdk_root() / "sky130A" / "libs.tech" / "combined" / "sky130.lib.spice"
 
 
+def section_cards(path, name):
+    """The cards of a section of the kit's library, with whole paths.
+
+    ngspice reads a `.lib FILE SECTION` card about twenty times slower than the same section's
+    includes written out, so the section is written out here.
+    """
+    path = Path(path)
+    if not path.is_file():
+        raise FileNotFoundError(f"model library {path} does not exist")
+    found = re.search(rf"^\.lib {re.escape(name)}[ \t]*$(.*?)^\.endl", path.read_text(), re.MULTILINE | re.DOTALL)
+    if found is None:
+        raise ValueError(f"{path} has no section {name}")
+    for line in found.group(1).splitlines():
+        words = line.split()
+        if not words or not words[0].startswith("."):
+            continue
+        if words[0] == ".lib":
+            yield from section_cards(path.parent / words[1].strip(QUOTES), words[2])
+        elif words[0] == ".include":
+            yield f".include {path.parent / words[1].strip(QUOTES)}"
+        else:
+            yield line.strip()
+
+
 def header(netlist, section="tt", seed=None, temp=27, vdd=3.3):
     """Model section, seed, temperature, supply and cell, as signoff supplies them."""
     mismatch = section.endswith("_mm")
@@ -43,7 +69,7 @@ def header(netlist, section="tt", seed=None, temp=27, vdd=3.3):
     if not netlist.is_file():
         raise FileNotFoundError(f"netlist {netlist} does not exist")
 
-    lines = [f".lib {library()} {section}"]
+    lines = list(section_cards(library(), section))
     if seed is not None:
         lines.append(f".option seed={int(seed)}")
     lines += [f".temp {temp}", f".param vdd={vdd}", f".include {netlist}"]

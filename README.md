@@ -35,6 +35,11 @@ GDS, extraction output and waveforms are written to `build/` and never committed
 
 `doc/pair_sizing.md` sizes the pair from the kit's mismatch parameters.
 
+The pair is drawn from `PairParams` in `tumbleslew/params.py` (device nfet_g5v0d10v5 or pfet_g5v0d10v5, finger W of 0.42 um or more, L of 0.5 um or more, both on the 10 nm grid, fingers a side, rows and dummy fingers at each row end). Two fingers of one side share a drain between two tail diffusions, the units run A B B A along a row, and every other row is swapped, so both sides have one centroid. Each row is one multi-finger device from Magic's own generator. Gate stubs on metal1 rise to metal2 buses above the row, source and drain stubs drop to buses below it, and the buses end on metal1 columns that carry the port labels (INP, INN, DP, DN, TAIL and BULK). Tap strips between the rows tie the substrate, or for a PMOS pair the n-well, to BULK.
+
+    python -m tumbleslew.layout pair_cmp build/gds/pair_cmp.gds
+    python -m tumbleslew.netlist pair build/netlist/pair_cmp.spice
+
 ## History
 
 No release has been cut yet.

@@ -40,4 +40,6 @@ We checked this with the same testbench and seeds 1 to 40. One instance of m = 8
 
 `tests/test_pelgrom.py` runs the testbench at tt for seeds 1 to 40 on the schematic netlist from `write_pair`. It requires the Monte Carlo sigma to lie between 0.67 and 1.5 times the Pelgrom estimate and the mean to lie within 4 standard errors of zero. With 40 samples the sigma is uncertain by about 11 %, and these bounds still catch a factor of 2.
 
-The run of `python -m pytest tests/test_pelgrom.py` on 2026-12-20 gave a sigma of 1.27 mV, 0.98 times the estimate, and a mean of -0.20 mV. It took 94 s with 2 workers, about 5 s a sample, nearly all of it spent by ngspice loading the kit's library.
+The run of `python -m pytest tests/test_pelgrom.py` on 2026-12-20 gave a sigma of 1.27 mV, 0.98 times the estimate, and a mean of -0.20 mV. With the model library's `tt_mm` section written out as includes (ngspice reads a `.lib` card far more slowly), a sample takes about 0.4 s and the test about 9 s with 2 workers.
+
+signoff's own run of the bench on the extracted layout (`signoff run signoff/primitives.toml`, 2026-12-20) gave mean - 3 sigma = -4.06 mV and mean + 3 sigma = 3.60 mV over its 40 samples. Our runner on the same extracted netlist and seeds 1 to 40 gave the same two figures, and a sigma of 1.28 mV. The layout's 20 devices each keep their own draw, so extraction leaves the offset where the schematic puts it.
