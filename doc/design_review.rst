@@ -123,7 +123,7 @@ fails, the fix we took and the test or run that covers it.
        gives the highest pout (2.450 V against 2.279 V at tt) and the
        highest nout (1.692 V against 1.571 V), so it is fast N and slow P.
        Classes taken from the names load the wrong codes at sf and fs.
-     - high
+     - high (our rating; the review rates only R1 to R9)
      - The expected class of each corner comes from measured drive current,
        not from its name.
      - Covered when the code study and the sense bench are written, by the
@@ -135,7 +135,7 @@ fails, the fix we took and the test or run that covers it.
        current falls too. At tt, pout moves 0.51 V from -40 to 125 C, more
        than its process spread of 0.34 V at 27 C, so a hot die loses legs
        when it is weakest.
-     - high
+     - high (our rating; the review rates only R1 to R9)
      - A fourth comparator reads the bias generator's PTAT voltage (about
        1.87 V at 27 C, +6.2 mV/K), and the table corrects the P and N
        classes for temperature.
