@@ -9,7 +9,7 @@ CELLS := pair_cmp
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 LAYOUTS := $(CELLS:%=build/gds/%.gds)
 
-.PHONY: all venv netlists layouts test signoff clean
+.PHONY: all venv netlists layouts test signoff clean pair-offset
 
 all: netlists layouts
 
@@ -37,3 +37,7 @@ signoff: all
 
 clean:
 	rm -rf build
+
+# The pair's offset at tt against the comparators' 8 mV design target, outside sign-off
+pair-offset: build/netlist/pair_cmp.spice
+	$(PYTHON) -m tumbleslew.sim.offset $< --limit 8

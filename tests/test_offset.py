@@ -67,3 +67,12 @@ def test_library_section_missing(tmp_path):
         list(ngspice.section_cards(ngspice.library(), "nokit"))
     with pytest.raises(FileNotFoundError):
         list(ngspice.section_cards(tmp_path / "sky130.lib.spice", "tt"))
+
+
+@pytest.mark.parametrize("limit, code, word", [(15, 0, "pair_offset: met"), (3.5, 1, "design target: missed")])
+def test_command_line(limit, code, word, monkeypatch, capsys, tmp_path):
+    monkeypatch.setattr(offset, "run_samples", lambda *args, **kwargs: list(samples(0.5, 1.2)))
+    assert offset.main([str(tmp_path / "pair_cmp.spice"), "--limit", str(limit), "--folder", str(tmp_path)]) == code
+    printed = capsys.readouterr().out
+    assert word in printed
+    assert "high_mv = 4.1000" in printed

@@ -95,3 +95,34 @@ def run_samples(netlist, folder, count=40, workers=2, corner="tt", temp=27, vdd=
 
     with ThreadPoolExecutor(max_workers=workers) as pool:
         return list(pool.map(sample, range(1, count + 1)))
+
+
+def main(argv=None):
+    import argparse
+
+    from tumbleslew.params import COMPARATOR_PAIR
+
+    parser = argparse.ArgumentParser(prog="python -m tumbleslew.sim.offset",
+                                     description="Monte Carlo offset of the comparator pair at tt, against a limit")
+    parser.add_argument("netlist", type=Path)
+    parser.add_argument("--samples", type=int, default=40)
+    parser.add_argument("--workers", type=int, default=2)
+    parser.add_argument("--limit", type=float, default=LIMIT_MV, help="+/- mV for mean +/- 3 sigma")
+    parser.add_argument("--folder", type=Path, default=Path("build/offset"))
+    args = parser.parse_args(argv)
+
+    samples = run_samples(args.netlist, args.folder, count=args.samples, workers=args.workers)
+    verdict = judge(samples, args.limit, "pair_offset" if args.limit == LIMIT_MV else "design target")
+    result = verdict.statistics
+    print(f"samples = {result.count}")
+    print(f"mean_mv = {result.mean:.4f}")
+    print(f"sigma_mv = {result.sigma:.4f}")
+    print(f"pelgrom_sigma_mv = {pelgrom_sigma_mv(COMPARATOR_PAIR):.4f}")
+    print(f"low_mv = {result.low:.4f}")
+    print(f"high_mv = {result.high:.4f}")
+    print(f"{verdict.limit_name}: {'met' if verdict.passed else 'missed'} at +/- {verdict.limit_mv} mV, worst {verdict.worst_mv:.4f} mV")
+    return 0 if verdict.passed else 1
+
+
+if __name__ == "__main__":
+    raise SystemExit(main())

@@ -40,6 +40,8 @@ The pair is drawn from `PairParams` in `tumbleslew/params.py` (device nfet_g5v0d
     python -m tumbleslew.layout pair_cmp build/gds/pair_cmp.gds
     python -m tumbleslew.netlist pair build/netlist/pair_cmp.spice
 
+`make pair-offset` runs the pair's offset bench over 40 seeds at tt on the schematic and holds mean +/- 3 sigma to the comparators' 8 mV design target, tighter than the 15 mV that sign-off holds it to.
+
 ## History
 
 No release has been cut yet.
