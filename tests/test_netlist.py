@@ -1,6 +1,4 @@
-import os
 import re
-import subprocess
 import sys
 from pathlib import Path
 
@@ -11,6 +9,7 @@ from tumbleslew import kit
 from tumbleslew.netlist import write_pair
 from tumbleslew.netlist.__main__ import main
 from tumbleslew.params import COMPARATOR_PAIR, PairParams
+from tumbleslew.sim import measure, ngspice
 
 CASES = Path(__file__).parent / "cases"
 
@@ -109,15 +108,11 @@ def test_command_line(tmp_path):
 def test_ngspice_reads_pair(tmp_path):
     for backend in ("hdl21", "jinja2"):
         write_pair(COMPARATOR_PAIR, tmp_path / f"pair_{backend}.spice", cell=f"pair_{backend}", backend=backend)
-    library = kit.pdk_root() / "sky130A/libs.tech/combined/sky130.lib.spice"
-    deck = (CASES / "netlist_pair_op.sp").read_text().replace("@LIBRARY@", str(library))
-    (tmp_path / "pair_op.sp").write_text(deck)
-
-    run = subprocess.run(["ngspice", "-b", "pair_op.sp"], cwd=tmp_path, capture_output=True, text=True,
-                         timeout=120, env={**os.environ, "OMP_NUM_THREADS": "1"})
-    currents = {name: float(value) for name, value in
-                re.findall(r"^(i\(\w+\)) = (\S+)$", run.stdout, re.MULTILINE)}
-    assert len(currents) == 4, run.stdout + run.stderr
+    models = "\n".join(ngspice.section_cards(ngspice.library(), "tt"))
+    deck = (CASES / "netlist_pair_op.sp").read_text().replace("@MODELS@", models)
+    log = ngspice.run(deck, tmp_path)
+    names = [f"i(vsense{side}{backend})" for side in "pn" for backend in "hj"]
+    currents = measure.figures(log, names)
 
     # 200 uA tail split evenly at equal inputs, the same from both netlists
     for backend in ("h", "j"):

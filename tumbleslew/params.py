@@ -92,6 +92,10 @@ class PairParams:
             strips.append(finger.drain if index % 2 == (self.dummies % 2) else "TAIL")
         return strips
 
+    def instances(self):
+        """Name and finger of every device, row by row and left to right (r0f0, r0f1, ...)."""
+        return [(f"r{row}f{index}", finger) for row in range(self.rows) for index, finger in enumerate(self.row(row))]
+
     @property
     def gate_area(self):
         """Gate area of one side, um2."""

@@ -1,5 +1,5 @@
 * pair_cmp operating point from both netlist backends
-.lib @LIBRARY@ tt
+@MODELS@
 .include pair_hdl21.spice
 .include pair_jinja2.spice
 
@@ -23,7 +23,6 @@ vsensenj vdd snj 0
 rnj snj dnj 5k
 
 .control
-set num_threads=1
 op
 print i(vsenseph) i(vsensenh) i(vsensepj) i(vsensenj)
 .endc

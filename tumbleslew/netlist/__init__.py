@@ -16,16 +16,16 @@ def write_pair(params, path, cell="pair_cmp", backend="auto"):
     if backend not in BACKENDS:
         raise ValueError(f"backend: {backend!r} is not one of {', '.join(BACKENDS)}")
 
-    if backend == "auto":
+    if backend in ("auto", "hdl21"):
         try:
             from tumbleslew.netlist import pair as netlister
             backend = "hdl21"
         except ImportError as error:
+            if backend == "hdl21":
+                raise
             print(f"netlist: hdl21 does not import ({error}), {cell} is written with jinja2", file=sys.stderr)
             backend = "jinja2"
-    if backend == "hdl21":
-        from tumbleslew.netlist import pair as netlister
-    else:
+    if backend == "jinja2":
         from tumbleslew.netlist import spice as netlister
 
     # whole text first, so a failing backend leaves no partial file

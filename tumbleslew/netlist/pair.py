@@ -4,7 +4,6 @@ import hdl21 as h
 import sky130_hdl21
 
 from tumbleslew import kit
-from tumbleslew.netlist.fingers import pair_instances
 from tumbleslew.params import PairParams
 
 
@@ -18,7 +17,7 @@ def pair_module(params, cell="pair_cmp"):
     # unscaled and the models would read 5u on a micron scale. Every finger is its own
     # instance, because the kit draws one Vth per instance and m= would not average it.
     primitive = getattr(sky130_hdl21.primitives, kit.device(params.device).hdl21)
-    for name, finger in pair_instances(params):
+    for name, finger in params.instances():
         device = primitive(w=params.w, l=params.l)
         module.add(device(d=module.get(finger.drain), g=module.get(finger.gate),
                           s=module.get(finger.source), b=module.get("BULK")), name=name)

@@ -5,7 +5,6 @@ from pathlib import Path
 import jinja2
 
 from tumbleslew import kit
-from tumbleslew.netlist.fingers import pair_instances
 from tumbleslew.params import PairParams
 
 _ENVIRONMENT = jinja2.Environment(
@@ -29,7 +28,7 @@ def pair_text(params, cell="pair_cmp"):
     return _ENVIRONMENT.get_template("pair.spice.j2").render(
         cell=cell,
         ports=PairParams.PORTS,
-        instances=pair_instances(params),
+        instances=params.instances(),
         model=kit.model(params.device),
         w=number(params.w),
         l=number(params.l),
