@@ -6,8 +6,8 @@ CI must finish within 60 minutes on a 2-core machine, which leaves about 80 CPU-
 |---|---|---|---|---|---|
 | `pair_mc`, extracted pair at tt | 40 samples | 0.4 s | 0.3 | `chip`, 2 cores, 2026-12-20 | `signoff run signoff/primitives.toml` (spec check: 8.4 s for all 40) |
 | Pelgrom test, schematic pair at tt | 40 samples | 0.4 s | 0.3 | `chip`, 2 cores, 2026-12-20 | `python -m pytest tests/test_pelgrom.py` (about 9 s with 2 workers) |
-| all tests | 45 | | 0.6 | `chip`, 2 cores, 2026-12-20 | `make test` (16.1 s for pytest) |
-| `.ci/run`, whole, wall time | 1 | 57 s | 1.9 | `chip`, 2 cores, 2026-12-20 | `taskset -c 0,1 bash .ci/run` on a clean clone, empty HOME |
+| all tests | 45 | | 0.4 | `chip`, 2 cores, 2026-12-20 | `make test` (10.4 s for pytest) |
+| `.ci/run`, whole, wall time | 1 | 58 s | 1.9 | `chip`, 2 cores, 2026-12-20 | `taskset -c 0,1 bash .ci/run` on a clean clone, empty HOME |
 
 Two cores were had by pinning the run to cores 0 and 1 of an 8-core machine with `taskset`.
 
