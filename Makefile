@@ -5,11 +5,12 @@ PYTHON := $(VENV)/bin/python
 SOURCES := $(shell find tumbleslew -name '*.py' -o -name '*.j2')
 export PYTHONPATH := $(CURDIR)
 
-CELLS := pair_cmp
+CELLS := pair_cmp ring_nfet ring2_pfet mirror_bias
+RING_CELLS := ring_nfet ring2_pfet
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 LAYOUTS := $(CELLS:%=build/gds/%.gds)
 
-.PHONY: all venv netlists layouts test signoff clean pair-offset
+.PHONY: all venv netlists layouts ring-check test signoff clean pair-offset
 
 all: netlists layouts
 
@@ -23,16 +24,20 @@ $(VENV)/installed: requirements.txt
 netlists: $(NETLISTS)
 layouts: $(LAYOUTS)
 
-build/netlist/pair_cmp.spice: $(VENV)/installed $(SOURCES)
-	$(PYTHON) -m tumbleslew.netlist pair $@
+build/netlist/%.spice: $(VENV)/installed $(SOURCES)
+	$(PYTHON) -m tumbleslew.netlist $* $@
 
 build/gds/%.gds: $(VENV)/installed $(SOURCES)
 	$(PYTHON) -m tumbleslew.layout $* $@
 
-test: all
+# Every GDS that holds a ring: each ring closed, contacted every 2 um and tied to its net
+ring-check: $(RING_CELLS:%=build/gds/%.gds)
+	$(PYTHON) -m tumbleslew.layout.ringcheck $^
+
+test: all ring-check
 	$(PYTHON) -m pytest -q tests
 
-signoff: all
+signoff: all ring-check
 	signoff run signoff/primitives.toml
 
 clean:

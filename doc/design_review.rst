@@ -49,8 +49,14 @@ fails, the fix we took and the test or run that covers it.
        larger and the ladder resistors to 220 um2 or more.
      - The pair's mismatch is covered now by ``pair_mc`` (40 samples at tt,
        extracted pair) and the Pelgrom comparison in
-       ``tests/test_pelgrom.py``. The class margins are covered when the
-       sense bench, the code study and the offset benches are written.
+       ``tests/test_pelgrom.py``. The chains' bias current is copied by the
+       cascoded mirror ``mirror_bias``. Its ``mirror`` bench prints the copy
+       error over the sensors' output range at the five corners of the
+       primitives lock (0.008 to 0.033 %, stretch row mirror_error), and
+       ``tests/test_mirror.py`` holds its mismatch (0.92 % at 1 sigma by
+       Pelgrom) to a 40-sample Monte Carlo. The class margins are covered
+       when the sense bench, the code study and the offset benches are
+       written.
    * - R4
      - Three legs cannot give 15 % code steps
      - The pull-up must span 68 to 157 um (2.31 times). The best three legs
@@ -143,6 +149,52 @@ fails, the fix we took and the test or run that covers it.
        built, by the code study over the whole grid and the slew bench at
        45 points.
 
+Findings of the sensing review
+------------------------------
+
+The sensing part of the plan was reviewed once more before the sense study
+(*Design review of the architecture plan*, section "Review of the sensing
+plan before the sense study").
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - Row
+     - Fault
+     - Severity
+     - Fix
+     - Covered by
+   * - S1
+     - The N classes cannot be told apart at 16/8 chain devices and 1 uA
+       (half gaps 8.9 and 11.2 mV against a 10.9 mV budget).
+     - high
+     - An N chain of short, wide devices at a higher current, and a
+       bias-current term in the budget, all from one simulation at the
+       drawn sizes.
+     - Covered when the chains and the sense study are built. The bias
+       current's mismatch through ``mirror_bias`` is 0.92 % at 1 sigma by
+       Pelgrom and 0.93 % over 200 Monte Carlo seeds
+       (``doc/mirror_sizing.md``), an input to that term.
+   * - S2
+     - The bias resistor's own spread moves a tt die's readings onto the
+       class boundaries.
+     - medium
+     - tt, sf and fs at both resistor corners in the sense and code studies,
+       with a resistor term in the budget.
+     - Covered when the sense study and the code study are written.
+   * - S3
+     - The temperature comparator was moved to the offset_n row.
+     - medium
+     - It stays in bench offset whatever its input type.
+     - Covered when the comparators and the offset benches are built.
+   * - S4
+     - The VT chain's length was not given (2400/8 settles too slowly).
+     - medium
+     - L = 2 um (600/2), and the sensor bench prints each output's
+       settling error.
+     - Covered when the chains and the sensor bench are built.
+
 Cases from the second review
 ----------------------------
 
@@ -216,3 +268,30 @@ and each concerns a part that is not built yet.
        with its sign.
      - not built yet; listed in signoff/pending as
        ``driver:spec:comparator_offset``
+
+Planted faults
+--------------
+
+The faults of the plan's fault table are planted as ``[[fault]]`` entries
+with the part they test. The first one is in place.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 30 28 28
+
+   * - Fault
+     - How it is planted
+     - Must fail
+     - Status
+   * - Ring gap
+     - ``tests/faults/ring_gap.patch`` leaves the right-hand tap segment
+       out of every ring that ``tumbleslew/layout/ring.py`` draws.
+     - Our ring check, ``make ring-check``, with ``tap diffusion open``.
+     - Entry ``ring_gap`` in ``signoff/primitives.toml``, caught in
+       signoff's faults check. The check names each open stretch of
+       ``ring_nfet`` and ``ring2_pfet``.
+   * - P1b at half width, P1b drawn at half width, comparator inputs
+       swapped, VREFN net opened
+     - With the output stage, the comparators and the ladder.
+     - Rows of our own, lvs, pcode_miss and ncode_miss.
+     - Not built yet; listed in ``signoff/pending``.

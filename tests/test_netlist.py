@@ -6,9 +6,9 @@ import pytest
 
 import tumbleslew.netlist
 from tumbleslew import kit
-from tumbleslew.netlist import write_pair
+from tumbleslew.netlist import write_cell
 from tumbleslew.netlist.__main__ import main
-from tumbleslew.params import COMPARATOR_PAIR, PairParams
+from tumbleslew.params import COMPARATOR_PAIR, RING2_PFET, RING_NFET, PairParams
 from tumbleslew.sim import measure, ngspice
 
 CASES = Path(__file__).parent / "cases"
@@ -58,13 +58,13 @@ def expected_names(params):
 
 
 def test_hdl21_is_the_auto_backend(tmp_path):
-    assert write_pair(COMPARATOR_PAIR, tmp_path / "pair.spice") == "hdl21"
+    assert write_cell(COMPARATOR_PAIR, tmp_path / "pair.spice", "pair_cmp") == "hdl21"
 
 
 def test_auto_falls_back_to_jinja2(tmp_path, monkeypatch, capsys):
-    monkeypatch.delattr(tumbleslew.netlist, "pair", raising=False)
-    monkeypatch.setitem(sys.modules, "tumbleslew.netlist.pair", None)
-    assert write_pair(COMPARATOR_PAIR, tmp_path / "pair.spice") == "jinja2"
+    monkeypatch.delattr(tumbleslew.netlist, "hdl", raising=False)
+    monkeypatch.setitem(sys.modules, "tumbleslew.netlist.hdl", None)
+    assert write_cell(COMPARATOR_PAIR, tmp_path / "pair.spice", "pair_cmp") == "jinja2"
     assert "jinja2" in capsys.readouterr().err
     assert parse((tmp_path / "pair.spice").read_text())[0][1] == "pair_cmp"
 
@@ -74,7 +74,7 @@ def test_backends_agree(case, tmp_path):
     params = PAIRS[case]
     texts = {}
     for backend in ("hdl21", "jinja2"):
-        assert write_pair(params, tmp_path / f"{backend}.spice", backend=backend) == backend
+        assert write_cell(params, tmp_path / f"{backend}.spice", "pair_cmp", backend=backend) == backend
         texts[backend] = (tmp_path / f"{backend}.spice").read_text()
     subckt, instances = parse(texts["hdl21"])
     template_subckt, template_instances = parse(texts["jinja2"])
@@ -97,9 +97,26 @@ def test_backends_agree(case, tmp_path):
         assert values["nf"] == values["m"] == values["mult"] == "'1'"
 
 
+@pytest.mark.parametrize("cell, params", [("ring_nfet", RING_NFET), ("ring2_pfet", RING2_PFET)])
+def test_ringed_device_backends_agree(cell, params, tmp_path):
+    parsed = {}
+    for backend in ("hdl21", "jinja2"):
+        write_cell(params, tmp_path / f"{backend}.spice", cell, backend=backend)
+        parsed[backend] = parse((tmp_path / f"{backend}.spice").read_text())
+    assert parsed["hdl21"] == parsed["jinja2"]
+    subckt, instances = parsed["hdl21"]
+    assert subckt == [".SUBCKT", cell, *params.ports]
+    assert len(instances) == params.fingers
+    for device in params.devices():
+        nodes, model, values = instances[f"x{device.name}"]
+        assert nodes == (device.drain, device.gate, device.source, params.bulk)
+        assert model == kit.model(params.device)
+        assert float(values["w"].strip("'")) == params.w
+
+
 def test_command_line(tmp_path):
     out = tmp_path / "build" / "netlist" / "pair_cmp.spice"
-    assert main(["pair", str(out), "--backend", "jinja2"]) == 0
+    assert main(["pair_cmp", str(out), "--backend", "jinja2"]) == 0
     subckt, instances = parse(out.read_text())
     assert subckt[1] == "pair_cmp"
     assert len(instances) == 2 * COMPARATOR_PAIR.fingers + 2 * COMPARATOR_PAIR.rows * COMPARATOR_PAIR.dummies
@@ -107,7 +124,7 @@ def test_command_line(tmp_path):
 
 def test_ngspice_reads_pair(tmp_path):
     for backend in ("hdl21", "jinja2"):
-        write_pair(COMPARATOR_PAIR, tmp_path / f"pair_{backend}.spice", cell=f"pair_{backend}", backend=backend)
+        write_cell(COMPARATOR_PAIR, tmp_path / f"pair_{backend}.spice", f"pair_{backend}", backend=backend)
     models = "\n".join(ngspice.section_cards(ngspice.library(), "tt"))
     deck = (CASES / "netlist_pair_op.sp").read_text().replace("@MODELS@", models)
     log = ngspice.run(deck, tmp_path)

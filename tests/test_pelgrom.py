@@ -1,6 +1,6 @@
 import math
 
-from tumbleslew.netlist import write_pair
+from tumbleslew.netlist import write_cell
 from tumbleslew.params import COMPARATOR_PAIR
 from tumbleslew.sim import offset
 
@@ -9,7 +9,7 @@ SAMPLES = 40
 
 def test_offset_sigma_matches_pelgrom(tmp_path):
     netlist = tmp_path / "pair_cmp.spice"
-    write_pair(COMPARATOR_PAIR, netlist, cell="pair_cmp")
+    write_cell(COMPARATOR_PAIR, netlist, "pair_cmp")
     result = offset.statistics(offset.run_samples(netlist, tmp_path / "runs", count=SAMPLES, workers=2))
     estimate = offset.pelgrom_sigma_mv(COMPARATOR_PAIR)
 

@@ -23,6 +23,19 @@ def _count(name, value, least):
 
 
 @dataclass(frozen=True)
+class Instance:
+    """One device of a schematic: kit device, its four nets and its size in um."""
+    name: str
+    device: str
+    drain: str
+    gate: str
+    source: str
+    bulk: str
+    w: float
+    l: float
+
+
+@dataclass(frozen=True)
 class Finger:
     """One gate finger of a row: its role (a, b or dummy) and its three nets."""
     role: str
@@ -97,6 +110,15 @@ class PairParams:
         return [(f"r{row}f{index}", finger) for row in range(self.rows) for index, finger in enumerate(self.row(row))]
 
     @property
+    def ports(self):
+        return self.PORTS
+
+    def devices(self):
+        """One Instance a finger, dummies too, as the netlists write them."""
+        return [Instance(name, self.device, finger.drain, finger.gate, finger.source, "BULK", self.w, self.l)
+                for name, finger in self.instances()]
+
+    @property
     def gate_area(self):
         """Gate area of one side, um2."""
         return self.w * self.l * self.fingers
@@ -104,3 +126,216 @@ class PairParams:
 
 # The pair that the driver's comparators use; doc/pair_sizing.md gives its Pelgrom estimate.
 COMPARATOR_PAIR = PairParams(device="nfet_g5v0d10v5", w=5.0, l=2.0, fingers=8, rows=2, dummies=1)
+
+
+RING_KINDS = ("single", "double")
+
+
+@dataclass(frozen=True)
+class RingParams:
+    """A guard ring: a p+ tap ring on `net`, and for a double ring an n+ tap ring in n-well on `supply` outside it.
+
+    `width` is the tap width, `pitch` the largest distance between contacts along the ring, and
+    `space` the clearance from the enclosed box to the inner ring.
+    """
+    kind: str = "single"
+    width: float = 0.53
+    pitch: float = 1.0
+    space: float = 1.0
+    net: str = "VSS"
+    supply: str = "VDDIO"
+
+    def __post_init__(self):
+        if self.kind not in RING_KINDS:
+            raise ValueError(f"kind: {self.kind!r} is not one of {', '.join(RING_KINDS)}")
+        _number("width", self.width, 0.53)
+        _number("pitch", self.pitch, 0.8)
+        if self.pitch > 2.0:
+            raise ValueError(f"pitch: {self.pitch} um is over the 2 um that a ring's contacts may be apart")
+        _number("space", self.space, 0.5)
+        for name in ("net", "supply"):
+            value = getattr(self, name)
+            if not isinstance(value, str) or not value.isidentifier():
+                raise ValueError(f"{name}: {value!r} is not a net name")
+        if self.kind == "double" and self.net == self.supply:
+            raise ValueError(f"supply: the outer ring's net {self.supply} must differ from the inner ring's")
+
+    @property
+    def nets(self):
+        return (self.net,) if self.kind == "single" else (self.net, self.supply)
+
+
+@dataclass(frozen=True)
+class RingedDevice:
+    """One device of `fingers` fingers inside a guard ring, with its own source and drain strips alternating.
+
+    An NMOS sits on the substrate, so its bulk is the ring's net. A PMOS sits in its own n-well,
+    tapped to its own port B.
+    """
+    device: str = "nfet_g5v0d10v5"
+    w: float = 5.0
+    l: float = 1.0
+    fingers: int = 2
+    ring: RingParams = RingParams()
+
+    def __post_init__(self):
+        chosen = kit.device(self.device)
+        _number("w", self.w, chosen.w_min)
+        _number("l", self.l, chosen.l_min)
+        _count("fingers", self.fingers, 1)
+        if not isinstance(self.ring, RingParams):
+            raise ValueError(f"ring: {self.ring!r} is not a RingParams")
+
+    @property
+    def polarity(self):
+        return kit.device(self.device).polarity
+
+    @property
+    def bulk(self):
+        return self.ring.net if self.polarity == "n" else "B"
+
+    @property
+    def ports(self):
+        own = ("D", "G", "S") if self.polarity == "n" else ("D", "G", "S", "B")
+        return own + self.ring.nets
+
+    def strips(self):
+        return tuple("S" if index % 2 == 0 else "D" for index in range(self.fingers + 1))
+
+    def devices(self):
+        strips = self.strips()
+        return [Instance(f"f{index}", self.device, strips[index + 1] if index % 2 == 0 else strips[index], "G",
+                         strips[index] if index % 2 == 0 else strips[index + 1], self.bulk, self.w, self.l)
+                for index in range(self.fingers)]
+
+
+# The signed-off rings: an NMOS in a single ring, and a PMOS in its own n-well inside a double ring.
+RING_NFET = RingedDevice(device="nfet_g5v0d10v5", w=5.0, l=1.0, fingers=2, ring=RingParams(kind="single"))
+RING2_PFET = RingedDevice(device="pfet_g5v0d10v5", w=5.0, l=1.0, fingers=2, ring=RingParams(kind="double"))
+
+
+@dataclass(frozen=True)
+class MirrorParams:
+    """A wide-swing cascoded PMOS current mirror with its own cascode bias device, every bulk on VDD.
+
+    A unit is two fingers that share a drain between two source strips. The mirror row interleaves
+    `input_units` units of M1 (drain n1) and `output_units` units of M2 (drain n2) in a palindrome,
+    so both sides share one centroid, with every gate on IN. The cascode row holds as many units of
+    M3 (n1 to IN) and M4 (n2 to OUT) with their gates on CAS, split by one dummy because their
+    sources differ. The bias row holds one unit of MB, diode-connected on CAS. Each row ends in
+    `dummies` fingers with their gates on VDD.
+    """
+    device: str = "pfet_g5v0d10v5"
+    w: float = 2.0
+    l: float = 14.0
+    input_units: int = 2
+    output_units: int = 2
+    cascode_w: float = 4.0
+    cascode_l: float = 6.0
+    bias_w: float = 0.7
+    bias_l: float = 12.0
+    dummies: int = 1
+
+    PORTS = ("VDD", "IN", "CAS", "OUT")
+
+    def __post_init__(self):
+        chosen = kit.device(self.device)
+        if chosen.polarity != "p":
+            raise ValueError(f"device: {self.device} is not a PMOS, and the mirror's bulks and sources sit on VDD")
+        for name in ("w", "cascode_w", "bias_w"):
+            _number(name, getattr(self, name), chosen.w_min)
+        for name in ("l", "cascode_l", "bias_l"):
+            _number(name, getattr(self, name), chosen.l_min)
+        _count("input_units", self.input_units, 1)
+        _count("output_units", self.output_units, 1)
+        _count("dummies", self.dummies, 0)
+        if self.input_units % 2 and self.output_units % 2:
+            raise ValueError(f"output_units: {self.output_units} output and {self.input_units} input units are "
+                             "both odd, so no order along the row gives them one centroid; double both")
+
+    @property
+    def ports(self):
+        return self.PORTS
+
+    @property
+    def ratio(self):
+        """Output current over input current."""
+        return self.output_units / self.input_units
+
+    def order(self):
+        """The side (m1 or m2) of each mirror unit along the row, left to right, as a palindrome."""
+        half = {"m1": self.input_units // 2, "m2": self.output_units // 2}
+        slots = sorted(((index + 0.5) / count, side) for side, count in half.items() for index in range(count))
+        left = [side for _, side in slots]
+        middle = [side for side, count in (("m1", self.input_units), ("m2", self.output_units)) if count % 2]
+        return left + middle + left[::-1]
+
+    def rows(self):
+        """Each row's finger size and its fingers and diffusion strips, left to right: mirror, cascode, bias."""
+        dummy = ("dummy", "VDD")
+        mirror = [dummy] * self.dummies
+        for side in self.order():
+            mirror += [(side, "IN")] * 2
+        mirror += [dummy] * self.dummies
+        cascode = [dummy] * self.dummies + [("m3", "CAS")] * (2 * self.input_units) + [dummy]
+        cascode += [("m4", "CAS")] * (2 * self.output_units) + [dummy] * self.dummies
+        bias = [dummy] * self.dummies + [("mb", "CAS")] * 2 + [dummy] * self.dummies
+        return [
+            (self.w, self.l, _strung(mirror)),
+            (self.cascode_w, self.cascode_l, _strung(cascode)),
+            (self.bias_w, self.bias_l, _strung(bias)),
+        ]
+
+    def instances(self):
+        """Name, size and finger of every device, row by row and left to right (r0f0, r0f1, ...)."""
+        return [(f"r{row}f{index}", w, l, finger)
+                for row, (w, l, (fingers, _)) in enumerate(self.rows()) for index, finger in enumerate(fingers)]
+
+    def devices(self):
+        """One Instance a finger, dummies too, as the netlists write them."""
+        return [Instance(name, self.device, finger.drain, finger.gate, finger.source, "VDD", w, l)
+                for name, w, l, finger in self.instances()]
+
+    def names(self, role):
+        """The instance names of one role (m1, m2, m3, m4, mb or dummy)."""
+        return [name for name, _, _, finger in self.instances() if finger.role == role]
+
+    @property
+    def gate_area(self):
+        """Gate area of the input side, M1, in um2."""
+        return 2 * self.input_units * self.w * self.l
+
+
+# drain and source of each role
+_NETS = {"m1": ("n1", "VDD"), "m2": ("n2", "VDD"), "m3": ("IN", "n1"), "m4": ("OUT", "n2"), "mb": ("CAS", "VDD")}
+
+
+def _strung(fingers):
+    """Fingers and strips of a row from (role, gate) pairs: units in pairs around a shared drain, dummies between."""
+    strips = []
+    placed = []
+    for index, (role, gate) in enumerate(fingers):
+        if role == "dummy":
+            left = strips[-1] if strips else "VDD"
+            after = fingers[index + 1][0] if index + 1 < len(fingers) else "dummy"
+            right = "VDD" if after == "dummy" else _NETS[after][1]
+            if not strips:
+                strips.append(left)
+            strips.append(right)
+            placed.append(Finger("dummy", right, gate, left))
+            continue
+        drain, source = _NETS[role]
+        if not strips:
+            strips.append(source)
+        first = strips[-1] == source
+        strips.append(drain if first else source)
+        placed.append(Finger(role, drain, gate, source))
+    return placed, strips
+
+
+# The sensor bias mirror, 1:1 at about 1 uA; doc/mirror_sizing.md gives its sizing and mismatch.
+# Lengths keep clear of the model's bin edges (1, 2, 4 and 8 um) and of its bins from 1 to 4 um,
+# where the kit's 5 V PMOS draws an impact ionisation current comparable to the drain current
+# once 3 V stand across it, as the output cascode does at the bottom of the range.
+MIRROR_BIAS = MirrorParams(device="pfet_g5v0d10v5", w=2.0, l=14.0, input_units=2, output_units=2,
+                           cascode_w=4.0, cascode_l=6.0, bias_w=0.7, bias_l=12.0, dummies=1)

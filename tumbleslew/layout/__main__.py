@@ -4,10 +4,7 @@ import argparse
 import sys
 from pathlib import Path
 
-from tumbleslew.layout import pair
-from tumbleslew.params import COMPARATOR_PAIR
-
-CELLS = {"pair_cmp": (pair.build, COMPARATOR_PAIR)}
+from tumbleslew.cells import CELLS
 
 
 def main(argv=None):
@@ -15,9 +12,8 @@ def main(argv=None):
     parser.add_argument("cell", choices=sorted(CELLS))
     parser.add_argument("gds", type=Path)
     args = parser.parse_args(argv)
-    build, params = CELLS[args.cell]
     args.gds.parent.mkdir(parents=True, exist_ok=True)
-    build(params, args.cell, args.gds.parent / f"{args.cell}.magic", args.gds)
+    CELLS[args.cell].build(CELLS[args.cell].params, args.cell, args.gds.parent / f"{args.cell}.magic", args.gds)
     print(f"wrote {args.gds}")
 
 

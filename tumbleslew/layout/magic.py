@@ -20,6 +20,14 @@ def um(value):
     return f"{value / 1000:.3f}um"
 
 
+def nm(name, microns):
+    """A size in um as integer nm, which must lie on the 10 nm grid that rows and rings are drawn on."""
+    value = round(microns * 1000)
+    if abs(value - microns * 1000) > 1e-6 or value % 10:
+        raise ValueError(f"{name}: {microns} um is not on the 10 nm grid that the library draws on")
+    return value
+
+
 def on_grid(name, value):
     if value % GRID:
         raise ValueError(f"{name}: {value} nm is off the {GRID} nm grid")
@@ -31,6 +39,15 @@ class Script:
     """A Magic Tcl script for one top cell, built up a shape at a time."""
     cell: str
     lines: list = field(default_factory=list)
+    extent: tuple = None
+
+    def cover(self, x0, y0, x1, y1):
+        """Grow the drawn extent to hold a box."""
+        if self.extent is None:
+            self.extent = (x0, y0, x1, y1)
+        else:
+            low_x, low_y, high_x, high_y = self.extent
+            self.extent = (min(low_x, x0), min(low_y, y0), max(high_x, x1), max(high_y, y1))
 
     def add(self, *lines):
         self.lines.extend(lines)
@@ -45,6 +62,7 @@ class Script:
     def rect(self, layer, x0, y0, x1, y1):
         self.box(x0, y0, x1, y1)
         self.add(f"paint {layer}")
+        self.cover(x0, y0, x1, y1)
 
     def wire(self, layer, x0, y0, x1, y1, width):
         """A straight wire from one centre point to another, horizontal or vertical."""
@@ -60,6 +78,7 @@ class Script:
         half = VIA1 // 2
         self.box(x - half, y - half, x + half, y + half)
         self.add("sky130::via1_draw")
+        self.cover(x - half - VIA1_M1_GROW, y - half - VIA1_M1_GROW, x + half + VIA1_M1_GROW, y + half + VIA1_M1_GROW)
 
     def tap_strip(self, polarity, x0, x1, y):
         """A substrate or well tap along a row: diffusion, contacts, li1, mcon and metal1, centred on y."""
@@ -76,10 +95,11 @@ class Script:
         self.box(x, y, x, y)
         self.add(f"label {name} c {layer}", f"port make {index}", "port use signal", "port class inout")
 
-    def place(self, cell, x0, y0):
-        """An instance of a subcell with its lower-left corner at (x0, y0)."""
+    def place(self, cell, x0, y0, width=0, height=0):
+        """An instance of a subcell with its lower-left corner at (x0, y0), and its size in nm."""
         self.box(x0, y0, x0, y0)
         self.add(f"getcell {cell}")
+        self.cover(x0, y0, x0 + width, y0 + height)
 
     def text(self, gds):
         """The whole script: draw, flatten into the top cell, write GDS and the .mag."""

@@ -7,8 +7,8 @@ from pathlib import Path
 BACKENDS = ("auto", "hdl21", "jinja2")
 
 
-def write_pair(params, path, cell="pair_cmp", backend="auto"):
-    """Write a PairParams pair to path as one subcircuit named cell; returns the backend used.
+def write_cell(params, path, cell, backend="auto"):
+    """Write a primitive's parameter set to path as one subcircuit named cell; returns the backend used.
 
     "auto" takes Hdl21 where it imports and falls back to the jinja2 template,
     saying so on stderr.
@@ -18,7 +18,7 @@ def write_pair(params, path, cell="pair_cmp", backend="auto"):
 
     if backend in ("auto", "hdl21"):
         try:
-            from tumbleslew.netlist import pair as netlister
+            from tumbleslew.netlist import hdl as netlister
             backend = "hdl21"
         except ImportError as error:
             if backend == "hdl21":

@@ -5,7 +5,6 @@ from pathlib import Path
 import jinja2
 
 from tumbleslew import kit
-from tumbleslew.params import PairParams
 
 _ENVIRONMENT = jinja2.Environment(
     loader=jinja2.FileSystemLoader(Path(__file__).parent / "templates"),
@@ -22,18 +21,17 @@ def number(value):
     return str(int(value)) if value.is_integer() else repr(value)
 
 
-def pair_text(params, cell="pair_cmp"):
+def text(params, cell):
     # The template's parameter line copies the defaults that sky130-hdl21 7.0.0
     # writes on every MOS instance, so both backends give the same netlist.
-    return _ENVIRONMENT.get_template("pair.spice.j2").render(
+    return _ENVIRONMENT.get_template("cell.spice.j2").render(
         cell=cell,
-        ports=PairParams.PORTS,
-        instances=params.instances(),
-        model=kit.model(params.device),
-        w=number(params.w),
-        l=number(params.l),
+        ports=params.ports,
+        devices=params.devices(),
+        model=kit.model,
+        number=number,
     )
 
 
-def write(params, stream, cell="pair_cmp"):
-    stream.write(pair_text(params, cell))
+def write(params, stream, cell):
+    stream.write(text(params, cell))

@@ -1,0 +1,37 @@
+"""Hdl21 netlists of the primitives."""
+
+import hdl21 as h
+import sky130_hdl21
+
+from tumbleslew import kit
+
+
+def module(params, cell):
+    """A primitive as an Hdl21 module with one kit device an instance."""
+    result = h.Module(name=cell)
+    for port in params.ports:
+        result.add(h.Port(), name=port)
+    inner = {}
+
+    def net(name):
+        if name in params.ports:
+            return result.get(name)
+        if name not in inner:
+            inner[name] = result.add(h.Signal(), name=name)
+        return inner[name]
+
+    # Sizes go in as plain microns, because sky130-hdl21 7.0.0 writes a prefixed size (5*µ)
+    # unscaled and the models would read 5u on a micron scale. Every finger is its own
+    # instance, because the kit draws one Vth per instance and m= would not average it.
+    for device in params.devices():
+        primitive = getattr(sky130_hdl21.primitives, kit.device(device.device).hdl21)
+        result.add(primitive(w=device.w, l=device.l)(d=net(device.drain), g=net(device.gate),
+                                                     s=net(device.source), b=net(device.bulk)),
+                   name=device.name)
+    return result
+
+
+def write(params, stream, cell):
+    top = module(params, cell)
+    sky130_hdl21.compile(top)
+    h.netlist(top, stream, fmt="spice")

@@ -1,16 +1,0 @@
-* {{ cell }}, written by tumbleslew.netlist with jinja2
-* 
-
-.SUBCKT {{ cell }}
-+ {{ ports | join(" ") }} 
-* No parameters
-{% for name, finger in instances %}
-
-x{{ name }}
-+ {{ finger.drain }} {{ finger.gate }} {{ finger.source }} BULK 
-+ {{ model }}
-+ w='{{ w }}' l='{{ l }}' nf='1' ad='int((nf+1)/2) * w/nf * 0.29' As='int((nf+2)/2) * w/nf * 0.29' pd='2*int((nf+1)/2) * (w/nf + 0.29)' ps='2*int((nf+2)/2) * (w/nf + 0.29)' nrd='0.29 / w' nrs='0.29 / w' sa='0' sb='0' sd='0' mult='1' m='1' 
-{% endfor %}
-
-.ENDS
-

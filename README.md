@@ -9,17 +9,18 @@ On a fresh machine, from the repository's root:
     make signoff    # sets up .venv, builds every netlist and layout into build/, and signs off the library
     make test       # sets up .venv, builds every view, and runs the tests
 
-`make signoff` runs `signoff run signoff/primitives.toml`. The project needs these tools on PATH, as the `chip` machine has them: `signoff` (the sign-off command), `magic` 8.3, `netgen`, `ngspice` 45, and `python3` 3.11 with `venv`. `PDK_ROOT` must hold sky130A. A library is signed off only when the last line that `signoff` prints is `SIGNOFF PASS`. `SIGNOFF OPEN` means that what failed is all listed in `signoff/pending`, with the reason for each row.
+`make signoff` runs our guard ring check (`make ring-check`) and then `signoff run signoff/primitives.toml`. The project needs these tools on PATH, as the `chip` machine has them: `signoff` (the sign-off command), `magic` 8.3, `netgen`, `ngspice` 45, and `python3` 3.11 with `venv`. `PDK_ROOT` must hold sky130A. A library is signed off only when the last line that `signoff` prints is `SIGNOFF PASS`. `SIGNOFF OPEN` means that what failed is all listed in `signoff/pending`, with the reason for each row.
 
-Netlists are written through Hdl21 and sky130-hdl21. Where Hdl21 can't be installed, `python -m tumbleslew.netlist pair OUT --backend jinja2` writes the same SPICE from jinja2 templates (the test `tests/test_netlist.py` holds the two to each other device by device).
+Netlists are written through Hdl21 and sky130-hdl21. Where Hdl21 can't be installed, `python -m tumbleslew.netlist CELL OUT --backend jinja2` writes the same SPICE from jinja2 templates (the test `tests/test_netlist.py` holds the two to each other device by device).
 
 ## Layout
 
 | Folder | Contents |
 |---|---|
-| `tumbleslew/layout` | Magic Tcl writing, device rows from Magic's own generators, the primitives' layouts |
+| `tumbleslew/layout` | Magic Tcl writing, rows of fingers from Magic's own generators, guard rings, the ring check, the primitives' layouts |
 | `tumbleslew/netlist` | Hdl21 generators and the jinja2 fallback |
 | `tumbleslew/sim` | ngspice runner, log reading, offset statistics |
+| `tumbleslew/cells.py` | the signed-off cells, each with its parameter set and layout builder |
 | `benches` | ngspice decks |
 | `signoff` | primitives.toml, the locked limits, and the open items in `pending` |
 | `tests` | pytest; own inputs in `tests/cases`, outside files in `tests/fixtures`, fault patches in `tests/faults` |
@@ -32,15 +33,38 @@ GDS, extraction output and waveforms are written to `build/` and never committed
 | Cell | Primitive | Parameters |
 |---|---|---|
 | `pair_cmp` | common-centroid differential pair of nfet_g5v0d10v5 with dummies, for the comparators | W 5 um, L 2 um, 8 fingers a side on 2 rows, 1 dummy at each row end |
+| `ring_nfet` | single guard ring (p+ tap to VSS) around an nfet_g5v0d10v5 | device W 5 um, L 1 um, 2 fingers; ring 0.53 um wide, 1 um clear of the device, contacts at most 1 um apart |
+| `mirror_bias` | wide-swing cascoded mirror of pfet_g5v0d10v5 with its own cascode bias device, for the sensor bias | 1:1 at 1 uA; mirror 4 fingers a side of W 2 um, L 14 um, interleaved M1 M2 M2 M1; cascodes 4 fingers of W 4 um, L 6 um; bias device 2 fingers of W 0.7 um, L 12 um; 1 dummy at each row end |
+| `ring2_pfet` | double guard ring (p+ tap to VSS inside an n+ tap in n-well to VDDIO) around a pfet_g5v0d10v5 in its own n-well | as `ring_nfet`, with the n-well tapped to B |
 
-`doc/pair_sizing.md` sizes the pair from the kit's mismatch parameters.
+Every cell is drawn and netlisted by name:
+
+    python -m tumbleslew.layout CELL build/gds/CELL.gds
+    python -m tumbleslew.netlist CELL build/netlist/CELL.spice
+
+### Guard rings
+
+`tumbleslew/layout/ring.py` draws a single or double guard ring around the extent of any block that the library draws (`ring.surround(script, script.extent, RingParams(...), first_port)`). `RingParams` in `tumbleslew/params.py` sets the kind (single or double), the tap width (0.53 um or more), the largest distance between contacts along the ring (0.8 to 2 um), the clearance to the enclosed block (0.5 um or more) and the nets (`net` for the p+ ring, `supply` for the n+ ring). The p+ ring is mvpsd, and the n+ ring is mvnsd in its own ring of n-well, 1 um outside the p+ ring. Each side carries li1 and metal1 along its whole length, with a licon and an mcon at every contact place, and the ring's net is labelled as a port on its metal1. The ringed device cells (`RingedDevice`) put one multi-finger device inside: an NMOS on the substrate, whose bulk is the ring's net, or a PMOS in its own n-well with tap strips tied to port B.
+
+Every built ring is written beside its GDS in `build/gds/CELL.rings.json` (name, tap kind, net, outer box and width in um). Our ring check reads both and fails with a line naming the cell, the ring and the place of each fault:
+
+    make ring-check
+    python -m tumbleslew.layout.ringcheck build/gds/ring_nfet.gds build/gds/ring2_pfet.gds
+
+It holds each ring to three things: the tap diffusion of its kind covers the whole centreline and encloses the ring's box (one closed loop), the licons on the tap and the mcons on its li1 are no further than 2 um apart along the centreline, and the tap's net (tap, licon, li1, mcon, metal1, via1, metal2, with their labels) carries the ring's net name and no other. The planted fault `ring_gap` (`tests/faults/ring_gap.patch`) leaves one tap segment out of every ring, and signoff's faults check requires `make ring-check` to fail on it with `tap diffusion open`.
+
+### Cascoded mirror
+
+`MirrorParams` sets the device (a PMOS), the mirror unit's W and L, the ratio as whole input and output units, the cascodes' W and L, the bias device's W and L and the dummies at each row end. A unit is two fingers around a shared drain. The mirror row interleaves input and output units as a palindrome, the cascode row holds the input cascode's units, one dummy and the output cascode's units, and the bias row holds the diode-connected bias device, all in one n-well tapped to VDD. Sink the reference current from IN and the cascode bias current from CAS; OUT sources the copy. The `mirror` bench (`benches/mirror.sp`) prints `error_pct`, the largest copy error with OUT swept from 0.4 V to VDDIO - 0.8 V, and `doc/mirror_sizing.md` gives the sizing, the headroom, the mismatch and the hand calculation of the output resistance.
+
+### Differential pair
 
 The pair is drawn from `PairParams` in `tumbleslew/params.py` (device nfet_g5v0d10v5 or pfet_g5v0d10v5, finger W of 0.42 um or more, L of 0.5 um or more, both on the 10 nm grid, fingers a side, rows and dummy fingers at each row end). Two fingers of one side share a drain between two tail diffusions, the units run A B B A along a row, and every other row is swapped, so both sides have one centroid. Each row is one multi-finger device from Magic's own generator. Gate stubs on metal1 rise to metal2 buses above the row, source and drain stubs drop to buses below it, and the buses end on metal1 columns that carry the port labels (INP, INN, DP, DN, TAIL and BULK). Tap strips between the rows tie the substrate, or for a PMOS pair the n-well, to BULK.
 
     python -m tumbleslew.layout pair_cmp build/gds/pair_cmp.gds
-    python -m tumbleslew.netlist pair build/netlist/pair_cmp.spice
+    python -m tumbleslew.netlist pair_cmp build/netlist/pair_cmp.spice
 
-`make pair-offset` runs the pair's offset bench over 40 seeds at tt on the schematic and holds mean +/- 3 sigma to the comparators' 8 mV design target, tighter than the 15 mV that sign-off holds it to.
+`doc/pair_sizing.md` sizes the pair from the kit's mismatch parameters. `make pair-offset` runs the pair's offset bench over 40 seeds at tt on the schematic and holds mean +/- 3 sigma to the comparators' 8 mV design target, tighter than the 15 mV that sign-off holds it to.
 
 ## History
 
