@@ -100,9 +100,11 @@ def test_drawn_rings_pass_the_ring_check(params, cell, tmp_path):
 
 
 def test_ring_around_the_pair(tmp_path):
-    # any block of the library can be ringed: here the comparator pair with its own taps
+    # any block of the library can be ringed: here the comparator pair with its own taps, whose
+    # p+ ring must sit on BULK, because the pair's taps and the ring share the substrate
     script = pair.script(COMPARATOR_PAIR, "pair_ringed")
-    drawn = ring.surround(script, script.extent, RingParams(kind="double", pitch=2.0), len(COMPARATOR_PAIR.ports) + 1)
+    params = RingParams(kind="double", pitch=2.0, net="BULK", supply="VDDIO")
+    drawn = ring.surround(script, script.extent, params, len(COMPARATOR_PAIR.ports) + 1)
     gds = tmp_path / "pair_ringed.gds"
     magic.run(script, tmp_path / "magic", gds)
     ring.write_rings(ring.rings_path(gds), "pair_ringed", drawn)

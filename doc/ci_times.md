@@ -5,9 +5,14 @@ CI must finish within 60 minutes on a 2-core machine, which leaves about 80 CPU-
 | Run | Count | Measured time a run | CPU-minutes | Measured on (machine, date) | Command |
 |---|---|---|---|---|---|
 | `pair_mc`, extracted pair at tt | 40 samples | 0.4 s | 0.3 | `chip`, 2 cores, 2026-12-20 | `signoff run signoff/primitives.toml` (spec check: 8.4 s for all 40) |
+| `mirror`, extracted mirror at the five primitives corners | 5 | 0.6 s | 0.05 | `chip`, 8 cores, 2026-12-21 | `signoff sim signoff/primitives.toml mirror --corner NAME` (ngspice 0.5 to 0.65 s; 4.3 s for one corner with signoff's own steps) |
+| spec check, `pair_mc` and `mirror` together | 45 | | 0.7 | `chip`, 2 cores, 2026-12-21 | `taskset -c 0,1 bash .ci/run` (21 s) |
+| faults check, `ring_gap` | 1 | 4 s | 0.07 | `chip`, 2 cores, 2026-12-21 | `taskset -c 0,1 bash .ci/run` (rebuilds both ring GDS and runs the ring check) |
+| ring check, `ring_nfet` and `ring2_pfet` | 2 GDS | 0.2 s | 0.01 | `chip`, 8 cores, 2026-12-21 | `make ring-check` (0.4 s) |
 | Pelgrom test, schematic pair at tt | 40 samples | 0.4 s | 0.3 | `chip`, 2 cores, 2026-12-20 | `python -m pytest tests/test_pelgrom.py` (about 9 s with 2 workers) |
-| all tests | 45 | | 0.4 | `chip`, 2 cores, 2026-12-20 | `make test` (10.4 s for pytest) |
-| `.ci/run`, whole, wall time | 1 | 58 s | 1.9 | `chip`, 2 cores, 2026-12-20 | `taskset -c 0,1 bash .ci/run` on a clean clone, empty HOME |
+| mirror mismatch test, schematic mirror at tt | 40 samples | 0.6 s | 0.4 | `chip`, 8 cores, 2026-12-21 | `python -m pytest tests/test_mirror.py` (12 s of its 18 s, with 2 workers) |
+| all tests | 135 | | 0.7 | `chip`, 2 cores, 2026-12-21 | `make test` in `.ci/run` (40 s for pytest) |
+| `.ci/run`, whole, wall time | 1 | 132 s | 4.4 | `chip`, 2 cores, 2026-12-21 | `taskset -c 0,1 bash .ci/run` on a clean clone, empty HOME |
 
 Two cores were had by pinning the run to cores 0 and 1 of an 8-core machine with `taskset`.
 
@@ -20,5 +25,5 @@ The remaining runs are budgeted as below. Apart from the pair's runs, none of th
 | slew, whole calibration | 45 | 45 s | 34 | not built |
 | sense, including code_yield samples | 205 | 6 s | 21 | not built |
 | offset and offset_n, 40 samples at 5 corners | 400 | 2 s | 13 | not built |
-| static, power_up, faults, primitives | about 60 | | 10 | not built, except the pair's runs above |
+| static, power_up, faults, primitives | about 60 | | 10 | not built, except the pair's, the mirror's and the ring fault's runs above |
 | Total | | | 78 | |
