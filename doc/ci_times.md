@@ -6,13 +6,13 @@ CI must finish within 60 minutes on a 2-core machine, which leaves about 80 CPU-
 |---|---|---|---|---|---|
 | `pair_mc`, extracted pair at tt | 40 samples | 0.4 s | 0.3 | `chip`, 2 cores, 2026-12-20 | `signoff run signoff/primitives.toml` (spec check: 8.4 s for all 40) |
 | `mirror`, extracted mirror at the five primitives corners | 5 | 0.6 s | 0.05 | `chip`, 8 cores, 2026-12-21 | `signoff sim signoff/primitives.toml mirror --corner NAME` (ngspice 0.5 to 0.65 s; 4.3 s for one corner with signoff's own steps) |
-| spec check, `pair_mc` and `mirror` together | 45 | | 0.7 | `chip`, 2 cores, 2026-12-21 | `taskset -c 0,1 bash .ci/run` (21 s) |
-| faults check, `ring_gap` | 1 | 4 s | 0.07 | `chip`, 2 cores, 2026-12-21 | `taskset -c 0,1 bash .ci/run` (rebuilds both ring GDS and runs the ring check) |
+| spec check, `pair_mc` and `mirror` together | 45 | | 0.7 | `chip`, 2 cores, 2026-12-21 | `taskset -c 0,1 bash .ci/run` (22 s) |
+| faults check, `ring_gap` | 1 | 5 s | 0.08 | `chip`, 2 cores, 2026-12-21 | `taskset -c 0,1 bash .ci/run` (rebuilds both ring GDS and runs the ring check) |
 | ring check, `ring_nfet` and `ring2_pfet` | 2 GDS | 0.2 s | 0.01 | `chip`, 8 cores, 2026-12-21 | `make ring-check` (0.4 s) |
 | Pelgrom test, schematic pair at tt | 40 samples | 0.4 s | 0.3 | `chip`, 2 cores, 2026-12-20 | `python -m pytest tests/test_pelgrom.py` (about 9 s with 2 workers) |
 | mirror mismatch test, schematic mirror at tt | 40 samples | 0.6 s | 0.4 | `chip`, 8 cores, 2026-12-21 | `python -m pytest tests/test_mirror.py` (12 s of its 18 s, with 2 workers) |
-| all tests | 135 | | 0.7 | `chip`, 2 cores, 2026-12-21 | `make test` in `.ci/run` (40 s for pytest) |
-| `.ci/run`, whole, wall time | 1 | 132 s | 4.4 | `chip`, 2 cores, 2026-12-21 | `taskset -c 0,1 bash .ci/run` on a clean clone, empty HOME |
+| all tests | 140 | | 0.7 | `chip`, 2 cores, 2026-12-21 | `make test` in `.ci/run` (42 s for pytest) |
+| `.ci/run`, whole, wall time | 1 | 149 s | 5.0 | `chip`, 2 cores, 2026-12-21 | `taskset -c 0,1 bash .ci/run` on a clean clone, empty HOME |
 
 Two cores were had by pinning the run to cores 0 and 1 of an 8-core machine with `taskset`.
 
