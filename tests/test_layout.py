@@ -1,10 +1,9 @@
-import klayout.db as db
 import pytest
+
+import drawn
 
 from tumbleslew.layout import magic, pair
 from tumbleslew.params import COMPARATOR_PAIR, PairParams
-
-POLY, DIFF, MET1_LABEL, MET1_PIN = (66, 20), (65, 20), (68, 5), (68, 16)
 
 VARIANTS = {
     "pair_cmp": COMPARATOR_PAIR,
@@ -13,33 +12,15 @@ VARIANTS = {
 }
 
 
-def region(layout, cell, pair_):
-    return db.Region(cell.begin_shapes_rec(layout.layer(*pair_)))
-
-
 @pytest.mark.parametrize("cell", VARIANTS)
 def test_drawn_fingers_and_ports(cell, tmp_path):
     params = VARIANTS[cell]
     gds = tmp_path / f"{cell}.gds"
     pair.build(params, cell, tmp_path / "magic", gds)
-    layout = db.Layout()
-    layout.read(str(gds))
-    top = layout.cell(cell)
-    assert top is not None
-
-    gates = (region(layout, top, POLY) & region(layout, top, DIFF)).merged()
-    assert gates.count() == 2 * params.fingers + 2 * params.dummies * params.rows
-    widths = {round(polygon.bbox().width() * layout.dbu, 3) for polygon in gates.each()}
-    assert widths == {params.l}
-    heights = {round(polygon.bbox().height() * layout.dbu, 3) for polygon in gates.each()}
-    assert heights == {params.w}
-
-    labels = set()
-    for layer in (MET1_LABEL, MET1_PIN):
-        for shape in top.shapes(layout.layer(*layer)).each():
-            if shape.is_text():
-                labels.add(shape.text.string)
-    assert labels == set(PairParams.PORTS)
+    found = drawn.read(gds, cell)
+    assert len(found.gates) == 2 * params.fingers + 2 * params.dummies * params.rows
+    assert set(found.gates) == {(params.l, params.w)}
+    assert found.labels == set(PairParams.PORTS)
 
 
 def test_cell_name_must_start_with_pair():

@@ -2,7 +2,6 @@ import math
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
-import klayout.db as db
 import numpy
 import pytest
 
@@ -12,13 +11,11 @@ from tumbleslew.netlist import write_cell
 from tumbleslew.params import MIRROR_BIAS, MirrorParams
 from tumbleslew.sim import measure, ngspice, offset
 
-from test_netlist import parse
+import drawn
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases"
 BENCH = ROOT / "benches" / "mirror.sp"
-
-POLY, DIFF, MET1_LABEL, MET1_PIN = (66, 20), (65, 20), (68, 5), (68, 16)
 
 # role: drain, gate, source
 NETS = {
@@ -111,7 +108,7 @@ def test_backends_agree(case, tmp_path):
     parsed = {}
     for backend in ("hdl21", "jinja2"):
         assert write_cell(params, tmp_path / f"{backend}.spice", "mirror_bias", backend=backend) == backend
-        parsed[backend] = parse((tmp_path / f"{backend}.spice").read_text())
+        parsed[backend] = drawn.parse((tmp_path / f"{backend}.spice").read_text())
     assert parsed["hdl21"] == parsed["jinja2"]
 
     subckt, instances = parsed["hdl21"]
@@ -135,32 +132,14 @@ def test_backends_agree(case, tmp_path):
 
 # layout
 
-def region(layout, cell, layer):
-    return db.Region(cell.begin_shapes_rec(layout.layer(*layer)))
-
-
 @pytest.mark.parametrize("cell", VARIANTS)
 def test_drawn_fingers_and_ports(cell, tmp_path):
     params = VARIANTS[cell]
     gds = tmp_path / f"{cell}.gds"
     mirror.build(params, cell, tmp_path / "magic", gds)
-    layout = db.Layout()
-    layout.read(str(gds))
-    top = layout.cell(cell)
-    assert top is not None
-
-    gates = (region(layout, top, POLY) & region(layout, top, DIFF)).merged()
-    assert gates.count() == len(params.devices())
-    drawn = sorted((round(polygon.bbox().width() * layout.dbu, 3), round(polygon.bbox().height() * layout.dbu, 3))
-                   for polygon in gates.each())
-    assert drawn == sorted((device.l, device.w) for device in params.devices())
-
-    labels = set()
-    for layer in (MET1_LABEL, MET1_PIN):
-        for shape in top.shapes(layout.layer(*layer)).each():
-            if shape.is_text():
-                labels.add(shape.text.string)
-    assert labels == set(MirrorParams.PORTS)
+    found = drawn.read(gds, cell)
+    assert found.gates == sorted((device.l, device.w) for device in params.devices())
+    assert found.labels == set(MirrorParams.PORTS)
 
 
 # simulations at tt, 27 C, 3.3 V

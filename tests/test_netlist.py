@@ -1,4 +1,3 @@
-import re
 import sys
 from pathlib import Path
 
@@ -11,46 +10,14 @@ from tumbleslew.netlist.__main__ import main
 from tumbleslew.params import COMPARATOR_PAIR, RING2_PFET, RING_NFET, PairParams
 from tumbleslew.sim import measure, ngspice
 
+from drawn import parse
+
 CASES = Path(__file__).parent / "cases"
 
 PAIRS = {
     "comparator": COMPARATOR_PAIR,
     "pfet": PairParams(device="pfet_g5v0d10v5", w=2.5, l=0.5, fingers=4, rows=1, dummies=2),
 }
-
-
-def cards(text):
-    """SPICE cards with continuations joined and comments dropped."""
-    joined = []
-    for line in text.splitlines():
-        line = line.strip()
-        if not line or line.startswith("*"):
-            continue
-        if line.startswith("+"):
-            joined[-1] += " " + line[1:].strip()
-        else:
-            joined.append(line)
-    return joined
-
-
-def parse(text):
-    """Subckt line and {instance: (nodes, model, params)} of a one-subckt netlist."""
-    subckt, instances, others = None, {}, []
-    for card in cards(text):
-        head = card.split()[0].lower()
-        if head == ".subckt":
-            assert subckt is None, "more than one .subckt"
-            subckt = card.split()
-        elif head.startswith("x"):
-            positional = card.split("=")[0].split()[:-1] if "=" in card else card.split()
-            name, *nodes, model = positional
-            params = dict(re.findall(r"(\w+)=('[^']*'|\S+)", card))
-            assert name not in instances, f"{name} twice"
-            instances[name] = (tuple(nodes), model, params)
-        elif head != ".ends":
-            others.append(card)
-    assert not others, f"cards outside the subcircuit: {others}"
-    return subckt, instances
 
 
 def expected_names(params):

@@ -1,10 +1,10 @@
 import json
 
-import klayout.db as db
 import pytest
 
-from tumbleslew.layout import pair, ring
-from tumbleslew.layout import magic, ringcheck
+import drawn
+
+from tumbleslew.layout import magic, pair, ring, ringcheck
 from tumbleslew.params import COMPARATOR_PAIR, RING2_PFET, RING_NFET, RingedDevice, RingParams
 
 
@@ -89,14 +89,9 @@ def test_drawn_rings_pass_the_ring_check(params, cell, tmp_path):
     assert [entry["net"] for entry in written["rings"]] == list(params.ring.nets)
     assert ringcheck.check(gds) == []
 
-    layout = db.Layout()
-    layout.read(str(gds))
-    top = layout.cell(cell)
-    labels = {shape.text.string for layer in ((68, 5), (68, 16))
-              for shape in top.shapes(layout.layer(*layer)).each() if shape.is_text()}
-    assert labels == set(params.ports)
-    gates = db.Region(top.begin_shapes_rec(layout.layer(66, 20))) & db.Region(top.begin_shapes_rec(layout.layer(65, 20)))
-    assert gates.merged().count() == params.fingers
+    found = drawn.read(gds, cell)
+    assert found.labels == set(params.ports)
+    assert found.gates == [(params.l, params.w)] * params.fingers
 
 
 def test_ring_around_the_pair(tmp_path):

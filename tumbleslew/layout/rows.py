@@ -181,14 +181,14 @@ def draw(cell, device, rows, ports, bulk="BULK", taps=True, order=()):
         out.rect("nwell", tap_x0 - WELL_GROW, -WELL_GROW, tap_x1 + WELL_GROW, y + WELL_GROW)
 
     # buses out to the columns, and the columns
+    left = min(row.strip_x(0) for _, row, _ in drawn) - STUB
+    right_end = -left
     for net, heights in buses.items():
         x = column_x[net]
-        stubs = [row.strip_x(0) - STUB for _, row, _ in drawn] + [-row.strip_x(0) + STUB for _, row, _ in drawn]
-        left, right_end = min(stubs), max(stubs)
         for height in heights:
             out.wire("m2", min(x, left), height, max(x, right_end), height, BUS)
             out.via1(x, height)
-    for index, net in enumerate(ports):
+    for net in ports:
         if net not in column_x:
             raise ValueError(f"ports: {net} is on no drawn finger or tap")
     for net, x in column_x.items():
