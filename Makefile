@@ -5,12 +5,12 @@ PYTHON := $(VENV)/bin/python
 SOURCES := $(shell find tumbleslew -name '*.py' -o -name '*.j2')
 export PYTHONPATH := $(CURDIR)
 
-CELLS := pair_cmp ring_nfet ring2_pfet mirror_bias
+CELLS := pair_cmp ring_nfet ring2_pfet mirror_bias legs_pfet follower_p
 RING_CELLS := ring_nfet ring2_pfet
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 LAYOUTS := $(CELLS:%=build/gds/%.gds)
 
-.PHONY: all venv netlists layouts ring-check test signoff clean pair-offset
+.PHONY: all venv netlists layouts ring-check test signoff clean pair-offset pictures crossings
 
 all: netlists layouts
 
@@ -46,3 +46,12 @@ clean:
 # The pair's offset at tt against the comparators' 8 mV design target, outside sign-off
 pair-offset: build/netlist/pair_cmp.spice
 	$(PYTHON) -m tumbleslew.sim.offset $< --limit 8
+
+# The datasheet's picture of every cell
+pictures: $(LAYOUTS)
+	mkdir -p doc/img
+	for cell in $(CELLS); do klayout -zz -r tumbleslew/layout/render.py -rd gds=build/gds/$$cell.gds -rd png=doc/img/$$cell.png || exit 1; done
+
+# Every bench of the library at the crossings, outside CI, on the extracted cells
+crossings: all
+	$(PYTHON) -m tumbleslew.sim.crossings signoff/primitives.toml pair_mc mirror legs follower --csv doc/crossings.csv -j 4

@@ -1,8 +1,9 @@
+import klayout.db as db
 import pytest
 
 import drawn
 
-from tumbleslew.layout import magic, pair
+from tumbleslew.layout import magic, pair, rows
 from tumbleslew.params import COMPARATOR_PAIR, PairParams
 
 VARIANTS = {
@@ -43,3 +44,21 @@ def test_magic_fails_loudly(tmp_path):
 def test_wire_must_be_straight():
     with pytest.raises(ValueError, match="not straight"):
         magic.Script("pair_x").wire("m1", 0, 0, 100, 100, 300)
+
+
+# The generator's own n-well makes a PMOS row's cell larger than its fingers, and the row must
+# still land with its gates where the stubs are drawn.
+@pytest.mark.parametrize("device", ["nfet_g5v0d10v5", "pfet_g5v0d10v5"])
+def test_gates_land_under_their_stubs(device, tmp_path):
+    spec = rows.FingerRow(2.0, 0.5, ("G",) * 3, ("S", "D", "S", "D"))
+    built = rows.draw("rowcheck", device, [spec], ("G", "S", "D", "B"), bulk="B")
+    gds = tmp_path / "rowcheck.gds"
+    magic.run(built.script, tmp_path / "magic", gds)
+    layout = db.Layout()
+    layout.read(str(gds))
+    top = layout.cell("rowcheck")
+    poly = db.Region(top.begin_shapes_rec(layout.layer(66, 20)))
+    diffusion = db.Region(top.begin_shapes_rec(layout.layer(65, 20)))
+    centres = sorted(gate.bbox().center().x for gate in (poly & diffusion).merged().each())
+    row = rows.Row(2000, 500, 3)
+    assert centres == [row.gate_x(finger) for finger in range(3)]

@@ -1,10 +1,12 @@
-"""The signed-off cells of the library: each one's parameter set and layout builder."""
+"""The signed-off cells of the library: each one's parameter set and layout builder, and variants of them."""
 
+import dataclasses
+import re
 from dataclasses import dataclass
 from typing import Any, Callable
 
-from tumbleslew.layout import mirror, pair, ring
-from tumbleslew.params import COMPARATOR_PAIR, MIRROR_BIAS, RING2_PFET, RING_NFET
+from tumbleslew.layout import follower, legs, mirror, pair, ring
+from tumbleslew.params import COMPARATOR_PAIR, FOLLOWER_P, LEGS_PFET, MIRROR_BIAS, RING2_PFET, RING_NFET
 
 
 @dataclass(frozen=True)
@@ -18,4 +20,59 @@ CELLS = {
     "ring_nfet": Cell(RING_NFET, ring.build_device),
     "ring2_pfet": Cell(RING2_PFET, ring.build_device),
     "mirror_bias": Cell(MIRROR_BIAS, mirror.build),
+    "legs_pfet": Cell(LEGS_PFET, legs.build),
+    "follower_p": Cell(FOLLOWER_P, follower.build),
 }
+
+CELL_NAME = re.compile(r"[A-Za-z][A-Za-z0-9_]*")
+
+
+def value(text):
+    """A value given on the command line: a whole number, a number, a tuple of them (2,3,4) or a word."""
+    if "," in text:
+        return tuple(value(item) for item in text.split(",") if item)
+    for kind in (int, float):
+        try:
+            return kind(text)
+        except ValueError:
+            pass
+    return text
+
+
+def settings(texts):
+    """NAME=VALUE strings as a dict of values."""
+    changes = {}
+    for text in texts:
+        name, equals, given = text.partition("=")
+        if not equals or not name.strip():
+            raise ValueError(f"set: {text!r} is not NAME=VALUE")
+        changes[name.strip()] = value(given.strip())
+    return changes
+
+
+def variant(params, changes):
+    """A parameter set with some fields changed; a name ring.NAME reaches the ring's own field."""
+    changes = dict(changes)
+    nested = {}
+    for name in [name for name in changes if "." in name]:
+        outer, inner = name.split(".", 1)
+        nested.setdefault(outer, {})[inner] = changes.pop(name)
+    for outer, fields in nested.items():
+        if not dataclasses.is_dataclass(getattr(params, outer, None)):
+            raise ValueError(f"{outer}: {type(params).__name__} has no parameter set of that name")
+        changes[outer] = variant(getattr(params, outer), fields)
+
+    known = {field.name for field in dataclasses.fields(params)}
+    for name in changes:
+        if name not in known:
+            raise ValueError(f"{name}: {type(params).__name__} has no such parameter "
+                             f"(it has {', '.join(sorted(known))})")
+    return dataclasses.replace(params, **changes)
+
+
+def chosen(cell, name=None, texts=()):
+    """The parameter set and cell name of a signed-off cell, or of a variant of it under a new name."""
+    name = name or cell
+    if not CELL_NAME.fullmatch(name):
+        raise ValueError(f"name: {name!r} is not a cell name")
+    return variant(CELLS[cell].params, settings(texts)), name

@@ -339,3 +339,176 @@ def _strung(fingers):
 # once 3 V stand across it, as the output cascode does at the bottom of the range.
 MIRROR_BIAS = MirrorParams(device="pfet_g5v0d10v5", w=2.0, l=14.0, input_units=2, output_units=2,
                            cascode_w=4.0, cascode_l=6.0, bias_w=0.7, bias_l=12.0, dummies=1)
+
+
+@dataclass(frozen=True)
+class FingerArray:
+    """Ratioed legs of one device size, interleaved in one row with a common source S.
+
+    A unit is two fingers of w x l that share their leg's drain between two source strips, and a
+    leg of weight k holds k units. The units run in a palindrome, so every leg's mean position is
+    the row's centre, which leaves room for one leg of odd weight in the middle. `dummies` fingers
+    close each end with their gates on B and both diffusions on S. Leg n has drain Dn and gate Gn.
+    """
+    device: str = "pfet_g5v0d10v5"
+    w: float = 4.0
+    l: float = 0.5
+    weights: tuple = (2, 3, 4)
+    dummies: int = 1
+
+    def __post_init__(self):
+        chosen = kit.device(self.device)
+        _number("w", self.w, chosen.w_min)
+        _number("l", self.l, chosen.l_min)
+        _count("dummies", self.dummies, 0)
+        if not isinstance(self.weights, tuple) or len(self.weights) < 2:
+            raise ValueError(f"weights: {self.weights!r} is not a tuple of two or more legs' weights")
+        for weight in self.weights:
+            _count("weights", weight, 1)
+        odd = [index + 1 for index, weight in enumerate(self.weights) if weight % 2]
+        if len(odd) > 1:
+            raise ValueError(f"weights: legs {', '.join(map(str, odd))} have odd weights, and only one leg can "
+                             "take the middle of the row; double every weight")
+
+    @property
+    def legs(self):
+        return len(self.weights)
+
+    @property
+    def ports(self):
+        legs = range(1, self.legs + 1)
+        return ("S", *(f"D{leg}" for leg in legs), *(f"G{leg}" for leg in legs), "B")
+
+    @property
+    def bulk(self):
+        return "B"
+
+    def order(self):
+        """The leg (1, 2, ...) of each unit along the row, left to right, as a palindrome."""
+        halves = {leg: weight // 2 for leg, weight in enumerate(self.weights, 1)}
+        slots = sorted(((index + 0.5) / count, leg) for leg, count in halves.items() for index in range(count))
+        left = [leg for _, leg in slots]
+        middle = [leg for leg, weight in enumerate(self.weights, 1) if weight % 2]
+        return left + middle + left[::-1]
+
+    def fingers(self):
+        """Every finger of the row, left to right."""
+        dummy = Finger("dummy", "S", "B", "S")
+        placed = [dummy] * self.dummies
+        for leg in self.order():
+            placed += [Finger(f"leg{leg}", f"D{leg}", f"G{leg}", "S")] * 2
+        return placed + [dummy] * self.dummies
+
+    def strips(self):
+        """The net of each diffusion strip, one more than the fingers: S outside every unit, its drain inside."""
+        strips = ["S"] * self.dummies
+        for leg in self.order():
+            strips += ["S", f"D{leg}"]
+        return tuple(strips + ["S"] * (self.dummies + 1))
+
+    def centroid(self, leg):
+        """Mean finger position of a leg, counted from the row's first finger."""
+        places = [index for index, finger in enumerate(self.fingers()) if finger.role == f"leg{leg}"]
+        return sum(places) / len(places)
+
+    def devices(self):
+        """One Instance a finger, dummies too, as the netlists write them."""
+        return [Instance(f"f{index}", self.device, finger.drain, finger.gate, finger.source, "B", self.w, self.l)
+                for index, finger in enumerate(self.fingers())]
+
+    def width(self, leg):
+        """Total gate width of a leg, um."""
+        return 2 * self.weights[leg - 1] * self.w
+
+
+# The output stage's placeholder array until the code study chooses the legs.
+LEGS_PFET = FingerArray(device="pfet_g5v0d10v5", w=4.0, l=0.5, weights=(2, 3, 4), dummies=1)
+
+
+POLARITIES = {"p": "pfet_g5v0d10v5", "n": "nfet_g5v0d10v5"}
+BULKS = ("source", "rail")
+
+
+@dataclass(frozen=True)
+class FollowerChain:
+    """A chain of source followers, each biased by a current source that mirrors the current sunk at BIAS.
+
+    A P chain's followers have their drains on VSS and their current sources on VDDIO, so it
+    settles near stages x (abs(Vthp) + Vov) above IN. An N chain is the mirror image, below IN.
+    With bulks to their sources, each P follower sits in its own n-well and each N follower in its
+    own p-well over deep n-well. With bulks to the rail they sit in the current sources' well, or on
+    the substrate. Each current source has `source_fingers` fingers against the reference's
+    `reference_fingers`, so each stage runs at that ratio of the BIAS current.
+    """
+    polarity: str = "p"
+    stages: int = 2
+    w: float = 4.0
+    l: float = 2.0
+    fingers: int = 1
+    bulk: str = "source"
+    source_w: float = 2.0
+    source_l: float = 14.0
+    source_fingers: int = 1
+    reference_fingers: int = 1
+
+    PORTS = ("IN", "OUT", "BIAS", "VDDIO", "VSS")
+
+    def __post_init__(self):
+        if self.polarity not in POLARITIES:
+            raise ValueError(f"polarity: {self.polarity!r} is not one of {', '.join(POLARITIES)}")
+        chosen = kit.device(self.device)
+        _count("stages", self.stages, 1)
+        _count("fingers", self.fingers, 1)
+        _count("source_fingers", self.source_fingers, 1)
+        _count("reference_fingers", self.reference_fingers, 1)
+        for name in ("w", "source_w"):
+            _number(name, getattr(self, name), chosen.w_min)
+        for name in ("l", "source_l"):
+            _number(name, getattr(self, name), chosen.l_min)
+        if self.bulk not in BULKS:
+            raise ValueError(f"bulk: {self.bulk!r} is not one of {', '.join(BULKS)}")
+
+    @property
+    def device(self):
+        return POLARITIES[self.polarity]
+
+    @property
+    def ports(self):
+        return self.PORTS
+
+    @property
+    def rails(self):
+        """The current sources' rail and the followers' drain rail."""
+        return ("VDDIO", "VSS") if self.polarity == "p" else ("VSS", "VDDIO")
+
+    @property
+    def ratio(self):
+        """Each stage's current over the BIAS current."""
+        return self.source_fingers / self.reference_fingers
+
+    def outputs(self):
+        """The output net of each stage, the last being OUT."""
+        return [f"s{stage}" for stage in range(1, self.stages)] + ["OUT"]
+
+    def devices(self):
+        """Followers (fs), current sources (cs) and the reference (ref), one Instance a finger."""
+        supply, drain = self.rails
+        found = []
+        gate = "IN"
+        for stage, output in enumerate(self.outputs(), 1):
+            bulk = output if self.bulk == "source" else supply
+            found += [Instance(f"fs{stage}f{finger}", self.device, drain, gate, output, bulk, self.w, self.l)
+                      for finger in range(self.fingers)]
+            found += [Instance(f"cs{stage}f{finger}", self.device, output, "BIAS", supply, supply,
+                               self.source_w, self.source_l)
+                      for finger in range(self.source_fingers)]
+            gate = output
+        found += [Instance(f"reff{finger}", self.device, "BIAS", "BIAS", supply, supply, self.source_w, self.source_l)
+                  for finger in range(self.reference_fingers)]
+        return found
+
+
+# The P sensor chain's shape at 1 uA: two 4/2 followers in their own n-wells, 2/14 current sources.
+# L = 2 um is a bin edge of the kit's model, where the two bins meet (tests/test_follower.py).
+FOLLOWER_P = FollowerChain(polarity="p", stages=2, w=4.0, l=2.0, fingers=1, bulk="source",
+                           source_w=2.0, source_l=14.0, source_fingers=1, reference_fingers=1)

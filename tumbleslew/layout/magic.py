@@ -101,6 +101,14 @@ class Script:
         self.add(f"getcell {cell}")
         self.cover(x0, y0, x0 + width, y0 + height)
 
+    def subcell(self, block, x, y):
+        """Another script's drawing as a subcell of this one, with the block's origin at (x, y)."""
+        self.add(f"load {block.cell}_hier -silent", *block.lines, f"load {self.cell}_hier -silent")
+        self.box(x, y, x, y)
+        self.add(f"getcell {block.cell}_hier child 0 0")
+        x0, y0, x1, y1 = block.extent
+        self.cover(x0 + x, y0 + y, x1 + x, y1 + y)
+
     def text(self, gds):
         """The whole script: draw, flatten into the top cell, write GDS and the .mag."""
         return "\n".join([

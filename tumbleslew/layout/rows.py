@@ -15,6 +15,10 @@ TAP_HEIGHT = 530
 CLEAR = 700
 WELL_GROW = 400
 
+# The generator draws a PMOS row's own n-well 0.18 um past its diffusion and poly, and Magic places a
+# cell by the corner of all that it holds, so a PMOS row goes down and left by that much.
+ROW_WELL = 180
+
 
 @dataclass(frozen=True)
 class Row:
@@ -71,10 +75,12 @@ class FingerRow:
 
 @dataclass
 class Drawn:
-    """A drawn block: its script, its extent in nm and the x of each net's metal1 column."""
+    """A drawn block: its script, its extent in nm, the x and y span of each net's metal1 column, and its n-well."""
     script: magic.Script
     extent: tuple
     columns: dict = field(default_factory=dict)
+    spans: dict = field(default_factory=dict)
+    well: tuple = None
 
 
 def draw_row(device, cell, row):
@@ -146,7 +152,8 @@ def draw(cell, device, rows, ports, bulk="BULK", taps=True, order=()):
             buses[net].append(y)
             y += BUS_PITCH
         y += -BUS_PITCH + BUS // 2 + CLEAR
-        out.place(name, -row.half_width, y, 2 * row.half_width, row.height)
+        margin = ROW_WELL if polarity == "p" else 0
+        out.place(name, -row.half_width - margin, y - margin, 2 * (row.half_width + margin), row.height + 2 * margin)
         centre = y + row.height // 2
         y += row.height + CLEAR + BUS // 2
         gate_bus = {}
@@ -177,8 +184,10 @@ def draw(cell, device, rows, ports, bulk="BULK", taps=True, order=()):
 
     for tap in tap_ys:
         out.tap_strip("p" if polarity == "n" else "n", tap_x0, tap_x1, tap)
+    well = None
     if polarity == "p":
-        out.rect("nwell", tap_x0 - WELL_GROW, -WELL_GROW, tap_x1 + WELL_GROW, y + WELL_GROW)
+        well = (tap_x0 - WELL_GROW, -WELL_GROW, tap_x1 + WELL_GROW, y + WELL_GROW)
+        out.rect("nwell", *well)
 
     # buses out to the columns, and the columns
     left = min(row.strip_x(0) for _, row, _ in drawn) - STUB
@@ -191,10 +200,12 @@ def draw(cell, device, rows, ports, bulk="BULK", taps=True, order=()):
     for net in ports:
         if net not in column_x:
             raise ValueError(f"ports: {net} is on no drawn finger or tap")
+    spans = {}
     for net, x in column_x.items():
         low, high = (tap_ys[0], tap_ys[-1]) if taps and net == bulk else (min(buses[net]), max(buses[net]) + 600)
         out.wire("m1", x, low, x, high, COLUMN)
+        spans[net] = (low, high)
         if net in ports:
             out.port(net, "metal1", x, low + 400, ports.index(net) + 1)
 
-    return Drawn(out, out.extent, column_x)
+    return Drawn(out, out.extent, column_x, spans, well)

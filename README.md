@@ -19,12 +19,12 @@ Netlists are written through Hdl21 and sky130-hdl21. Where Hdl21 can't be instal
 |---|---|
 | `tumbleslew/layout` | Magic Tcl writing, rows of fingers from Magic's own generators, guard rings, the ring check, the primitives' layouts |
 | `tumbleslew/netlist` | Hdl21 generators and the jinja2 fallback |
-| `tumbleslew/sim` | ngspice runner, log reading, offset statistics |
+| `tumbleslew/sim` | ngspice runner, log reading, offset statistics, hand calculations from the kit's model cards, the crossing runs |
 | `tumbleslew/cells.py` | the signed-off cells, each with its parameter set and layout builder |
 | `benches` | ngspice decks |
 | `signoff` | primitives.toml, the locked limits, and the open items in `pending` |
 | `tests` | pytest; own inputs in `tests/cases`, outside files in `tests/fixtures`, fault patches in `tests/faults` |
-| `doc` | sizing notes, the design review table, CI times |
+| `doc` | the library's datasheet, sizing notes, crossing runs, the design review table, CI times |
 
 GDS, extraction output and waveforms are written to `build/` and never committed.
 
@@ -36,11 +36,16 @@ GDS, extraction output and waveforms are written to `build/` and never committed
 | `ring_nfet` | single guard ring (p+ tap to VSS) around an nfet_g5v0d10v5 | device W 5 um, L 1 um, 2 fingers; ring 0.53 um wide, 1 um clear of the device, contacts at most 1 um apart |
 | `mirror_bias` | wide-swing cascoded mirror of pfet_g5v0d10v5 with its own cascode bias device, for the sensor bias | 1:1 at 1 uA; mirror 4 fingers a side of W 2 um, L 14 um, interleaved M1 M2 M2 M1; cascodes 4 fingers of W 4 um, L 6 um; bias device 2 fingers of W 0.7 um, L 12 um; 1 dummy at each row end |
 | `ring2_pfet` | double guard ring (p+ tap to VSS inside an n+ tap in n-well to VDDIO) around a pfet_g5v0d10v5 in its own n-well | as `ring_nfet`, with the n-well tapped to B |
+| `legs_pfet` | interdigitated finger array of pfet_g5v0d10v5 with three ratioed legs, a placeholder for the output stage | fingers of W 4 um, L 0.5 um; weights 2:3:4 (4, 6 and 8 fingers); 1 dummy at each end |
+| `follower_p` | two-stage P source-follower chain with its current sources, the P sensor's shape | followers W 4 um, L 2 um, bulks to their sources in their own n-wells; current sources and reference W 2 um, L 14 um; 1 uA a stage |
 
-Every cell is drawn and netlisted by name:
+Every cell is drawn and netlisted by name, and a variant of it by a new name with some parameters changed:
 
     python -m tumbleslew.layout CELL build/gds/CELL.gds
     python -m tumbleslew.netlist CELL build/netlist/CELL.spice
+    python -m tumbleslew.layout legs_pfet build/gds/legs_x.gds --name legs_x --set w=5 --set weights=2,4,4
+
+`doc/primitives.md` is the library's datasheet: every primitive's parameters with their units and legal values, its ports, a picture of each signed-off cell (`make pictures` draws them with `klayout -zz`), and the figures of the release run. `make crossings` runs every bench at the crossings outside CI, and `doc/crossings.md` gives the results.
 
 ### Guard rings
 
@@ -52,6 +57,14 @@ Every built ring is written beside its GDS in `build/gds/CELL.rings.json` (name,
     python -m tumbleslew.layout.ringcheck build/gds/ring_nfet.gds build/gds/ring2_pfet.gds
 
 It holds each ring to three things: the tap diffusion of its kind covers the whole centreline and encloses the ring's box (one closed loop), the licons on the tap and the mcons on its li1 are no further than 2 um apart along the centreline, and the tap's net (tap, licon, li1, mcon, metal1, via1, metal2, with their labels) carries the ring's net name and no other. The planted fault `ring_gap` (`tests/faults/ring_gap.patch`) leaves one tap segment out of every ring, and signoff's faults check requires `make ring-check` to fail on it with `tap diffusion open`.
+
+### Finger array
+
+`FingerArray` sets the device, the finger's W and L, the whole-number weight of each leg and the dummies at each end. A leg of weight k holds k units of two fingers around the leg's own drain, and the units run as a palindrome (3 1 2 3 2 3 2 1 3 for 2:3:4), so every leg's centroid is the middle of the row. At most one weight may be odd, because only one leg can take the middle. Ports are S, D1 to Dn, G1 to Gn and B. The `legs` bench (`benches/legs.sp`) holds every gate and drain at VDDIO / 2 with S and B at VDDIO, and prints `ratio_error_pct`, the largest error of any leg's current a unit of weight against the mean. signoff extracts this cell with wire resistance, since the error comes from the voltage drops along the buses.
+
+### Follower chain
+
+`FollowerChain` sets the polarity (p or n), the stage count, the followers' W, L and fingers, their bulks (to their own sources, or to the rail), and the size and fingers of the current sources and of the diode-connected reference that they mirror. With bulks to their sources, P followers sit in their own n-wells and N followers in their own p-wells over deep n-well. Sink the bias current from BIAS (source it for an N chain). Ports are IN, OUT, BIAS, VDDIO and VSS. The `follower` bench (`benches/follower.sp`) starts the chain from VDDIO, drops IN to VSS and prints the settled output `out_v`, and `tests/test_follower.py` compares it at tt with 2 x (abs(Vthp) + Vov) from the kit's model card.
 
 ### Cascoded mirror
 
