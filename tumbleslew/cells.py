@@ -76,3 +76,20 @@ def chosen(cell, name=None, texts=()):
     if not CELL_NAME.fullmatch(name):
         raise ValueError(f"name: {name!r} is not a cell name")
     return variant(CELLS[cell].params, settings(texts)), name
+
+
+def add_arguments(parser):
+    """The command line's cell and its variant options."""
+    parser.add_argument("cell", choices=sorted(CELLS))
+    parser.add_argument("out")
+    parser.add_argument("--name", help="cell name of a variant (default: CELL)")
+    parser.add_argument("--set", action="append", default=[], metavar="NAME=VALUE",
+                        help="change a parameter, such as w=5, weights=2,4,4 or ring.kind=double")
+
+
+def from_arguments(parser, arguments):
+    """The parameter set and cell name that the command line asks for; a bad one stops the command."""
+    try:
+        return chosen(arguments.cell, arguments.name, arguments.set)
+    except ValueError as error:
+        parser.error(str(error))

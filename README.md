@@ -81,4 +81,6 @@ The pair is drawn from `PairParams` in `tumbleslew/params.py` (device nfet_g5v0d
 
 ## History
 
-No release has been cut yet.
+| Release | Commit | Date | Contents | Verdict |
+|---|---|---|---|---|
+| 1 | 9bc6121 | 2026-12-21 | the primitive library: pair_cmp, ring_nfet, ring2_pfet, mirror_bias, legs_pfet and follower_p, with the ring check and the ring_gap fault | `SIGNOFF PASS primitives` from `signoff run signoff/primitives.toml --release`, on a clean clone of the commit (lock, drc, lvs, pex, spec and faults passed; lef, rebuilt and goals not applicable) |

@@ -6,24 +6,26 @@ CI must finish within 60 minutes on a 2-core machine, which leaves about 80 CPU-
 |---|---|---|---|---|---|
 | `pair_mc`, extracted pair at tt | 40 samples | 0.4 s | 0.3 | `chip`, 2 cores, 2026-12-20 | `signoff run signoff/primitives.toml` (spec check: 8.4 s for all 40) |
 | `mirror`, extracted mirror at the five primitives corners | 5 | 0.6 s | 0.05 | `chip`, 8 cores, 2026-12-21 | `signoff sim signoff/primitives.toml mirror --corner NAME` (ngspice 0.5 to 0.65 s; 4.3 s for one corner with signoff's own steps) |
-| spec check, `pair_mc` and `mirror` together | 45 | | 0.7 | `chip`, 2 cores, 2026-12-21 | `taskset -c 0,1 bash .ci/run` (22 s) |
+| `legs`, extracted array with wire resistance at the five primitives corners | 5 | 0.75 s | 0.06 | `chip`, 8 cores, 2026-12-21 | ngspice alone on signoff's deck at tt (`signoff sim signoff/primitives.toml legs --corner tt` takes 4.4 s with signoff's own steps) |
+| `follower`, extracted chain at the five primitives corners | 5 | 0.7 s | 0.06 | `chip`, 8 cores, 2026-12-21 | ngspice alone on signoff's deck at tt (3.2 s with signoff's own steps) |
+| spec check, `pair_mc`, `mirror`, `legs` and `follower` together | 55 | | 0.8 | `chip`, 2 cores, 2026-12-21 | `taskset -c 0,1 bash .ci/run` (24 s) |
 | faults check, `ring_gap` | 1 | 5 s | 0.08 | `chip`, 2 cores, 2026-12-21 | `taskset -c 0,1 bash .ci/run` (rebuilds both ring GDS and runs the ring check) |
 | ring check, `ring_nfet` and `ring2_pfet` | 2 GDS | 0.2 s | 0.01 | `chip`, 8 cores, 2026-12-21 | `make ring-check` (0.4 s) |
 | Pelgrom test, schematic pair at tt | 40 samples | 0.4 s | 0.3 | `chip`, 2 cores, 2026-12-20 | `python -m pytest tests/test_pelgrom.py` (about 9 s with 2 workers) |
 | mirror mismatch test, schematic mirror at tt | 40 samples | 0.6 s | 0.4 | `chip`, 8 cores, 2026-12-21 | `python -m pytest tests/test_mirror.py` (12 s of its 18 s, with 2 workers) |
-| all tests | 140 | | 0.7 | `chip`, 2 cores, 2026-12-21 | `make test` in `.ci/run` (42 s for pytest) |
-| `.ci/run`, whole, wall time | 1 | 149 s | 5.0 | `chip`, 2 cores, 2026-12-21 | `taskset -c 0,1 bash .ci/run` on a clean clone, empty HOME |
+| all tests | 227 | | 0.7 | `chip`, 2 cores, 2026-12-21 | `make test` in `.ci/run` (42 s for pytest) |
+| `.ci/run`, whole, wall time | 1 | 146 s | 4.9 | `chip`, 2 cores, 2026-12-21 | `taskset -c 0,1 bash .ci/run` on a clean clone of 9bc6121, empty HOME |
 
 Two cores were had by pinning the run to cores 0 and 1 of an 8-core machine with `taskset`.
 
 ## Budget
 
-The remaining runs are budgeted as below. Apart from the pair's runs, none of them is built yet, and a row moves to the table above once its bench is measured.
+The remaining runs are budgeted as below. Apart from the primitives' runs, none of them is built yet, and a row moves to the table above once its bench is measured.
 
 | Runs | Count | Budget a run | CPU-minutes | Status |
 |---|---|---|---|---|
 | slew, whole calibration | 45 | 45 s | 34 | not built |
 | sense, including code_yield samples | 205 | 6 s | 21 | not built |
 | offset and offset_n, 40 samples at 5 corners | 400 | 2 s | 13 | not built |
-| static, power_up, faults, primitives | about 60 | | 10 | not built, except the pair's, the mirror's and the ring fault's runs above |
+| static, power_up, faults, primitives | about 60 | | 10 | the primitives' runs and the ring fault are built and measured above; static, power_up and the driver's faults are not built |
 | Total | | | 78 | |
