@@ -45,7 +45,7 @@ clean:
 
 # The pair's offset at tt against the comparators' 8 mV design target, outside sign-off
 pair-offset: build/netlist/pair_cmp.spice
-	$(PYTHON) -m tumbleslew.sim.offset $< --limit 8
+	$(PYTHON) -m tumbleslew.sim.offset $<
 
 # The datasheet's picture of every cell
 pictures: $(LAYOUTS)

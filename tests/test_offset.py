@@ -15,18 +15,26 @@ def samples(mean, sigma, count=40):
 
 
 @pytest.mark.parametrize("mean, sigma, passed, worst", [
-    (1.0, 14.01 / 3, False, 15.01),
-    (-1.0, 14.01 / 3, False, -15.01),
-    (1.0, 13.99 / 3, True, 14.99),
-    (-1.0, 13.99 / 3, True, -14.99),
-    (16.0, 0.1, False, 16.3),
-    (-16.0, 0.1, False, -16.3),
+    (1.0, 7.01 / 3, False, 8.01),
+    (-1.0, 7.01 / 3, False, -8.01),
+    (1.0, 6.99 / 3, True, 7.99),
+    (-1.0, 6.99 / 3, True, -7.99),
+    (2.0, 1.0, True, 5.0),
+    (-2.0, 1.0, True, -5.0),
+    (9.0, 0.1, False, 9.3),
+    (-9.0, 0.1, False, -9.3),
 ])
 def test_judge(mean, sigma, passed, worst):
     verdict = offset.judge(samples(mean, sigma))
     assert verdict.passed is passed
     assert verdict.worst_mv == pytest.approx(worst)
-    assert (verdict.limit_name, verdict.limit_mv) == ("pair_offset", 15.0)
+    assert (verdict.target_name, verdict.target_mv) == ("design target", 8.0)
+
+
+@pytest.mark.parametrize("values", [[1.0], [1.0, float("nan"), 2.0], [[1.0, 2.0], [3.0, 4.0]]])
+def test_judge_refuses_bad_samples(values):
+    with pytest.raises(ValueError):
+        offset.judge(values)
 
 
 def test_reads_offset():
@@ -69,10 +77,21 @@ def test_library_section_missing(tmp_path):
         list(ngspice.section_cards(tmp_path / "sky130.lib.spice", "tt"))
 
 
-@pytest.mark.parametrize("limit, code, word", [(15, 0, "pair_offset: met"), (3.5, 1, "design target: missed")])
-def test_command_line(limit, code, word, monkeypatch, capsys, tmp_path):
-    monkeypatch.setattr(offset, "run_samples", lambda *args, **kwargs: list(samples(0.5, 1.2)))
-    assert offset.main([str(tmp_path / "pair_cmp.spice"), "--limit", str(limit), "--folder", str(tmp_path)]) == code
+@pytest.mark.parametrize("mean, code, word", [(0.5, 0, "design target: met at +/- 8 mV"),
+                                              (4.5, 1, "design target: missed at +/- 8 mV")])
+def test_command_line(mean, code, word, monkeypatch, capsys, tmp_path):
+    monkeypatch.setattr(offset, "run_samples", lambda *args, **kwargs: list(samples(mean, 1.2)))
+    assert offset.main([str(tmp_path / "pair_cmp.spice"), "--folder", str(tmp_path)]) == code
     printed = capsys.readouterr().out
     assert word in printed
-    assert "high_mv = 4.1000" in printed
+    assert f"high_mv = {mean + 3.6:.4f}" in printed
+
+
+@pytest.mark.parametrize("case", ["nan", "double_point", "failed", "missing", "twice"])
+def test_command_line_fails_on_bad_output(case, monkeypatch, tmp_path):
+    log = (CASES / f"offset_{case}.txt").read_text()
+    monkeypatch.setattr(offset.ngspice, "run", lambda *args, **kwargs: log)
+    monkeypatch.setattr(offset.ngspice, "header", lambda *args, **kwargs: "* header\n")
+    with pytest.raises(measure.MeasureError):
+        offset.main([str(tmp_path / "pair_cmp.spice"), "--samples", "3", "--workers", "1",
+                     "--folder", str(tmp_path)])

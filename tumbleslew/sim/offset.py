@@ -12,8 +12,8 @@ from tumbleslew import kit
 from tumbleslew.sim import measure, ngspice
 
 BENCH = Path(__file__).resolve().parents[2] / "benches" / "pair_mc.sp"
-LIMIT_MV = 15.0
-LIMIT_NAME = "pair_offset"
+TARGET_MV = 8.0
+TARGET_NAME = "design target"
 
 
 @dataclass(frozen=True)
@@ -33,8 +33,8 @@ class Statistics:
 
 @dataclass(frozen=True)
 class Verdict:
-    limit_name: str
-    limit_mv: float
+    target_name: str
+    target_mv: float
     statistics: Statistics
     worst_mv: float
     passed: bool
@@ -50,12 +50,12 @@ def statistics(samples):
     return Statistics(int(values.size), float(values.mean()), float(values.std(ddof=1)))
 
 
-def judge(samples, limit_mv=LIMIT_MV, limit_name=LIMIT_NAME):
-    """Mean - 3 sigma and mean + 3 sigma must both lie within +/- limit_mv."""
+def judge(samples):
+    """Mean - 3 sigma and mean + 3 sigma must both lie within the comparators' design target."""
     result = statistics(samples)
     worst = result.high if abs(result.high) >= abs(result.low) else result.low
-    passed = -limit_mv <= result.low and result.high <= limit_mv
-    return Verdict(limit_name, float(limit_mv), result, worst, passed)
+    passed = -TARGET_MV <= result.low and result.high <= TARGET_MV
+    return Verdict(TARGET_NAME, TARGET_MV, result, worst, passed)
 
 
 def kit_avt(device="nfet_g5v0d10v5", models=None):
@@ -103,16 +103,16 @@ def main(argv=None):
     from tumbleslew.params import COMPARATOR_PAIR
 
     parser = argparse.ArgumentParser(prog="python -m tumbleslew.sim.offset",
-                                     description="Monte Carlo offset of the comparator pair at tt, against a limit")
+                                     description="Monte Carlo offset of the comparator pair at tt, "
+                                                 f"against the comparators' {TARGET_MV:g} mV design target")
     parser.add_argument("netlist", type=Path)
     parser.add_argument("--samples", type=int, default=40)
     parser.add_argument("--workers", type=int, default=2)
-    parser.add_argument("--limit", type=float, default=LIMIT_MV, help="+/- mV for mean +/- 3 sigma")
     parser.add_argument("--folder", type=Path, default=Path("build/offset"))
     args = parser.parse_args(argv)
 
     samples = run_samples(args.netlist, args.folder, count=args.samples, workers=args.workers)
-    verdict = judge(samples, args.limit, "pair_offset" if args.limit == LIMIT_MV else "design target")
+    verdict = judge(samples)
     result = verdict.statistics
     print(f"samples = {result.count}")
     print(f"mean_mv = {result.mean:.4f}")
@@ -120,7 +120,8 @@ def main(argv=None):
     print(f"pelgrom_sigma_mv = {pelgrom_sigma_mv(COMPARATOR_PAIR):.4f}")
     print(f"low_mv = {result.low:.4f}")
     print(f"high_mv = {result.high:.4f}")
-    print(f"{verdict.limit_name}: {'met' if verdict.passed else 'missed'} at +/- {verdict.limit_mv} mV, worst {verdict.worst_mv:.4f} mV")
+    print(f"{verdict.target_name}: {'met' if verdict.passed else 'missed'} at +/- {verdict.target_mv:g} mV, "
+          f"worst {verdict.worst_mv:.4f} mV")
     return 0 if verdict.passed else 1
 
 

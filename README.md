@@ -77,7 +77,7 @@ The pair is drawn from `PairParams` in `tumbleslew/params.py` (device nfet_g5v0d
     python -m tumbleslew.layout pair_cmp build/gds/pair_cmp.gds
     python -m tumbleslew.netlist pair_cmp build/netlist/pair_cmp.spice
 
-`doc/pair_sizing.md` sizes the pair from the kit's mismatch parameters. `make pair-offset` runs the pair's offset bench over 40 seeds at tt on the schematic and holds mean +/- 3 sigma to the comparators' 8 mV design target, tighter than the 15 mV that sign-off holds it to.
+`doc/pair_sizing.md` sizes the pair from the kit's mismatch parameters. `make pair-offset` runs the pair's offset bench over 40 seeds at tt on the schematic and holds mean +/- 3 sigma to the comparators' 8 mV design target, and to nothing else. The specification's 15 mV for the pair is held by signoff alone, on the extracted layout.
 
 ## History
 

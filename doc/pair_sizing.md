@@ -1,6 +1,6 @@
 # Comparator pair sizing
 
-The comparators that read pout, TVout and the PTAT voltage are built on one NMOS differential pair, `COMPARATOR_PAIR` in `tumbleslew/params.py`. It has nfet_g5v0d10v5 fingers of W = 5 um and L = 2 um, 8 fingers a side on 2 rows in common centroid, and one dummy finger at each row end. Its offset has to fit inside the comparators' design target of 8 mV at 3 sigma. That target is tighter than the 15 mV of the locked row pair_offset, because the N reading's half gap of 17 mV cannot hold a 15 mV comparator (Slew-compensated output driver and layout primitives, section Sensing).
+The comparators that read pout, TVout and the PTAT voltage are built on one NMOS differential pair, `COMPARATOR_PAIR` in `tumbleslew/params.py`. It has nfet_g5v0d10v5 fingers of W = 5 um and L = 2 um, 8 fingers a side on 2 rows in common centroid, and one dummy finger at each row end. Its offset has to fit inside the comparators' design target of 8 mV at 3 sigma. That target is tighter than the specification's 15 mV for the pair, because the N reading's half gap of 17 mV cannot hold a 15 mV comparator (Slew-compensated output driver and layout primitives, section Sensing).
 
 ## Mismatch in the kit
 
@@ -22,7 +22,7 @@ With n fingers a side, each drawn on its own, the input offset of the pair has
 | sigma, Pelgrom | 1.30 mV |
 | 3 sigma, Pelgrom | 3.89 mV |
 | 3 sigma, comparators' design target | 8 mV |
-| mean +/- 3 sigma, locked row pair_offset | within +/- 15 mV |
+| mean +/- 3 sigma, specification (held by signoff) | within +/- 15 mV |
 | Monte Carlo at tt, 40 seeds: mean and sigma | -0.20 mV, 1.27 mV |
 | Monte Carlo mean - 3 sigma and mean + 3 sigma | -4.01 mV, 3.61 mV |
 
@@ -42,4 +42,8 @@ We checked this with the same testbench and seeds 1 to 40. One instance of m = 8
 
 The run of `python -m pytest tests/test_pelgrom.py` on 2026-12-20 gave a sigma of 1.27 mV, 0.98 times the estimate, and a mean of -0.20 mV. With the model library's `tt_mm` section written out as includes (ngspice reads a `.lib` card far more slowly), a sample takes about 0.4 s and the test about 9 s with 2 workers.
 
-signoff's own run of the bench on the extracted layout (`signoff run signoff/primitives.toml`, 2026-12-20) gave mean - 3 sigma = -4.06 mV and mean + 3 sigma = 3.60 mV over its 40 samples. Our runner on the same extracted netlist and seeds 1 to 40 gave the same two figures, and a sigma of 1.28 mV. The layout's 20 devices each keep their own draw, so extraction leaves the offset where the schematic puts it.
+## Who holds which limit
+
+`make pair-offset` runs `python -m tumbleslew.sim.offset` on the schematic netlist at tt over seeds 1 to 40 and holds mean - 3 sigma and mean + 3 sigma to the comparators' design target of +/- 8 mV. It has no other limit. It exits with 1 when the target is missed and fails outright when a sample's ngspice output is missing or cannot be read.
+
+The specification's 15 mV is held by signoff alone, which runs the same bench on the extracted pair. Its run of `signoff run signoff/primitives.toml` on 2026-12-20 gave mean - 3 sigma = -4.06 mV and mean + 3 sigma = 3.60 mV over its 40 samples.
