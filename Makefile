@@ -1,4 +1,4 @@
-# Every view of the primitive library, its tests and its sign-off.
+# Every view of the primitive library and of the driver's blocks, their tests and their sign-off.
 
 VENV := .venv
 PYTHON := $(VENV)/bin/python
@@ -6,8 +6,10 @@ SOURCES := $(shell find tumbleslew -name '*.py' -o -name '*.j2')
 export PYTHONPATH := $(CURDIR)
 
 CELLS := pair_cmp ring_nfet ring2_pfet mirror_bias legs_pfet follower_p
+# driver blocks drawn so far, as schematics only
+DRIVER_CELLS := bias_gen ref_ladder
 RING_CELLS := ring_nfet ring2_pfet
-NETLISTS := $(CELLS:%=build/netlist/%.spice)
+NETLISTS := $(CELLS:%=build/netlist/%.spice) $(DRIVER_CELLS:%=build/netlist/%.spice)
 LAYOUTS := $(CELLS:%=build/gds/%.gds)
 
 .PHONY: all venv netlists layouts ring-check test signoff clean pair-offset pictures crossings
@@ -39,6 +41,7 @@ test: all ring-check
 
 signoff: all ring-check
 	signoff run signoff/primitives.toml
+	signoff run signoff/driver.toml
 
 clean:
 	rm -rf build
@@ -52,6 +55,9 @@ pictures: $(LAYOUTS)
 	mkdir -p doc/img
 	for cell in $(CELLS); do klayout -zz -r tumbleslew/layout/render.py -rd gds=build/gds/$$cell.gds -rd png=doc/img/$$cell.png || exit 1; done
 
-# Every bench of the library at the crossings, outside CI, on the extracted cells
+# Every bench of the library at the crossings, outside CI, on the extracted cells, and the driver's
+# blocks with each process against the resistor corners that the lock does not pair it with
 crossings: all
 	$(PYTHON) -m tumbleslew.sim.crossings signoff/primitives.toml pair_mc mirror legs follower --csv doc/crossings.csv -j 4
+	$(PYTHON) -m tumbleslew.sim.crossings signoff/driver.toml bias ladder --resistors --supply vddio \
+		--csv doc/crossings_driver.csv -j 6

@@ -23,9 +23,14 @@ fails, the fix we took and the test or run that covers it.
      - high
      - The reset is a pulse in the first CLK cycle after CAL, with the bias
        on. Power-down switches off only the current sources.
-     - Covered when the sensors and the decider are built, by the static
-       bench before and after a calibration and a test that the reset is
-       low in idle.
+     - The bias generator's side is covered now. Its power-down switches
+       off only current sources (``bias_gen``, ``doc/bias_ladder.md``),
+       the ``bias`` bench restarts it after a power-down at the 45 points
+       (row bias_start) and reads its powered-down VDDIO current (row
+       sensing_idle_bias), and the ladder's switch-off current is row
+       sensing_idle_ladder. The chains' side is covered when the sensors
+       and the decider are built, by the static bench before and after a
+       calibration and a test that the reset is low in idle.
    * - R2
      - Controls into VDDIO gates come from VDD without an up-shifter
      - At tt, 27 C, 3.3 V after calibration the ladder switch driven to
@@ -109,12 +114,17 @@ fails, the fix we took and the test or run that covers it.
        fs. It moves 27 to 35 K per 10 % of supply, and its 3 sigma error of
        about 70 mV (15 K) misclassifies 9 % of samples at two grid points.
      - medium
-     - The PTAT voltage runs from at least 1.45 V at -40 C to at most
-       VDDIO - 0.45 V at 125 C, with under 40 mV of error at 3 sigma. The
-       code study counts a wrong class at a boundary as one code step. The
-       kit's pnp bandgap is a fixed kit cell and is not used.
-     - Covered when the bias generator and the sense bench are built, by
-       the sense bench's margins and the code study.
+     - A PMOS-input comparator reads the PTAT voltage, placed near 0.9 V
+       at 27 C, with under 40 mV of error at 3 sigma. The code study counts
+       a wrong class at a boundary as one code step. The kit's pnp bandgap
+       is a fixed kit cell and is not used.
+     - The voltage's range is covered now by the ``bias`` bench on the
+       schematic at the 45 points, rows ptat_low (0.55 V) and ptat_high
+       (1.30 V): 0.7035 to 1.2093 V. Its 3 sigma of 35.0 mV is from a
+       40-sample run of the same bench at tt, and its value at tt, 27 C is
+       held to n (kT/q) ln(K) R2/R1 in ``tests/test_bias.py``
+       (``doc/bias_ladder.md``). The comparator's input margins are covered
+       when the sense bench and the code study are written.
    * - R9
      - The N comparator's offset had no locked row
      - The lock read only offset.offset_mv, so the PMOS-input N comparator
@@ -142,8 +152,8 @@ fails, the fix we took and the test or run that covers it.
        than its process spread of 0.34 V at 27 C, so a hot die loses legs
        when it is weakest.
      - high (our rating; the review rates only R1 to R9)
-     - A fourth comparator reads the bias generator's PTAT voltage (about
-       1.87 V at 27 C, +6.2 mV/K), and the table corrects the P and N
+     - A fourth comparator reads the bias generator's PTAT voltage (0.907 V
+       at 27 C, about +2.96 mV/K), and the table corrects the P and N
        classes for temperature.
      - Covered when the bias generator and the temperature comparator are
        built, by the code study over the whole grid and the slew bench at
@@ -182,7 +192,11 @@ plan before the sense study").
      - medium
      - tt, sf and fs at both resistor corners in the sense and code studies,
        with a resistor term in the budget.
-     - Covered when the sense study and the code study are written.
+     - The bias generator and the ladder are covered now: both benches ran
+       with tt, sf and fs at both resistor corners, ss with low and ff
+       with high resistance, at every temperature and VDDIO of the grid
+       (``make crossings``, ``doc/crossings.md``). The readings are covered
+       when the sense study and the code study are written.
    * - S3
      - The temperature comparator was moved to the offset_n row.
      - medium

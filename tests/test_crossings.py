@@ -46,6 +46,21 @@ def test_point_is_read(fake_signoff, tmp_path):
     assert list(csv.DictReader(lines[1:]))[0]["value"] == "-4.0502"
 
 
+def test_missed_row_is_a_finding(fake_signoff, tmp_path):
+    fake_signoff.setenv("FAKE_TABLE", str(CASES / "table_missed.md"))
+    fake_signoff.setenv("FAKE_EXIT", "1")
+    rows = crossings.run_point("signoff/primitives.toml", "mirror", "ss_hot", -40, 2.97, tmp_path)
+    assert [row["status"] for row in rows] == ["missed on the schematic"]
+
+
+@pytest.mark.parametrize("table, code", [("table_pair.md", "1"), ("table_missed.md", "2")])
+def test_exit_without_a_missed_row_fails(fake_signoff, tmp_path, table, code):
+    fake_signoff.setenv("FAKE_TABLE", str(CASES / table))
+    fake_signoff.setenv("FAKE_EXIT", code)
+    with pytest.raises(crossings.CrossingError, match=f"exited with {code}"):
+        crossings.run_point("signoff/primitives.toml", "mirror", "ss_hot", -40, 2.97, tmp_path)
+
+
 @pytest.mark.parametrize("variable, value, message", [
     ("FAKE_EXIT", "1", "exited with 1"),
     ("FAKE_LINES", "0", "found 0"),
@@ -61,3 +76,36 @@ def test_missing_table_fails(fake_signoff, tmp_path):
     fake_signoff.setenv("FAKE_TABLE", str(CASES / "table_missing.md"))
     with pytest.raises(crossings.CrossingError):
         crossings.run_point("signoff/primitives.toml", "mirror", "ss_hot", -40, 2.97, tmp_path)
+
+
+def test_resistor_corners_copy_their_process(tmp_path):
+    limits = tmp_path / "limits.toml"
+    limits.write_text('kind = "analog"\n\n[[corner]]\nname = "tt"\nprocess = "tt"\nvdd = 1.8\ntemp = 27\n'
+                      'params = {vddio = 3.3, pspeed = 0}\n\n'
+                      + "".join(f'[[corner]]\nname = "{name}"\nprocess = "{name}"\nvdd = 1.8\ntemp = 27\n\n'
+                                for name in ("ss", "ff", "sf", "fs")))
+    config = tmp_path / "block.toml"
+    config.write_text(f'include = "{limits}"\n')
+    names = crossings.resistor_config(config, tmp_path / "out" / "block-resistors.toml")
+    assert names == ["tt_rhigh", "tt_rlow", "sf_rhigh", "sf_rlow", "fs_rhigh", "fs_rlow", "ss_rlow", "ff_rhigh"]
+    written = crossings.corners(tmp_path / "out" / "block-resistors.toml")
+    assert written["tt_rlow"] == {"name": "tt_rlow", "process": "tt", "vdd": 1.8, "temp": 27,
+                                  "params": {"vddio": 3.3, "pspeed": 0}, "res": "low", "cap": "low"}
+    assert written["ff_rhigh"]["res"] == "high" and written["ff_rhigh"]["process"] == "ff"
+
+
+def test_resistor_corners_need_every_process(tmp_path):
+    config = tmp_path / "block.toml"
+    config.write_text('[[corner]]\nname = "tt"\nprocess = "tt"\n')
+    with pytest.raises(crossings.CrossingError, match="no corner sf"):
+        crossings.resistor_config(config, tmp_path / "out.toml")
+    with pytest.raises(crossings.CrossingError, match="does not exist"):
+        crossings.corners(tmp_path / "nothing.toml")
+    (tmp_path / "garbled.toml").write_text("[[corner]\n")
+    with pytest.raises(crossings.CrossingError):
+        crossings.corners(tmp_path / "garbled.toml")
+
+
+def test_supply_name_reaches_the_command():
+    assert crossings.command("c.toml", "bias", "tt_rhigh", -40, 2.97, "out", supply="vddio")[6:10] == [
+        "--at", "temp=-40", "--at", "vddio=2.97"]

@@ -1,10 +1,12 @@
-"""The signed-off cells of the library: each one's parameter set and layout builder, and variants of them."""
+"""The cells of the library and of the driver: each one's parameter set and layout builder, and variants of them."""
 
 import dataclasses
 import re
 from dataclasses import dataclass
 from typing import Any, Callable
 
+from tumbleslew.driver.bias import BIAS_GEN
+from tumbleslew.driver.ladder import REF_LADDER
 from tumbleslew.layout import follower, legs, mirror, pair, ring
 from tumbleslew.params import COMPARATOR_PAIR, FOLLOWER_P, LEGS_PFET, MIRROR_BIAS, RING2_PFET, RING_NFET
 
@@ -22,6 +24,9 @@ CELLS = {
     "mirror_bias": Cell(MIRROR_BIAS, mirror.build),
     "legs_pfet": Cell(LEGS_PFET, legs.build),
     "follower_p": Cell(FOLLOWER_P, follower.build),
+    # driver blocks on schematics; their layouts come with the sensor chains'
+    "bias_gen": Cell(BIAS_GEN, None),
+    "ref_ladder": Cell(REF_LADDER, None),
 }
 
 CELL_NAME = re.compile(r"[A-Za-z][A-Za-z0-9_]*")

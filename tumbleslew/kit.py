@@ -23,6 +23,22 @@ DEVICES = {
 }
 
 
+@dataclass(frozen=True)
+class ResistorDevice:
+    name: str
+    widths: tuple
+    l_min: float
+
+
+# Magic extracts high_po only at the kit's five drawn widths, as one subcircuit each.
+RESISTORS = {
+    resistor.name: resistor
+    for resistor in (
+        ResistorDevice("res_high_po", (0.35, 0.69, 1.41, 2.85, 5.73), 0.5),
+    )
+}
+
+
 def device(name):
     """The kit device of a short name such as nfet_g5v0d10v5."""
     if name not in DEVICES:
@@ -33,6 +49,22 @@ def device(name):
 
 def model(name):
     return f"sky130_fd_pr__{device(name).name}"
+
+
+def resistor(name):
+    """The kit resistor of a short name such as res_high_po."""
+    if name not in RESISTORS:
+        raise ValueError(f"device: {name!r} is not a resistor of sky130A that the library draws "
+                         f"(one of {', '.join(sorted(RESISTORS))})")
+    return RESISTORS[name]
+
+
+def resistor_model(name, w):
+    """The kit's subcircuit of one resistor width, such as sky130_fd_pr__res_high_po_1p41."""
+    chosen = resistor(name)
+    if w not in chosen.widths:
+        raise ValueError(f"w: {w} um is not a width of {name} (one of {', '.join(map(str, chosen.widths))})")
+    return f"sky130_fd_pr__{name}_{w:.2f}".replace(".", "p")
 
 
 def pdk_root():

@@ -36,6 +36,18 @@ class Instance:
 
 
 @dataclass(frozen=True)
+class Resistor:
+    """One poly resistor of a schematic: kit device, its two ends, the net under it, and its size in um."""
+    name: str
+    device: str
+    end0: str
+    end1: str
+    bulk: str
+    w: float
+    l: float
+
+
+@dataclass(frozen=True)
 class Finger:
     """One gate finger of a row: its role (a, b or dummy) and its three nets."""
     role: str

@@ -12,6 +12,8 @@ def main(argv=None):
     add_arguments(parser)
     args = parser.parse_args(argv)
     params, name = from_arguments(parser, args)
+    if CELLS[args.cell].build is None:
+        parser.error(f"cell: {args.cell} has no layout yet, only a schematic")
     gds = Path(args.out)
     gds.parent.mkdir(parents=True, exist_ok=True)
     CELLS[args.cell].build(params, name, gds.parent / f"{name}.magic", gds)

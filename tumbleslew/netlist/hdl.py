@@ -4,6 +4,24 @@ import hdl21 as h
 import sky130_hdl21
 
 from tumbleslew import kit
+from tumbleslew.params import Resistor
+
+
+@h.paramclass
+class ResistorParams:
+    l = h.Param(dtype=h.Scalar, desc="body length in um", default=1)
+    mult = h.Param(dtype=h.Scalar, desc="parallel devices", default=1)
+
+
+_RESISTORS = {}
+
+
+def resistor_module(model):
+    """The kit's fixed-width resistor subcircuit as an external module, one a model."""
+    if model not in _RESISTORS:
+        _RESISTORS[model] = h.ExternalModule(name=model, paramtype=ResistorParams,
+                                             port_list=[h.Port(name="r0"), h.Port(name="r1"), h.Port(name="sub")])
+    return _RESISTORS[model]
 
 
 def module(params, cell):
@@ -24,6 +42,12 @@ def module(params, cell):
     # unscaled and the models would read 5u on a micron scale. Every finger is its own
     # instance, because the kit draws one Vth per instance and m= would not average it.
     for device in params.devices():
+        if isinstance(device, Resistor):
+            resistor = resistor_module(kit.resistor_model(device.device, device.w))
+            result.add(resistor(ResistorParams(l=device.l))(r0=net(device.end0), r1=net(device.end1),
+                                                            sub=net(device.bulk)),
+                       name=device.name)
+            continue
         primitive = getattr(sky130_hdl21.primitives, kit.device(device.device).hdl21)
         result.add(primitive(w=device.w, l=device.l)(d=net(device.drain), g=net(device.gate),
                                                      s=net(device.source), b=net(device.bulk)),

@@ -29,6 +29,7 @@ def text(params, cell):
         ports=params.ports,
         devices=params.devices(),
         model=kit.model,
+        resistor_model=kit.resistor_model,
         number=number,
     )
 

@@ -7,10 +7,14 @@ import re
 from dataclasses import dataclass
 from pathlib import Path
 
+import numpy
+
 from tumbleslew import kit
 from tumbleslew.sim import measure, ngspice
 
 VACUUM_PERMITTIVITY = 8.8541878128e-12
+BOLTZMANN = 1.380649e-23
+ELEMENTARY_CHARGE = 1.602176634e-19
 
 # The tt section's poly and active CD shifts, which the cards' lint and wint add.
 TYPICAL = {"sw_polycd": 0.0, "sw_activecd": 0.0}
@@ -181,3 +185,26 @@ def overdrive(card, w, l, current):
         mobility *= 1e-4
     width, length = card.effective(w, l)
     return math.sqrt(2 * current / (mobility * oxide_capacitance(card) * width / length))
+
+
+def slope_factor(gates, currents, current, temp):
+    """Subthreshold slope factor n = dVgs / d(ln Id) / (kT/q) of a swept device, where it carries `current`."""
+    gates = numpy.asarray(gates, dtype=float)
+    currents = numpy.asarray(currents, dtype=float)
+    if gates.ndim != 1 or gates.shape != currents.shape or gates.size < 3:
+        raise ValueError(f"need matching sweeps of 3 or more points, got {gates.shape} and {currents.shape}")
+    if not (numpy.all(numpy.isfinite(gates)) and numpy.all(numpy.isfinite(currents))):
+        raise ValueError("the sweep holds a value that is not finite")
+    if not (numpy.all(numpy.diff(gates) > 0) and numpy.all(numpy.diff(currents) > 0) and currents[0] > 0):
+        raise ValueError("the sweep's gate voltage and current must both rise at every step")
+    if not currents[0] < current < currents[-1]:
+        raise ValueError(f"{current:g} A lies outside the sweep, {currents[0]:g} to {currents[-1]:g} A")
+    logs = numpy.log(currents)
+    index = int(numpy.searchsorted(currents, current))
+    slope = (logs[index] - logs[index - 1]) / (gates[index] - gates[index - 1])
+    return 1 / (slope * thermal_voltage(temp))
+
+
+def thermal_voltage(temp):
+    """kT/q in V at temp in C."""
+    return BOLTZMANN * (temp + 273.15) / ELEMENTARY_CHARGE

@@ -58,8 +58,8 @@ def section_cards(path, name):
             yield line.strip()
 
 
-def header(netlist, section="tt", seed=None, temp=27, vdd=3.3):
-    """Model section, seed, temperature, supply and cell, as signoff supplies them."""
+def header(netlist, section="tt", seed=None, temp=27, vdd=3.3, params=None):
+    """Model section, seed, temperature, supply, further parameters (such as vddio) and cell, as signoff supplies them."""
     mismatch = section.endswith("_mm")
     if seed is None and mismatch:
         raise ValueError(f"section {section} draws mismatch, so it needs a seed to be repeatable")
@@ -72,7 +72,9 @@ def header(netlist, section="tt", seed=None, temp=27, vdd=3.3):
     lines = list(section_cards(library(), section))
     if seed is not None:
         lines.append(f".option seed={int(seed)}")
-    lines += [f".temp {temp}", f".param vdd={vdd}", f".include {netlist}"]
+    lines += [f".temp {temp}", f".param vdd={vdd}"]
+    lines += [f".param {name}={value}" for name, value in (params or {}).items()]
+    lines.append(f".include {netlist}")
     return "\n".join(lines) + "\n"
 
 

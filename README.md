@@ -6,10 +6,10 @@ A library of analog layout primitives for the SKY130 PDK, and the slew-compensat
 
 On a fresh machine, from the repository's root:
 
-    make signoff    # sets up .venv, builds every netlist and layout into build/, and signs off the library
+    make signoff    # sets up .venv, builds every netlist and layout into build/, and signs off the library and the driver's blocks
     make test       # sets up .venv, builds every view, and runs the tests
 
-`make signoff` runs our guard ring check (`make ring-check`) and then `signoff run signoff/primitives.toml`. The project needs these tools on PATH, as the `chip` machine has them: `signoff` (the sign-off command), `magic` 8.3, `netgen`, `ngspice` 45, and `python3` 3.11 with `venv`. `PDK_ROOT` must hold sky130A. A library is signed off only when the last line that `signoff` prints is `SIGNOFF PASS`. `SIGNOFF OPEN` means that what failed is all listed in `signoff/pending`, with the reason for each row.
+`make signoff` runs our guard ring check (`make ring-check`), then `signoff run signoff/primitives.toml` and `signoff run signoff/driver.toml`. The project needs these tools on PATH, as the `chip` machine has them: `signoff` (the sign-off command), `magic` 8.3, `netgen`, `ngspice` 45, and `python3` 3.11 with `venv`. `PDK_ROOT` must hold sky130A. A configuration is signed off only when the last line that `signoff` prints is `SIGNOFF PASS`. `SIGNOFF OPEN` means that what failed is all listed in `signoff/pending`, with the reason for each row. The driver's configuration stays open until the driver is built, and CI fails only on `SIGNOFF FAIL` or `SIGNOFF ERROR`.
 
 Netlists are written through Hdl21 and sky130-hdl21. Where Hdl21 can't be installed, `python -m tumbleslew.netlist CELL OUT --backend jinja2` writes the same SPICE from jinja2 templates (the test `tests/test_netlist.py` holds the two to each other device by device).
 
@@ -20,11 +20,12 @@ Netlists are written through Hdl21 and sky130-hdl21. Where Hdl21 can't be instal
 | `tumbleslew/layout` | Magic Tcl writing, rows of fingers from Magic's own generators, guard rings, the ring check, the primitives' layouts |
 | `tumbleslew/netlist` | Hdl21 generators and the jinja2 fallback |
 | `tumbleslew/sim` | ngspice runner, log reading, offset statistics, hand calculations from the kit's model cards, the crossing runs |
-| `tumbleslew/cells.py` | the signed-off cells, each with its parameter set and layout builder |
+| `tumbleslew/driver` | the driver's blocks (bias generator, reference ladder) and their studies |
+| `tumbleslew/cells.py` | the cells, each with its parameter set and layout builder (none yet for the driver's blocks) |
 | `benches` | ngspice decks |
-| `signoff` | primitives.toml, the locked limits, and the open items in `pending` |
+| `signoff` | primitives.toml, driver.toml, the locked limits, and the open items in `pending` |
 | `tests` | pytest; own inputs in `tests/cases`, outside files in `tests/fixtures`, fault patches in `tests/faults` |
-| `doc` | the library's datasheet, sizing notes, crossing runs, the design review table, CI times |
+| `doc` | the library's datasheet, sizing notes, the driver's block notes, crossing runs, the design review table, CI times |
 
 GDS, extraction output and waveforms are written to `build/` and never committed.
 
@@ -78,6 +79,17 @@ The pair is drawn from `PairParams` in `tumbleslew/params.py` (device nfet_g5v0d
     python -m tumbleslew.netlist pair_cmp build/netlist/pair_cmp.spice
 
 `doc/pair_sizing.md` sizes the pair from the kit's mismatch parameters. `make pair-offset` runs the pair's offset bench over 40 seeds at tt on the schematic and holds mean +/- 3 sigma to the comparators' 8 mV design target, and to nothing else. The specification's 15 mV for the pair is held by signoff alone, on the extracted layout.
+
+## Driver blocks
+
+The driver's blocks are built in the order of the plan (*Slew-compensated output driver and layout primitives*, section "Releases"), on schematics first, and signed off in `signoff/driver.toml`. Every locked row of the driver that has no bench or layout yet is listed in `signoff/pending` with its reason.
+
+| Cell | Block | Views | Rows of our own |
+|---|---|---|---|
+| `bias_gen` | self-biased PTAT current reference with start-up and power-down: the chains' bias currents and the PTAT voltage (0.907 V at 27 C) | schematic | `bias_start`, `ptat_low`, `ptat_high`, `sensing_idle_bias` (bench `bias`) |
+| `ref_ladder` | 200 kOhm res_high_po string with a PMOS power-down switch and eight taps at fractions of VDDIO | schematic | `ladder_tap_error`, `sensing_idle_ladder` (bench `ladder`) |
+
+`doc/bias_ladder.md` describes both, with their parameters, the figures of the sign-off run and the PTAT voltage against temperature (`python -m tumbleslew.driver.ptat_plot`).
 
 ## History
 

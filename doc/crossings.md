@@ -26,3 +26,26 @@ The mirror's worst crossing is the cold one at 3.3 V (0.023 %), still under the 
 The legs' error is set by the voltage drops along the buses, which grow with the current, so the cold crossings are the worst (0.36 % at fs, -40 C). The lock's ff_cold corner (0.40 %) is worse still.
 
 The follower chain is closest to VDDIO at ss, -40 C and 2.97 V, with 0.41 V of headroom. There the second current source has left saturation and runs 6.5 % below the 1 uA bias (an operating-point run of the schematic), but the output settles. The sensor chains of the driver will need 0.3 V from both rails at every crossing, so the P sensor's sizing in the sense study starts from this margin. The output spans 1.81 V (fs, 125 C) to 2.66 V (sf, -40 C), which is the temperature and process spread that the driver's temperature reading has to take apart.
+
+## Driver blocks: resistor crossings
+
+The driver's lock runs the bias generator and the reference ladder at every temperature (-40, 27, 125 C) and VDDIO (2.97, 3.3, 3.63 V) of the grid at each of its five corners, so ss at -40 C and 2.97 V, ff at 125 C and 2.97 V and sf and fs at both temperature extremes are already in `signoff run signoff/driver.toml`. The lock pairs ss with high resistance and ff with low and leaves tt, sf and fs at the nominal resistor. A resistor corner moves the bias current and the switch's share of the ladder by itself, so both benches also ran with tt, sf and fs at both resistor corners, ss with low and ff with high resistance, at the same 9 points each:
+
+    python -m tumbleslew.sim.crossings signoff/driver.toml bias ladder --resistors --supply vddio --csv doc/crossings_driver.csv -j 6
+
+(the second line of `make crossings`). The tool writes a configuration under `build/crossings/` that includes `signoff/driver.toml` and adds each pairing as a corner named like tt_rhigh, copied from its process's corner of the lock with res and cap changed, and runs `signoff sim` on the schematics. `doc/crossings_driver.csv` (generated) holds every figure. The run below was made on 2026-12-21, in about 140 s on 6 cores.
+
+| Pairing | start_ratio, least | PTAT voltage (V) | BIASN1 (uA) | After an enable, 1 us | Ladder tap error (mV) | Powered-down current (nA) |
+|---|---|---|---|---|---|---|
+| tt, resistors high | 1.0000 | 0.7052 to 1.208 | 2.75 to 4.32 | 0.9925 to 1.000 | -0.174 to +0.260 | 0.089 to 5.9 |
+| tt, resistors low | 1.0000 | 0.7024 to 1.208 | 3.66 to 5.76 | 0.9995 to 1.000 | -0.487 to -0.070 | 0.089 to 5.9 |
+| sf, resistors high | 1.0000 | 0.7052 to 1.209 | 2.75 to 4.33 | 0.9911 to 1.006 | -0.220 to +0.234 | 0.091 to 11.8 |
+| sf, resistors low | 1.0000 | 0.7023 to 1.208 | 3.66 to 5.76 | 0.9992 to 1.000 | -0.547 to -0.080 | 0.091 to 11.8 |
+| fs, resistors high | 1.0000 | 0.7052 to 1.207 | 2.75 to 4.32 | 0.9924 to 1.000 | -0.132 to +0.285 | 0.089 to 3.0 |
+| fs, resistors low | 1.0000 | 0.7024 to 1.209 | 3.66 to 5.76 | 0.9998 to 1.000 | -0.431 to +0.066 | 0.089 to 3.0 |
+| ss, resistors low | 1.0000 | 0.7015 to 1.208 | 3.71 to 5.85 | 0.9996 to 1.000 | -0.566 to -0.085 | 0.089 to 4.8 |
+| ff, resistors high | 1.0000 | 0.7073 to 1.211 | 2.71 to 4.27 | 0.9923 to 1.010 | -0.118 to +0.295 | 0.090 to 7.2 |
+
+Every row of ours was met at every one of the 72 points (`bias_start` 0.95, `ptat_low` 0.55 V, `ptat_high` 1.30 V, `ladder_tap_error` 2 mV), and the powered-down currents, which the rows hold at tt and 27 C only, stayed under their 20 nA at every point too. No case was mended or added to `signoff/pending` in this run. An earlier run of the bias generator without the feet under R1 and R2 had drawn up to 30.9 nA powered down at 125 C, which is why they were added (`doc/bias_ladder.md`).
+
+The PTAT voltage depends on the ratio R2/R1 and not on the sheet resistance, yet one process's reading moves by up to 19 mV between its two resistor corners at -40 C and 3.63 V (sf: 0.7561 V with resistors high, 0.7371 V low), where it also moves most with VDDIO (`doc/bias_ladder.md`). At every other point the move is under 10 mV. The sense study has to carry this in its resistor term. The bias currents move with 1/R1, from 2.71 uA (ff, resistors high, -40 C) to 5.85 uA (ss, resistors low, 125 C) on BIASN1. The ladder's tap error grows toward the low resistor corner, where the switch's resistance is a larger share of the string, and stays under 0.57 mV.

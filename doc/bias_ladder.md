@@ -1,0 +1,168 @@
+# Bias generator and reference ladder
+
+The first two blocks of the driver supply what every sensor reading depends on. The bias generator `bias_gen` makes the chains' bias currents and the PTAT voltage that the temperature comparator reads, and the reference ladder `ref_ladder` makes the taps that the comparators hold the readings against (*Slew-compensated output driver and layout primitives*, sections "Sensing" and "References and comparators"). Both exist as schematics only for now. Their layouts come with the sensor chains' layouts, so signoff holds every row of theirs on the schematic, and the layout half of each row stays in `signoff/pending`.
+
+    python -m tumbleslew.netlist bias_gen build/netlist/bias_gen.spice
+    python -m tumbleslew.netlist ref_ladder build/netlist/ref_ladder.spice
+
+Both are drawn from one parameter set each, `BiasParams` in `tumbleslew/driver/bias.py` and `LadderParams` in `tumbleslew/driver/ladder.py`, and `--name NEW --set NAME=VALUE` writes a variant as for the primitives. Every finger and every resistor unit is its own instance.
+
+## Bias generator
+
+### The loop
+
+The core is a beta multiplier on 5 V devices. M1 is a diode-connected nfet_g5v0d10v5 on NG, and M2 has K = 8 times as many fingers, with its source on NR and R1 from NR to VSS. A cascoded PMOS mirror forces the same current through both. Both NMOS run in weak inversion, so the loop settles where R1 carries
+
+    I = n (kT/q) ln(K) / R1
+
+M2 sits in its own p-well over deep n-well with its bulk on its source, which is why n appears here. With M2's bulk on VSS the body effect would cancel n and leave (kT/q) ln(K), which is 2.1 times smaller and needs a 2.1 times larger R2 for the same PTAT voltage. A second copy of the loop current runs through R2, a string of the same res_high_po unit as R1, so the PTAT voltage
+
+    V(PTAT) = n (kT/q) ln(K) (R2 / R1) (copy ratio)
+
+depends on the resistor ratio and not on the sheet resistance. R1 is two units in parallel and R2 four in series, so R2/R1 is 8 and the copy ratio is 1. At 27 C the loop current is about 8 uA and the PTAT voltage 0.907 V. It rises by about 2.96 mV/K, from 0.714 V at -40 C to 1.203 V at 125 C at tt and 3.3 V.
+
+The PMOS side is the cascoded mirror primitive (`MirrorParams`) at 4/8 fingers, 8 a side, with 2/2 cascodes and its own 1/6 cascode bias device, whose current a copy of M1 sinks. It is shorter than the sensor mirror `mirror_bias` (2/14), because the loop's gate node carries every copy and must settle within about 1 us of an enable. It is wide, because the PMOS copies set most of the PTAT voltage's mismatch. We came to this size from an earlier one at half the current (2/8 mirror fingers, 4 a side, 4 uA, M1 of 10/1.5), with variants written by `--set` and run over seeds 1 to 40 at tt, 27 C and 3.3 V on `tests/cases/bias_ptat.sp` through `tumbleslew.sim.ngspice` (2026-12-21). That size gave a 3 sigma of 42.7 mV on the PTAT voltage. Mirror fingers of 2/16 brought it to 31.3 mV but left the current up to 3.4 % off 1 us after an enable, and M1 at L = 3 um gave 41.9 mV. Doubling the mirror's width together with the loop current, which keeps its overdrive and so its speed, gave 35.0 mV, and the design took that.
+
+### Outputs
+
+Each output is a cascoded copy of the loop mirror's input side, or an NMOS mirror fed by one:
+
+| Port | Direction | Function |
+|---|---|---|
+| VDDIO | supply | 3.3 V I/O supply |
+| VSS | supply | ground, every NMOS bulk except M2's, every resistor's substrate |
+| PD | input, VDDIO domain | at VDDIO powers the cell down, at VSS runs it |
+| PTAT | output | the PTAT voltage, for the PMOS-input temperature comparator |
+| BIASP1, BIASP2 | output, sinks | bias currents sunk from the PMOS-side chains' references (P and VT), 1 uA at tt, 27 C |
+| BIASN1 | output, sources | bias current sourced into the NMOS-side chain's reference (N), 4 uA at tt, 27 C |
+
+The counts of BIASP and BIASN outputs and their ratios are parameters (`sinks` and `sources`). The PMOS-side outputs come from an NMOS mirror of 4/16 fingers, fed by a copy of a quarter of the loop current. The N chain's reference multiplies BIASN1 up to the chain's current. All outputs follow the loop current, so they are proportional to absolute temperature and to 1/R1.
+
+### Start-up and power-down
+
+A beta multiplier also rests with no current at all, so a start-up circuit must release it after every supply ramp and after every power-down. The core's gate node NG sits between 0.35 and 0.77 V over the corners, too low to turn on a detector gated by it when hot, so the detector reads current instead. A cascoded copy of the loop (a quarter of the loop current) pulls the detector node Y up. An NMOS copy of M1 at 1/32 of its width, in series with a device gated by the latch node X, pulls it down. X is Y inverted. While Y is low, a PMOS (2/2) injects current into NG from VDDIO. The injected current flows through M1, and so through its copy. The detector copy carries a quarter of the loop current and the NMOS copy 1/32 of M1's, so Y can only rise once the loop current exceeds about a seventh of the injected current, that is, once the loop itself runs. Y then turns the injector off, and X turns the pull-down off, so nothing of the start-up draws current beyond leakage while the loop runs.
+
+Two 10/5 NMOS gate capacitors hold Y low while VDDIO ramps. In the earlier size without them, Y followed the ramp through the detector copy's overlap capacitance and stopped the start-up before it began, and the loop stayed off after a 100 ns ramp at every corner that was tried.
+
+PD at VDDIO pulls the mirror's gate PG and cascode gate PC to VDDIO and NG and the sink mirror's gate to VSS, which switches off only current sources, and resets Y low through its own NMOS. A PMOS gated by PD in series with the injector keeps it off while powered down. When PD falls the loop starts from Y low, exactly as after a supply ramp.
+
+R1 and R2 each stand on an NMOS foot to VSS that PD turns off. With PG at VDDIO, M2's 640 um of width drew its subthreshold current through R1, 26.7 of the 30.9 nA that the cell drew powered down at sf, 125 C and 3.63 V before the feet were added. With the feet off, NR rises until M2 cuts itself off. R1's foot has eight 4/0.5 fingers and R2's one, in the ratio of the strings, so each foot adds the same 0.45 % to its string and R2/R1 stays 8 at every corner.
+
+### Parameters
+
+| Parameter | Meaning | Value | Legal values |
+|---|---|---|---|
+| `device` | core NMOS | nfet_g5v0d10v5 | an NMOS of the kit that the library draws |
+| `core_w`, `core_l` | M1 and M2 finger | 20 um, 1.5 um | W at least 0.42 um, L at least 0.5 um |
+| `core_fingers` | M1 fingers | 4 | 1 or more |
+| `ratio` | K, M2 fingers over M1 fingers | 8 | a whole number of 2 or more |
+| `mirror` | the loop's mirror primitive | 4/8, 4 units a side, cascodes 2/2, bias 1/6 | any `MirrorParams` |
+| `resistor`, `res_w`, `res_l` | the resistor unit | res_high_po, 0.69 um, 60 um (28.8 kOhm) | a kit width (0.35, 0.69, 1.41, 2.85, 5.73 um), L at least 0.5 um |
+| `r1_units`, `r1_parallel` | R1, units in series and strings in parallel | 1, 2 | 1 or more |
+| `r2_units` | R2, units in series | 4 | 1 or more |
+| `ptat_fingers` | fingers of the copy into R2 | 8 (copy ratio 1) | 1 or more |
+| `sources` | fingers of each BIASN copy | (4,) | a tuple of counts of 1 or more |
+| `sinks` | fingers of each BIASP output | (1, 1) | a tuple of counts of 1 or more |
+| `sink_w`, `sink_l` | sink mirror finger | 4 um, 16 um | as `core_w`, `core_l` |
+| `sink_feed`, `sink_reference` | fingers of the copy into the sink mirror, and of its reference | 2, 2 | 1 or more |
+| `detector_fingers` | fingers of the detector copy | 2 | 1 or more |
+| `injector_w`, `injector_l` | start-up injector | 2 um, 2 um | as `core_w`, `core_l` |
+| `hold_w`, `hold_l`, `hold_fingers` | capacitors on Y | 10 um, 5 um, 2 | as `core_w`, `core_l`; 1 or more |
+| `switch_w`, `switch_l` | power-down switches and logic | 1 um, 0.5 um | as `core_w`, `core_l` |
+| `foot_w`, `foot_l`, `foot_fingers` | the feet under R1 and R2; R2's has `foot_fingers`, R1's R2/R1 times as many | 4 um, 0.5 um, 1 | as `core_w`, `core_l`; 1 or more, and R2/R1 a whole number |
+
+A bad value stops the netlister with a line that names the parameter (`ratio: 1 is below the least legal value, 2`, `device: 'nokit' is not a device of sky130A ...`), and `tests/test_bias.py` holds each case.
+
+## Reference ladder
+
+The ladder is a string of res_high_po from VDDIO through a series PMOS power-down switch to VSS, 200 kOhm in all, with eight taps at fixed fractions of VDDIO. The taps are placeholders until the sense study chooses them:
+
+| Tap (port) | Fraction of VDDIO | Segment above it: units in series x parallel | Resistance | Resistor area |
+|---|---|---|---|---|
+| VT_UPPER | 0.80 | 4 x 1 | 39.93 kOhm | 238 um2 |
+| VT_LOWER | 0.76 | 3 x 3 | 8.00 kOhm | 425 um2 |
+| P_UPPER | 0.704 | 2 x 2 | 11.20 kOhm | 267 um2 |
+| P_LOWER | 0.676 | 2 x 3 | 5.60 kOhm | 298 um2 |
+| N_UPPER | 0.4845 | 4 x 1 | 38.30 kOhm | 228 um2 |
+| N_LOWER | 0.4676 | 1 x 4 | 3.38 kOhm | 324 um2 |
+| T_UPPER | 0.318 | 6 x 2 | 29.92 kOhm | 712 um2 |
+| T_LOWER | 0.242 | 3 x 2 | 15.21 kOhm | 362 um2 |
+| (VSS) | 0 | 5 x 1 | 48.40 kOhm | 288 um2 |
+
+Every unit is 1.41 um wide, because a second width would move against the first with the kit's poly width corners. Each segment is built of identical units near 10 kOhm, so the resistor heads, which have no temperature coefficient in the kit's model, are about the same share of every segment and the ratios hold over temperature. Every segment has at least 220 um2, the size that the plan's ladder mismatch term assumes, and the string has 3143 um2 in all. The unit lengths are worked out from the kit model's own equation, bottom segment first, each segment making up the rounding of those below it.
+
+The switch is ten 10/0.5 fingers of pfet_g5v0d10v5, with its bulk on VDDIO. Its 72 Ohm at tt, 27 C and 3.3 V is taken out of the top segment, so at that point each tap sits at its fraction. Over the corners the switch moves between about 50 and 100 Ohm, which moves a tap by well under 1 mV. PD at VDDIO turns it off. Ports are VDDIO, VSS, PD and the eight taps. A tap fraction outside 0 to 1, taps out of order down the string, an upper tap under its own lower, a width that is not a kit width, a segment under its least area and the device nokit each stop the netlister with a line naming the parameter (`tests/test_ladder.py`).
+
+## Benches and rows
+
+`signoff/driver.toml` holds both cells with their schematics and no layout, and two benches of ours, each run by signoff at the five corners and at the 45 points of temperature and VDDIO.
+
+- `benches/bias.sp` has two instances. One's VDDIO ramps from 0 in 100 ns and the other's in 100 us, both with PD low. Both are powered down from 105 to 110 us and enabled again. Each start is read 2 us after it against the value at 130 us, and `start_ratio` is the least of the four. It prints `ptat_v`, `bias_ua` (BIASN1), `biasp_ua`, `idle_na` (the cell's VDDIO current from an operating point with PD at VDDIO), and the ratios 0.5 and 1 us after the enable.
+- `benches/ladder.sp` prints each tap's error against its fraction of VDDIO with the switch on, `tap_error_mv` (the largest magnitude, with its sign), and `idle_na` with the switch off.
+
+| Row | Figure | Limit | Where |
+|---|---|---|---|
+| `bias_start` | bias.start_ratio | at least 0.95 | 45 points |
+| `ptat_low` | bias.ptat_v | at least 0.55 V | 45 points |
+| `ptat_high` | bias.ptat_v | at most 1.30 V, the PMOS-input comparator's upper input limit at sf, -40 C and 2.97 V | 45 points |
+| `ladder_tap_error` | ladder.tap_error_mv | within +/- 2 mV | 45 points |
+| `sensing_idle_bias` | bias.idle_na | at most 20 nA | tt, 27 C |
+| `sensing_idle_ladder` | ladder.idle_na | at most 20 nA | tt, 27 C |
+
+## Figures
+
+The figures below are from `signoff run signoff/driver.toml` on 2026-12-21, on the schematics. Every row of ours was met on the schematic.
+
+| Row | Worst | Where | Range over the 45 points |
+|---|---|---|---|
+| `bias_start` | 0.999997 | ff, -40 C, 2.97 V | 0.999997 to 1.000000 |
+| `ptat_low`, `ptat_high` | 0.7035 V and 1.2093 V | sf, -40 C, 2.97 V and ff, 125 C, 3.63 V | 0.7035 to 1.2093 V |
+| `ladder_tap_error` | -0.411 mV | ff, 125 C, 2.97 V | -0.411 to +0.223 mV |
+| `sensing_idle_bias` | 0.137 nA | tt, 27 C | |
+| `sensing_idle_ladder` | 0.033 nA | tt, 27 C | |
+
+The same run printed, at 27 C and 3.3 V:
+
+| Corner | PTAT voltage | BIASN1 | BIASP1 | After an enable, 0.5 us | 1 us |
+|---|---|---|---|---|---|
+| tt | 0.9065 V | 3.916 uA | 0.983 uA | 1.25 | 0.9998 |
+| ss (resistors high) | 0.9063 V | 3.496 uA | 0.877 uA | 1.39 | 0.9991 |
+| ff (resistors low) | 0.9071 V | 4.521 uA | 1.134 uA | 1.13 | 1.0000 |
+| sf | 0.9069 V | 3.919 uA | 0.984 uA | 1.30 | 0.9997 |
+| fs | 0.9063 V | 3.914 uA | 0.982 uA | 1.21 | 0.9999 |
+
+Over the 45 points BIASN1 runs from 2.79 uA (ss, -40 C, 2.97 V) to 5.68 uA (ff, 125 C, 3.63 V). Every start is complete within 1 us, to 0.85 % at worst (ss, -40 C, 3.63 V), but 0.5 us after an enable the current still overshoots by up to 78 % at the cold corners.
+
+![PTAT voltage against temperature](img/ptat_temperature.png)
+
+The plot was made by `python -m tumbleslew.driver.ptat_plot --csv doc/ptat_temperature.csv --png doc/img/ptat_temperature.png` (generated, through `signoff sim` of the bias bench at 3.3 V, every 15 C from -40 to 125 C). The five corners and tt at both resistor corners lie within 8 mV of each other at every temperature, because the PTAT voltage depends on n, kT/q and ratios only.
+
+### Mismatch
+
+`signoff sim signoff/driver.toml bias --schematic --samples 40 --corner tt` (2026-12-21) gave, at tt, 27 C and 3.3 V:
+
+| Figure | Mean | Sigma | 3 sigma |
+|---|---|---|---|
+| PTAT voltage | 0.9070 V | 11.7 mV | 35.0 mV |
+| BIASN1 | 3.918 uA | 44.5 nA (1.14 %) | 3.4 % |
+| BIASP1 | 0.986 uA | 16.9 nA (1.71 %) | 5.1 % |
+
+The plan asks for a PTAT error under 40 mV at 3 sigma, which 35.0 mV meets. The sense study adds the ladder's and the chains' terms to these.
+
+### Hand calculations
+
+`tests/test_bias.py` sweeps one core finger at tt and 27 C, takes n where it carries M1's share of the loop current (n = 2.12), and holds the PTAT voltage to n (kT/q) ln(K) (R2/R1) (copy ratio) = 0.912 V. The schematic gives 0.907 V, 0.6 % apart, against a 10 % bound that a swapped resistor, a wrong K or a copy off by 2 would all miss. The voltage on R1 is held to the same estimate over 8.
+
+`tests/test_ladder.py` works out the switch's on-resistance from the kit's card (73.4 Ohm by hand, 72.3 Ohm simulated) and holds each tap at tt, 27 C and 3.3 V to its fraction of VDDIO less the switch's drop. They agree to about 1e-5, and the test's bound is 1 %, which the two closest segments (8 and 11.2 kOhm) swapped would miss.
+
+## Crossings
+
+The lock already runs both benches at every temperature and VDDIO of the grid, at each of the five corners with their resistor pairing. `make crossings` adds each process against the resistor corners that the lock does not pair with it (tt, sf and fs with resistors high and low, ss with low and ff with high) at the same 9 points, through `python -m tumbleslew.sim.crossings signoff/driver.toml bias ladder --resistors --supply vddio`. The results are in `doc/crossings.md`.
+
+## Seen and left open
+
+- `sensing_idle_bias` holds the powered-down current at tt and 27 C only. At 125 C it reaches 11.8 nA (sf, 3.63 V). The rest of M2's and the large copies' leakage was not traced device by device.
+- At -40 C the PTAT voltage rises with VDDIO, from 0.7035 V at 2.97 V to 0.7458 V at 3.63 V at tt (13 mV across the supply range at 27 C). The sense study has to count this with the taps, which follow VDDIO as well.
+- The bias needs about 1 us to settle after an enable. The sensor bench of the chains enables the bias at 0 and compares at 800 ns, so the decider may have to enable the bias before the sensor reset, or the chains' settling row will see the overshoot.
+- The bias generator has about 2600 um2 of gate and 250 um2 of resistor, and the ladder 3143 um2 of resistor, before any layout. The driver's area row (20000 um2, stretch) will feel both.
+- The kit's model has no voltage coefficient for the resistor body, so no schematic run shows it.
