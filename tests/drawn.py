@@ -64,3 +64,15 @@ def parse(text):
             others.append(card)
     assert not others, f"cards outside the subcircuit: {others}"
     return subckt, instances
+
+
+def both_backends(params, cell, folder):
+    """The parsed netlist of a cell, once written by each backend; the two must be the same."""
+    from tumbleslew.netlist import write_cell
+
+    parsed = {}
+    for backend in ("hdl21", "jinja2"):
+        assert write_cell(params, folder / f"{backend}.spice", cell, backend=backend) == backend
+        parsed[backend] = parse((folder / f"{backend}.spice").read_text())
+    assert parsed["hdl21"] == parsed["jinja2"]
+    return parsed["hdl21"]

@@ -58,12 +58,7 @@ def test_ports_follow_the_outputs():
 
 
 def test_backends_agree(tmp_path):
-    parsed = {}
-    for backend in ("hdl21", "jinja2"):
-        write_cell(BIAS_GEN, tmp_path / f"{backend}.spice", "bias_gen", backend=backend)
-        parsed[backend] = drawn.parse((tmp_path / f"{backend}.spice").read_text())
-    assert parsed["hdl21"] == parsed["jinja2"]
-    subckt, instances = parsed["hdl21"]
+    subckt, instances = drawn.both_backends(BIAS_GEN, "bias_gen", tmp_path)
     assert subckt == [".SUBCKT", "bias_gen", *BIAS_GEN.ports]
     assert len(instances) == len(BIAS_GEN.devices())
 

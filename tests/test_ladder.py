@@ -160,12 +160,7 @@ def test_netlist_taps_are_the_design(tmp_path):
 
 
 def test_backends_agree(tmp_path):
-    parsed = {}
-    for backend in ("hdl21", "jinja2"):
-        assert write_cell(REF_LADDER, tmp_path / f"{backend}.spice", "ref_ladder", backend=backend) == backend
-        parsed[backend] = drawn.parse((tmp_path / f"{backend}.spice").read_text())
-    assert parsed["hdl21"] == parsed["jinja2"]
-    _, instances = parsed["hdl21"]
+    _, instances = drawn.both_backends(REF_LADDER, "ref_ladder", tmp_path)
     assert {name[1:] for name in instances} == {device.name for device in REF_LADDER.devices()}
 
 

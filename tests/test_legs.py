@@ -6,7 +6,6 @@ import drawn
 
 from tumbleslew import kit
 from tumbleslew.layout import legs
-from tumbleslew.netlist import write_cell
 from tumbleslew.params import LEGS_PFET, FingerArray
 from tumbleslew.sim import measure, ngspice
 
@@ -64,12 +63,7 @@ def test_drawn_fingers_and_ports(tmp_path):
 
 
 def test_backends_agree(tmp_path):
-    parsed = {}
-    for backend in ("hdl21", "jinja2"):
-        write_cell(LEGS_PFET, tmp_path / f"{backend}.spice", "legs_pfet", backend=backend)
-        parsed[backend] = drawn.parse((tmp_path / f"{backend}.spice").read_text())
-    assert parsed["hdl21"] == parsed["jinja2"]
-    subckt, instances = parsed["hdl21"]
+    subckt, instances = drawn.both_backends(LEGS_PFET, "legs_pfet", tmp_path)
     assert subckt == [".SUBCKT", "legs_pfet", *LEGS_PFET.ports]
     assert len(instances) == 2 * sum(WEIGHTS) + 2
     for device in LEGS_PFET.devices():

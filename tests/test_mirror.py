@@ -105,13 +105,7 @@ def test_strips_agree_with_fingers(case):
 @pytest.mark.parametrize("case", VARIANTS)
 def test_backends_agree(case, tmp_path):
     params = VARIANTS[case]
-    parsed = {}
-    for backend in ("hdl21", "jinja2"):
-        assert write_cell(params, tmp_path / f"{backend}.spice", "mirror_bias", backend=backend) == backend
-        parsed[backend] = drawn.parse((tmp_path / f"{backend}.spice").read_text())
-    assert parsed["hdl21"] == parsed["jinja2"]
-
-    subckt, instances = parsed["hdl21"]
+    subckt, instances = drawn.both_backends(params, "mirror_bias", tmp_path)
     assert subckt == [".SUBCKT", "mirror_bias", "VDD", "IN", "CAS", "OUT"]
     assert len(instances) == len(params.devices())
     nets = {node for nodes, _, _ in instances.values() for node in nodes}

@@ -100,6 +100,8 @@ The switch is ten 10/0.5 fingers of pfet_g5v0d10v5, with its bulk on VDDIO. Its 
 - `benches/bias.sp` has two instances. One's VDDIO ramps from 0 in 100 ns and the other's in 100 us, both with PD low. Both are powered down from 105 to 110 us and enabled again. Each start is read 2 us after it against the value at 130 us, and `start_ratio` is the least of the four. It prints `ptat_v`, `bias_ua` (BIASN1), `biasp_ua`, `idle_na` (the cell's VDDIO current from an operating point with PD at VDDIO), and the ratios 0.5 and 1 us after the enable.
 - `benches/ladder.sp` prints each tap's error against its fraction of VDDIO with the switch on, `tap_error_mv` (the largest magnitude, with its sign), and `idle_na` with the switch off.
 
+A run of `bias` takes 7.5 s and one of `ladder` 0.5 s (ngspice alone at tt on `chip`, 2026-12-21). In `.ci/run` on 2 cores the driver's spec check, 92 runs of the two, took 211 s (`doc/ci_times.md`).
+
 | Row | Figure | Limit | Where |
 |---|---|---|---|
 | `bias_start` | bias.start_ratio | at least 0.95 | 45 points |

@@ -13,19 +13,24 @@ CI must finish within 60 minutes on a 2-core machine, which leaves about 80 CPU-
 | ring check, `ring_nfet` and `ring2_pfet` | 2 GDS | 0.2 s | 0.01 | `chip`, 8 cores, 2026-12-21 | `make ring-check` (0.4 s) |
 | Pelgrom test, schematic pair at tt | 40 samples | 0.4 s | 0.3 | `chip`, 2 cores, 2026-12-20 | `python -m pytest tests/test_pelgrom.py` (about 9 s with 2 workers) |
 | mirror mismatch test, schematic mirror at tt | 40 samples | 0.6 s | 0.4 | `chip`, 8 cores, 2026-12-21 | `python -m pytest tests/test_mirror.py` (12 s of its 18 s, with 2 workers) |
-| all tests | 227 | | 0.7 | `chip`, 2 cores, 2026-12-21 | `make test` in `.ci/run` (42 s for pytest) |
-| `.ci/run`, whole, wall time | 1 | 146 s | 4.9 | `chip`, 2 cores, 2026-12-21 | `taskset -c 0,1 bash .ci/run` on a clean clone of 9bc6121, empty HOME |
+| `bias`, schematic bias generator at the 45 points | 45 | 7.5 s | 6.3 | `chip`, 8 cores and 2 cores, 2026-12-21 | ngspice alone on the deck at tt (7.5 s); the driver's spec check below less the ladder's runs |
+| `ladder`, schematic reference ladder at the 45 points | 45 | 0.5 s | 0.7 | `chip`, 8 cores and 2 cores, 2026-12-21 | ngspice alone on the deck at tt (0.5 s); about 1 s a run with signoff's own steps |
+| driver spec check, `bias` and `ladder` together | 92 | | 7.0 | `chip`, 2 cores, 2026-12-21 | `taskset -c 0,1 bash .ci/run` (211 s) |
+| all tests | 334 | | 0.9 | `chip`, 2 cores, 2026-12-21 | `make test` in `.ci/run` (55 s for pytest) |
+| `.ci/run`, whole, wall time | 1 | 390 s | 13.0 | `chip`, 2 cores, 2026-12-21 | `taskset -c 0,1 bash .ci/run` on a clean clone of c606e73, empty HOME |
 
 Two cores were had by pinning the run to cores 0 and 1 of an 8-core machine with `taskset`.
 
 ## Budget
 
-The remaining runs are budgeted as below. Apart from the primitives' runs, none of them is built yet, and a row moves to the table above once its bench is measured.
+The remaining runs are budgeted as below, and a row moves to the table above once its bench is measured. The measured simulation so far comes to about 9.5 CPU-minutes: 7.0 for the driver's spec check, 0.8 for the primitives' spec check and about 1.7 for the faults, the ring check and the tests' own simulations. The `bias` bench is the largest of these, because its slow ramp alone lasts 100 us. It took the planned share of static, power_up and faults down from 10 to 2.0 CPU-minutes, which leaves those benches a few short runs at tt and one at ff, -40 C, 3.63 V, with the faults running only the rows that they name.
 
 | Runs | Count | Budget a run | CPU-minutes | Status |
 |---|---|---|---|---|
 | slew, whole calibration | 45 | 45 s | 34 | not built |
 | sense, including code_yield samples | 205 | 6 s | 21 | not built |
 | offset and offset_n, 40 samples at 5 corners | 400 | 2 s | 13 | not built |
-| static, power_up, faults, primitives | about 60 | | 10 | the primitives' runs and the ring fault are built and measured above; static, power_up and the driver's faults are not built |
-| Total | | | 78 | |
+| bias and ladder, 45 points each | 92 | | 7.0 | measured above |
+| primitives' spec check, faults, ring check and tests | | | 2.5 | measured above |
+| static, power_up and the driver's faults | about 15 | | 2.0 | not built |
+| Total | | | 79.5 | |
