@@ -120,7 +120,7 @@ fails, the fix we took and the test or run that covers it.
        is a fixed kit cell and is not used.
      - The voltage's range is covered now by the ``bias`` bench on the
        schematic at the 45 points, rows ptat_low (0.55 V) and ptat_high
-       (1.30 V): 0.7035 to 1.2093 V. Its 3 sigma of 35.0 mV is from a
+       (1.30 V): 0.7024 to 1.2103 V. Its 3 sigma of 36.8 mV is from a
        40-sample run of the same bench at tt, and its value at tt, 27 C is
        held to n (kT/q) ln(K) R2/R1 in ``tests/test_bias.py``
        (``doc/bias_ladder.md``). The comparator's input margins are covered
@@ -152,8 +152,8 @@ fails, the fix we took and the test or run that covers it.
        than its process spread of 0.34 V at 27 C, so a hot die loses legs
        when it is weakest.
      - high (our rating; the review rates only R1 to R9)
-     - A fourth comparator reads the bias generator's PTAT voltage (0.907 V
-       at 27 C, about +2.96 mV/K), and the table corrects the P and N
+     - A fourth comparator reads the bias generator's PTAT voltage (0.906 V
+       at 27 C, about +3.0 mV/K), and the table corrects the P and N
        classes for temperature.
      - Covered when the bias generator and the temperature comparator are
        built, by the code study over the whole grid and the slew bench at

@@ -11,9 +11,11 @@ _MIRROR_NETS = {"VDD": "VDDIO", "IN": "PG", "CAS": "PC", "OUT": "NG", "n1": "mir
 
 # The loop's own mirror: the mirror primitive at 8 uA. It is shorter than the sensor mirror so that
 # its gate and cascode nodes settle within 1 us of an enable, and wide for matching, because the
-# PMOS copies set most of the PTAT voltage's mismatch.
-LOOP_MIRROR = MirrorParams(device="pfet_g5v0d10v5", w=4.0, l=8.0, input_units=4, output_units=4,
-                           cascode_w=2.0, cascode_l=2.0, bias_w=1.0, bias_l=6.0, dummies=1)
+# PMOS copies set most of the PTAT voltage's mismatch. The cascodes carry up to 2.5 V, so they are
+# kept out of the kit's 1 to 4 um bins, whose impact ionisation current made the PTAT copy rise by
+# 42 mV across the VDDIO range at -40 C with 2 um cascodes (4 mV at 0.8 um).
+LOOP_MIRROR = MirrorParams(device="pfet_g5v0d10v5", w=4.0, l=7.5, input_units=4, output_units=4,
+                           cascode_w=2.0, cascode_l=0.8, bias_w=1.0, bias_l=6.0, dummies=1)
 
 
 @dataclass(frozen=True)
@@ -59,7 +61,7 @@ class BiasParams:
     sink_l: float = 16.0
     sink_reference: int = 2
     injector_w: float = 2.0
-    injector_l: float = 2.0
+    injector_l: float = 1.5
     hold_w: float = 10.0
     hold_l: float = 5.0
     hold_fingers: int = 2

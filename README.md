@@ -86,7 +86,7 @@ The driver's blocks are built in the order of the plan (*Slew-compensated output
 
 | Cell | Block | Views | Rows of our own |
 |---|---|---|---|
-| `bias_gen` | self-biased PTAT current reference with start-up and power-down: the chains' bias currents and the PTAT voltage (0.907 V at 27 C) | schematic | `bias_start`, `ptat_low`, `ptat_high`, `sensing_idle_bias` (bench `bias`) |
+| `bias_gen` | self-biased PTAT current reference with start-up and power-down: the chains' bias currents and the PTAT voltage (0.906 V at 27 C) | schematic | `bias_start`, `ptat_low`, `ptat_high`, `sensing_idle_bias` (bench `bias`) |
 | `ref_ladder` | 200 kOhm res_high_po string with a PMOS power-down switch and eight taps at fractions of VDDIO | schematic | `ladder_tap_error`, `sensing_idle_ladder` (bench `ladder`) |
 
 `doc/bias_ladder.md` describes both, with their parameters, the figures of the sign-off run and the PTAT voltage against temperature (`python -m tumbleslew.driver.ptat_plot`).

@@ -19,9 +19,11 @@ M2 sits in its own p-well over deep n-well with its bulk on its source, which is
 
     V(PTAT) = n (kT/q) ln(K) (R2 / R1) (copy ratio)
 
-depends on the resistor ratio and not on the sheet resistance. R1 is two units in parallel and R2 four in series, so R2/R1 is 8 and the copy ratio is 1. At 27 C the loop current is about 8 uA and the PTAT voltage 0.907 V. It rises by about 2.96 mV/K, from 0.714 V at -40 C to 1.203 V at 125 C at tt and 3.3 V.
+depends on the resistor ratio and not on the sheet resistance. R1 is two units in parallel and R2 four in series, so R2/R1 is 8 and the copy ratio is 1. At 27 C the loop current is about 8 uA and the PTAT voltage 0.906 V. It rises by about 3.0 mV/K, from 0.705 V at -40 C to 1.205 V at 125 C at tt and 3.3 V.
 
-The PMOS side is the cascoded mirror primitive (`MirrorParams`) at 4/8 fingers, 8 a side, with 2/2 cascodes and its own 1/6 cascode bias device, whose current a copy of M1 sinks. It is shorter than the sensor mirror `mirror_bias` (2/14), because the loop's gate node carries every copy and must settle within about 1 us of an enable. It is wide, because the PMOS copies set most of the PTAT voltage's mismatch. We came to this size from an earlier one at half the current (2/8 mirror fingers, 4 a side, 4 uA, M1 of 10/1.5), with variants written by `--set` and run over seeds 1 to 40 at tt, 27 C and 3.3 V on `tests/cases/bias_ptat.sp` through `tumbleslew.sim.ngspice` (2026-12-21). That size gave a 3 sigma of 42.7 mV on the PTAT voltage. Mirror fingers of 2/16 brought it to 31.3 mV but left the current up to 3.4 % off 1 us after an enable, and M1 at L = 3 um gave 41.9 mV. Doubling the mirror's width together with the loop current, which keeps its overdrive and so its speed, gave 35.0 mV, and the design took that.
+The PMOS side is the cascoded mirror primitive (`MirrorParams`) at 4/7.5 fingers, 8 a side, with 2/0.8 cascodes and its own 1/6 cascode bias device, whose current a copy of M1 sinks. It is shorter than the sensor mirror `mirror_bias` (2/14), because the loop's gate node carries every copy and must settle within about 1 us of an enable. It is wide, because the PMOS copies set most of the PTAT voltage's mismatch. We came to this size from an earlier one at half the current (2/8 mirror fingers, 4 a side, 4 uA, M1 of 10/1.5), with variants written by `--set` and run over seeds 1 to 40 at tt, 27 C and 3.3 V on `tests/cases/bias_ptat.sp` through `tumbleslew.sim.ngspice` (2026-12-21). That size gave a 3 sigma of 42.7 mV on the PTAT voltage. Mirror fingers of 2/16 brought it to 31.3 mV but left the current up to 3.4 % off 1 us after an enable, and M1 at L = 3 um gave 41.9 mV. Doubling the mirror's width together with the loop current, which keeps its overdrive and so its speed, gave 35.0 mV, and the design took that (36.8 mV with the cascodes below).
+
+The cascodes were 2/2 at first. The output cascodes carry up to 2.5 V, and in the kit's 1 to 4 um bins the 5 V PMOS draws an impact ionisation current that grows with that voltage (the same reason that `mirror_bias` keeps its lengths out of those bins). The PTAT voltage at tt and -40 C then rose by 42 mV from 2.97 to 3.63 V of VDDIO, while the voltage on R1 moved by 1.5 mV. With 0.8 um cascodes it rises by 4.2 mV (the same runs on `tests/cases/bias_ptat.sp`). The mirror's own length is 7.5 um rather than the bin edge at 8 um.
 
 ### Outputs
 
@@ -40,13 +42,13 @@ The counts of BIASP and BIASN outputs and their ratios are parameters (`sinks` a
 
 ### Start-up and power-down
 
-A beta multiplier also rests with no current at all, so a start-up circuit must release it after every supply ramp and after every power-down. The core's gate node NG sits between 0.35 and 0.77 V over the corners, too low to turn on a detector gated by it when hot, so the detector reads current instead. A cascoded copy of the loop (a quarter of the loop current) pulls the detector node Y up. An NMOS copy of M1 at 1/32 of its width, in series with a device gated by the latch node X, pulls it down. X is Y inverted. While Y is low, a PMOS (2/2) injects current into NG from VDDIO. The injected current flows through M1, and so through its copy. The detector copy carries a quarter of the loop current and the NMOS copy 1/32 of M1's, so Y can only rise once the loop current exceeds about a seventh of the injected current, that is, once the loop itself runs. Y then turns the injector off, and X turns the pull-down off, so nothing of the start-up draws current beyond leakage while the loop runs.
+A beta multiplier also rests with no current at all, so a start-up circuit must release it after every supply ramp and after every power-down. The plan notes that a beta multiplier's gate node NG sits as low as 0.35 V when hot, too low to turn on a detector gated by it, so the detector reads current instead. A cascoded copy of the loop (a quarter of the loop current) pulls the detector node Y up. An NMOS copy of M1 at 1/32 of its width, in series with a device gated by the latch node X, pulls it down. X is Y inverted. While Y is low, a PMOS (2/1.5) injects current into NG from VDDIO. The injected current flows through M1, and so through its copy. The detector copy carries a quarter of the loop current and the NMOS copy 1/32 of M1's, so Y can only rise once the loop current exceeds about a seventh of the injected current, that is, once the loop itself runs. Y then turns the injector off, and X turns the pull-down off, so nothing of the start-up draws current beyond leakage while the loop runs.
 
 Two 10/5 NMOS gate capacitors hold Y low while VDDIO ramps. In the earlier size without them, Y followed the ramp through the detector copy's overlap capacitance and stopped the start-up before it began, and the loop stayed off after a 100 ns ramp at every corner that was tried.
 
 PD at VDDIO pulls the mirror's gate PG and cascode gate PC to VDDIO and NG and the sink mirror's gate to VSS, which switches off only current sources, and resets Y low through its own NMOS. A PMOS gated by PD in series with the injector keeps it off while powered down. When PD falls the loop starts from Y low, exactly as after a supply ramp.
 
-R1 and R2 each stand on an NMOS foot to VSS that PD turns off. With PG at VDDIO, M2's 640 um of width drew its subthreshold current through R1, 26.7 of the 30.9 nA that the cell drew powered down at sf, 125 C and 3.63 V before the feet were added. With the feet off, NR rises until M2 cuts itself off. R1's foot has eight 4/0.5 fingers and R2's one, in the ratio of the strings, so each foot adds the same 0.45 % to its string and R2/R1 stays 8 at every corner.
+R1 and R2 each stand on an NMOS foot to VSS that PD turns off. With PG at VDDIO, M2's 640 um of width drew its subthreshold current through R1, 26.7 of the 30.9 nA that the cell drew powered down at sf, 125 C and 3.63 V before the feet were added. With the feet off, NR rises until M2 cuts itself off. R1's foot has eight 4/0.5 fingers and R2's one, in the ratio of the strings, so each adds the same share to its string (the loop current fell by 0.5 % when they were added) and R2/R1 keeps its ratio at every corner.
 
 ### Parameters
 
@@ -56,7 +58,7 @@ R1 and R2 each stand on an NMOS foot to VSS that PD turns off. With PG at VDDIO,
 | `core_w`, `core_l` | M1 and M2 finger | 20 um, 1.5 um | W at least 0.42 um, L at least 0.5 um |
 | `core_fingers` | M1 fingers | 4 | 1 or more |
 | `ratio` | K, M2 fingers over M1 fingers | 8 | a whole number of 2 or more |
-| `mirror` | the loop's mirror primitive | 4/8, 4 units a side, cascodes 2/2, bias 1/6 | any `MirrorParams` |
+| `mirror` | the loop's mirror primitive | 4/7.5, 4 units a side, cascodes 2/0.8, bias 1/6 | any `MirrorParams` |
 | `resistor`, `res_w`, `res_l` | the resistor unit | res_high_po, 0.69 um, 60 um (28.8 kOhm) | a kit width (0.35, 0.69, 1.41, 2.85, 5.73 um), L at least 0.5 um |
 | `r1_units`, `r1_parallel` | R1, units in series and strings in parallel | 1, 2 | 1 or more |
 | `r2_units` | R2, units in series | 4 | 1 or more |
@@ -66,7 +68,7 @@ R1 and R2 each stand on an NMOS foot to VSS that PD turns off. With PG at VDDIO,
 | `sink_w`, `sink_l` | sink mirror finger | 4 um, 16 um | as `core_w`, `core_l` |
 | `sink_feed`, `sink_reference` | fingers of the copy into the sink mirror, and of its reference | 2, 2 | 1 or more |
 | `detector_fingers` | fingers of the detector copy | 2 | 1 or more |
-| `injector_w`, `injector_l` | start-up injector | 2 um, 2 um | as `core_w`, `core_l` |
+| `injector_w`, `injector_l` | start-up injector | 2 um, 1.5 um | as `core_w`, `core_l` |
 | `hold_w`, `hold_l`, `hold_fingers` | capacitors on Y | 10 um, 5 um, 2 | as `core_w`, `core_l`; 1 or more |
 | `switch_w`, `switch_l` | power-down switches and logic | 1 um, 0.5 um | as `core_w`, `core_l` |
 | `foot_w`, `foot_l`, `foot_fingers` | the feet under R1 and R2; R2's has `foot_fingers`, R1's R2/R1 times as many | 4 um, 0.5 um, 1 | as `core_w`, `core_l`; 1 or more, and R2/R1 a whole number |
@@ -117,8 +119,8 @@ The figures below are from `signoff run signoff/driver.toml` on 2026-12-21, on t
 
 | Row | Worst | Where | Range over the 45 points |
 |---|---|---|---|
-| `bias_start` | 0.999997 | ff, -40 C, 2.97 V | 0.999997 to 1.000000 |
-| `ptat_low`, `ptat_high` | 0.7035 V and 1.2093 V | sf, -40 C, 2.97 V and ff, 125 C, 3.63 V | 0.7035 to 1.2093 V |
+| `bias_start` | 0.999997 | fs, -40 C, 2.97 V | 0.999997 to 1.000000 |
+| `ptat_low`, `ptat_high` | 0.7024 V and 1.2103 V | ff, -40 C, 2.97 V and ff, 125 C, 3.63 V | 0.7024 to 1.2103 V |
 | `ladder_tap_error` | -0.411 mV | ff, 125 C, 2.97 V | -0.411 to +0.223 mV |
 | `sensing_idle_bias` | 0.137 nA | tt, 27 C | |
 | `sensing_idle_ladder` | 0.033 nA | tt, 27 C | |
@@ -127,17 +129,17 @@ The same run printed, at 27 C and 3.3 V:
 
 | Corner | PTAT voltage | BIASN1 | BIASP1 | After an enable, 0.5 us | 1 us |
 |---|---|---|---|---|---|
-| tt | 0.9065 V | 3.916 uA | 0.983 uA | 1.25 | 0.9998 |
-| ss (resistors high) | 0.9063 V | 3.496 uA | 0.877 uA | 1.39 | 0.9991 |
-| ff (resistors low) | 0.9071 V | 4.521 uA | 1.134 uA | 1.13 | 1.0000 |
-| sf | 0.9069 V | 3.919 uA | 0.984 uA | 1.30 | 0.9997 |
-| fs | 0.9063 V | 3.914 uA | 0.982 uA | 1.21 | 0.9999 |
+| tt | 0.9059 V | 3.914 uA | 0.982 uA | 1.22 | 1.0000 |
+| ss (resistors high) | 0.9058 V | 3.495 uA | 0.877 uA | 1.36 | 0.9997 |
+| ff (resistors low) | 0.9064 V | 4.518 uA | 1.134 uA | 1.10 | 1.0000 |
+| sf | 0.9060 V | 3.916 uA | 0.983 uA | 1.26 | 0.9999 |
+| fs | 0.9058 V | 3.913 uA | 0.982 uA | 1.19 | 1.0000 |
 
-Over the 45 points BIASN1 runs from 2.79 uA (ss, -40 C, 2.97 V) to 5.68 uA (ff, 125 C, 3.63 V). Every start is complete within 1 us, to 0.85 % at worst (ss, -40 C, 3.63 V), but 0.5 us after an enable the current still overshoots by up to 78 % at the cold corners.
+Over the 45 points BIASN1 runs from 2.79 uA (ss, -40 C, 2.97 V) to 5.68 uA (ff, 125 C, 3.63 V). Every start is complete within 1 us, to 0.83 % at worst (ss, -40 C, 3.63 V), but 0.5 us after an enable the current still overshoots by up to 90 % at the cold corners.
 
 ![PTAT voltage against temperature](img/ptat_temperature.png)
 
-The plot was made by `python -m tumbleslew.driver.ptat_plot --csv doc/ptat_temperature.csv --png doc/img/ptat_temperature.png` (generated, through `signoff sim` of the bias bench at 3.3 V, every 15 C from -40 to 125 C). The five corners and tt at both resistor corners lie within 8 mV of each other at every temperature, because the PTAT voltage depends on n, kT/q and ratios only.
+The plot was made by `python -m tumbleslew.driver.ptat_plot --csv doc/ptat_temperature.csv --png doc/img/ptat_temperature.png` (generated, through `signoff sim` of the bias bench at 3.3 V, every 15 C from -40 to 125 C). The five corners and tt at both resistor corners lie within 5 mV of each other at every temperature, because the PTAT voltage depends on n, kT/q and ratios only.
 
 ### Mismatch
 
@@ -145,15 +147,15 @@ The plot was made by `python -m tumbleslew.driver.ptat_plot --csv doc/ptat_tempe
 
 | Figure | Mean | Sigma | 3 sigma |
 |---|---|---|---|
-| PTAT voltage | 0.9070 V | 11.7 mV | 35.0 mV |
-| BIASN1 | 3.918 uA | 44.5 nA (1.14 %) | 3.4 % |
-| BIASP1 | 0.986 uA | 16.9 nA (1.71 %) | 5.1 % |
+| PTAT voltage | 0.9064 V | 12.3 mV | 36.8 mV |
+| BIASN1 | 3.916 uA | 46.7 nA (1.19 %) | 3.6 % |
+| BIASP1 | 0.986 uA | 17.6 nA (1.78 %) | 5.3 % |
 
-The plan asks for a PTAT error under 40 mV at 3 sigma, which 35.0 mV meets. The sense study adds the ladder's and the chains' terms to these.
+The plan asks for a PTAT error under 40 mV at 3 sigma, which 36.8 mV meets. The sense study adds the ladder's and the chains' terms to these.
 
 ### Hand calculations
 
-`tests/test_bias.py` sweeps one core finger at tt and 27 C, takes n where it carries M1's share of the loop current (n = 2.12), and holds the PTAT voltage to n (kT/q) ln(K) (R2/R1) (copy ratio) = 0.912 V. The schematic gives 0.907 V, 0.6 % apart, against a 10 % bound that a swapped resistor, a wrong K or a copy off by 2 would all miss. The voltage on R1 is held to the same estimate over 8.
+`tests/test_bias.py` sweeps one core finger at tt and 27 C, takes n where it carries M1's share of the loop current (n = 2.11), and holds the PTAT voltage to n (kT/q) ln(K) (R2/R1) (copy ratio) = 0.908 V. The schematic gives 0.906 V, 0.3 % apart, against a 10 % bound that a swapped resistor, a wrong K or a copy off by 2 would all miss. The voltage on R1 is held to the same estimate over 8.
 
 `tests/test_ladder.py` works out the switch's on-resistance from the kit's card (73.4 Ohm by hand, 72.3 Ohm simulated) and holds each tap at tt, 27 C and 3.3 V to its fraction of VDDIO less the switch's drop. They agree to about 1e-5, and the test's bound is 1 %, which the two closest segments (8 and 11.2 kOhm) swapped would miss.
 
@@ -164,7 +166,7 @@ The lock already runs both benches at every temperature and VDDIO of the grid, a
 ## Seen and left open
 
 - `sensing_idle_bias` holds the powered-down current at tt and 27 C only. At 125 C it reaches 11.8 nA (sf, 3.63 V). The rest of M2's and the large copies' leakage was not traced device by device.
-- At -40 C the PTAT voltage rises with VDDIO, from 0.7035 V at 2.97 V to 0.7458 V at 3.63 V at tt (13 mV across the supply range at 27 C). The sense study has to count this with the taps, which follow VDDIO as well.
+- The PTAT voltage rises by 4.2 mV at -40 C and 4.7 mV at 27 C from 2.97 to 3.63 V of VDDIO at tt (0.7025 to 0.7067 V and 0.9034 to 0.9081 V). The temperature comparator's taps move with VDDIO by far more, which is the sense the table wants.
 - The bias needs about 1 us to settle after an enable. The sensor bench of the chains enables the bias at 0 and compares at 800 ns, so the decider may have to enable the bias before the sensor reset, or the chains' settling row will see the overshoot.
 - The bias generator has about 2600 um2 of gate and 250 um2 of resistor, and the ladder 3143 um2 of resistor, before any layout. The driver's area row (20000 um2, stretch) will feel both.
 - The kit's model has no voltage coefficient for the resistor body, so no schematic run shows it.

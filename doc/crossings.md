@@ -37,15 +37,15 @@ The driver's lock runs the bias generator and the reference ladder at every temp
 
 | Pairing | start_ratio, least | PTAT voltage (V) | BIASN1 (uA) | After an enable, 1 us | Ladder tap error (mV) | Powered-down current (nA) |
 |---|---|---|---|---|---|---|
-| tt, resistors high | 1.0000 | 0.7052 to 1.208 | 2.75 to 4.32 | 0.9925 to 1.000 | -0.174 to +0.260 | 0.089 to 5.9 |
-| tt, resistors low | 1.0000 | 0.7024 to 1.208 | 3.66 to 5.76 | 0.9995 to 1.000 | -0.487 to -0.070 | 0.089 to 5.9 |
-| sf, resistors high | 1.0000 | 0.7052 to 1.209 | 2.75 to 4.33 | 0.9911 to 1.006 | -0.220 to +0.234 | 0.091 to 11.8 |
-| sf, resistors low | 1.0000 | 0.7023 to 1.208 | 3.66 to 5.76 | 0.9992 to 1.000 | -0.547 to -0.080 | 0.091 to 11.8 |
-| fs, resistors high | 1.0000 | 0.7052 to 1.207 | 2.75 to 4.32 | 0.9924 to 1.000 | -0.132 to +0.285 | 0.089 to 3.0 |
-| fs, resistors low | 1.0000 | 0.7024 to 1.209 | 3.66 to 5.76 | 0.9998 to 1.000 | -0.431 to +0.066 | 0.089 to 3.0 |
-| ss, resistors low | 1.0000 | 0.7015 to 1.208 | 3.71 to 5.85 | 0.9996 to 1.000 | -0.566 to -0.085 | 0.089 to 4.8 |
-| ff, resistors high | 1.0000 | 0.7073 to 1.211 | 2.71 to 4.27 | 0.9923 to 1.010 | -0.118 to +0.295 | 0.090 to 7.2 |
+| tt, resistors high | 1.0000 | 0.7035 to 1.2066 | 2.75 to 4.32 | 0.9940 to 1.0000 | -0.174 to +0.260 | 0.089 to 5.9 |
+| tt, resistors low | 1.0000 | 0.7018 to 1.2097 | 3.66 to 5.77 | 0.9998 to 1.0000 | -0.487 to -0.070 | 0.089 to 5.9 |
+| sf, resistors high | 1.0000 | 0.7034 to 1.2063 | 2.75 to 4.32 | 0.9912 to 1.0098 | -0.220 to +0.234 | 0.091 to 11.8 |
+| sf, resistors low | 1.0000 | 0.7017 to 1.2087 | 3.66 to 5.77 | 0.9996 to 1.0000 | -0.547 to -0.080 | 0.091 to 11.8 |
+| fs, resistors high | 1.0000 | 0.7036 to 1.2074 | 2.75 to 4.32 | 0.9932 to 1.0000 | -0.132 to +0.285 | 0.090 to 3.0 |
+| fs, resistors low | 1.0000 | 0.7019 to 1.2111 | 3.66 to 5.78 | 0.9998 to 1.0001 | -0.431 to +0.066 | 0.090 to 3.0 |
+| ss, resistors low | 1.0000 | 0.7013 to 1.2093 | 3.71 to 5.86 | 0.9998 to 1.0000 | -0.566 to -0.085 | 0.089 to 4.8 |
+| ff, resistors high | 1.0000 | 0.7043 to 1.2078 | 2.71 to 4.25 | 0.9926 to 1.0303 | -0.118 to +0.295 | 0.090 to 7.2 |
 
 Every row of ours was met at every one of the 72 points (`bias_start` 0.95, `ptat_low` 0.55 V, `ptat_high` 1.30 V, `ladder_tap_error` 2 mV), and the powered-down currents, which the rows hold at tt and 27 C only, stayed under their 20 nA at every point too. No case was mended or added to `signoff/pending` in this run. An earlier run of the bias generator without the feet under R1 and R2 had drawn up to 30.9 nA powered down at 125 C, which is why they were added (`doc/bias_ladder.md`).
 
-The PTAT voltage depends on the ratio R2/R1 and not on the sheet resistance, yet one process's reading moves by up to 19 mV between its two resistor corners at -40 C and 3.63 V (sf: 0.7561 V with resistors high, 0.7371 V low), where it also moves most with VDDIO (`doc/bias_ladder.md`). At every other point the move is under 10 mV. The sense study has to carry this in its resistor term. The bias currents move with 1/R1, from 2.71 uA (ff, resistors high, -40 C) to 5.85 uA (ss, resistors low, 125 C) on BIASN1. The ladder's tap error grows toward the low resistor corner, where the switch's resistance is a larger share of the string, and stays under 0.57 mV.
+The PTAT voltage of one process moves by at most 3.7 mV between its two resistor corners (fs, 125 C), since it depends on the ratio R2/R1 and not on the sheet resistance. The bias currents move with 1/R1, from 2.71 uA (ff, resistors high, -40 C) to 5.86 uA (ss, resistors low, 125 C) on BIASN1. With resistors high the loop runs at less current and settles more slowly, up to 3 % off 1 us after an enable (ff, resistors high). The ladder's tap error grows toward the low resistor corner, where the switch's resistance is a larger share of the string, and stays under 0.57 mV.
