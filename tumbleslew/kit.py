@@ -59,11 +59,18 @@ def resistor(name):
     return RESISTORS[name]
 
 
-def resistor_model(name, w):
-    """The kit's subcircuit of one resistor width, such as sky130_fd_pr__res_high_po_1p41."""
+def resistor_width(name, w, parameter="w"):
+    """The kit resistor of a short name, once w is one of its drawn widths; parameter names w in the error."""
     chosen = resistor(name)
     if w not in chosen.widths:
-        raise ValueError(f"w: {w} um is not a width of {name} (one of {', '.join(map(str, chosen.widths))})")
+        raise ValueError(f"{parameter}: {w} um is not a width of {name} "
+                         f"(one of {', '.join(map(str, chosen.widths))})")
+    return chosen
+
+
+def resistor_model(name, w):
+    """The kit's subcircuit of one resistor width, such as sky130_fd_pr__res_high_po_1p41."""
+    resistor_width(name, w)
     return f"sky130_fd_pr__{name}_{w:.2f}".replace(".", "p")
 
 

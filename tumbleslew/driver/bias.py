@@ -34,7 +34,7 @@ class BiasParams:
     string of `r2_units` of the same unit.
 
     The start-up holds its detector node Y low from a power-down or a supply ramp. While Y is low a
-    weak PMOS injects current into NG. Y rises, and the injector turns off, once the detector copy
+    PMOS injects current into NG. Y rises, and the injector turns off, once the detector copy
     carries more than eight times an NMOS copy of M1 at the same share, which also carries the
     injected current, so only a running loop can lift it. Once the loop runs the detector's
     pull-down is off and the cell draws no current of its own beyond leakage. PD at VDDIO holds
@@ -77,10 +77,7 @@ class BiasParams:
             raise ValueError(f"device: {self.device} is not an NMOS, and the core pair of the loop is")
         if not isinstance(self.mirror, MirrorParams):
             raise ValueError(f"mirror: {self.mirror!r} is not a MirrorParams")
-        resistor = kit.resistor(self.resistor)
-        if self.res_w not in resistor.widths:
-            raise ValueError(f"res_w: {self.res_w} um is not a width of {self.resistor} "
-                             f"(one of {', '.join(map(str, resistor.widths))})")
+        resistor = kit.resistor_width(self.resistor, self.res_w, "res_w")
         _number("res_l", self.res_l, resistor.l_min)
         for name in ("core_w", "sink_w", "injector_w", "hold_w", "switch_w", "foot_w"):
             _number(name, getattr(self, name), chosen.w_min)

@@ -70,10 +70,7 @@ class LadderParams:
     switch_resistance: float = 72.0
 
     def __post_init__(self):
-        chosen = kit.resistor(self.device)
-        if self.w not in chosen.widths:
-            raise ValueError(f"w: {self.w} um is not a width of {self.device} "
-                             f"(one of {', '.join(map(str, chosen.widths))})")
+        chosen = kit.resistor_width(self.device, self.w)
         _number("total", self.total, 0, "ohm")
         if not self.total > 0:
             raise ValueError(f"total: {self.total} ohm is not a resistance")
