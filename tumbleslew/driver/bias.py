@@ -36,7 +36,9 @@ class BiasParams:
     The start-up holds its detector node Y low from a power-down or a supply ramp. While Y is low a
     PMOS injects current into NG. Y rises, and the injector turns off, once the detector copy
     carries more than eight times an NMOS copy of M1 at the same share, which also carries the
-    injected current, so only a running loop can lift it. Once the loop runs the detector's
+    injected current, so only a running loop can lift it. While X is high a second start-up
+    device also sinks current from PG, the mirror's gate, whose capacitance is large and which M2
+    alone, held back by R1, took some 300 ns to pull down. Once the loop runs the detector's
     pull-down is off and the cell draws no current of its own beyond leakage. PD at VDDIO holds
     PG and PC at VDDIO and NG and the sink mirror's gate at VSS.
     """
@@ -62,6 +64,10 @@ class BiasParams:
     sink_reference: int = 2
     injector_w: float = 2.0
     injector_l: float = 1.5
+    pull_w: float = 1.0
+    pull_l: float = 8.0
+    clamp_w: float = 0.42
+    clamp_l: float = 4.0
     hold_w: float = 10.0
     hold_l: float = 5.0
     hold_fingers: int = 2
@@ -79,9 +85,9 @@ class BiasParams:
             raise ValueError(f"mirror: {self.mirror!r} is not a MirrorParams")
         resistor = kit.resistor_width(self.resistor, self.res_w, "res_w")
         _number("res_l", self.res_l, resistor.l_min)
-        for name in ("core_w", "sink_w", "injector_w", "hold_w", "switch_w", "foot_w"):
+        for name in ("core_w", "sink_w", "injector_w", "pull_w", "clamp_w", "hold_w", "switch_w", "foot_w"):
             _number(name, getattr(self, name), chosen.w_min)
-        for name in ("core_l", "sink_l", "injector_l", "hold_l", "switch_l", "foot_l"):
+        for name in ("core_l", "sink_l", "injector_l", "pull_l", "clamp_l", "hold_l", "switch_l", "foot_l"):
             _number(name, getattr(self, name), chosen.l_min)
         _count("core_fingers", self.core_fingers, 1)
         _count("ratio", self.ratio, 2)
@@ -184,6 +190,11 @@ class BiasParams:
         for index in range(self.foot_fingers):
             found.append(Instance(f"ft2f{index}", nmos, "R2F", "PDB", "VSS", "VSS", self.foot_w, self.foot_l))
 
+        # With the feet off, M2's leakage lifts NR toward VDDIO, and on an enable NR's fall pulled
+        # NG 0.45 V below VSS through M2's gate, which held the start back by some 100 ns. A long
+        # diode holds NR near a threshold instead; at the running NR of 0.1 to 0.2 V it is off.
+        found.append(Instance("stclamp", nmos, "NR", "NR", "VSS", "VSS", self.clamp_w, self.clamp_l))
+
         # start-up: detector Y, its latch X, the hold capacitor and the injector into NG
         detector_w = self.core_w * self.core_fingers / 8 * self.detector_fingers / self.input_fingers
         found += [
@@ -194,6 +205,8 @@ class BiasParams:
             Instance("stinvn", nmos, "X", "Y", "VSS", "VSS", w, l),
             Instance("stenable", pmos, "ST2", "PD", "VDDIO", "VDDIO", self.injector_w, 2 * l),
             Instance("stinject", pmos, "NG", "Y", "ST2", "VDDIO", self.injector_w, self.injector_l),
+            Instance("stpull", nmos, "PG", "X", "ST3", "VSS", self.pull_w, self.pull_l),
+            Instance("stpullen", nmos, "ST3", "PDB", "VSS", "VSS", w, l),
         ]
         for index in range(self.hold_fingers):
             found.append(Instance(f"sthold{index}", nmos, "VSS", "Y", "VSS", "VSS", self.hold_w, self.hold_l))
