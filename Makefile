@@ -7,12 +7,12 @@ export PYTHONPATH := $(CURDIR)
 
 CELLS := pair_cmp ring_nfet ring2_pfet mirror_bias legs_pfet follower_p
 # driver blocks drawn so far, as schematics only
-DRIVER_CELLS := bias_gen ref_ladder
+DRIVER_CELLS := bias_gen ref_ladder sensor_p sensor_vt sensor_n
 RING_CELLS := ring_nfet ring2_pfet
 NETLISTS := $(CELLS:%=build/netlist/%.spice) $(DRIVER_CELLS:%=build/netlist/%.spice)
 LAYOUTS := $(CELLS:%=build/gds/%.gds)
 
-.PHONY: all venv netlists layouts ring-check test signoff clean pair-offset pictures crossings
+.PHONY: all venv netlists layouts ring-check test signoff clean pair-offset pictures crossings sense-study
 
 all: netlists layouts
 
@@ -61,3 +61,7 @@ crossings: all
 	$(PYTHON) -m tumbleslew.sim.crossings signoff/primitives.toml pair_mc mirror legs follower --csv doc/crossings.csv -j 4
 	$(PYTHON) -m tumbleslew.sim.crossings signoff/driver.toml bias ladder --resistors --supply vddio \
 		--csv doc/crossings_driver.csv -j 6
+
+# The sense study over the grid and with mismatch, outside CI: taps, class table, budget and plot
+sense-study: netlists
+	$(PYTHON) -m tumbleslew.driver.sense_study -j 2

@@ -67,8 +67,9 @@ def test_command_line_refuses_a_bad_setting(tmp_path, capsys):
 
 def test_every_cell_listed():
     assert set(CELLS) == {"pair_cmp", "ring_nfet", "ring2_pfet", "mirror_bias", "legs_pfet", "follower_p",
-                          "bias_gen", "ref_ladder"}
-    assert [name for name, cell in CELLS.items() if cell.build is None] == ["bias_gen", "ref_ladder"]
+                          "bias_gen", "ref_ladder", "sensor_p", "sensor_vt", "sensor_n"}
+    assert [name for name, cell in CELLS.items() if cell.build is None] == [
+        "bias_gen", "ref_ladder", "sensor_p", "sensor_vt", "sensor_n"]
 
 
 def test_schematic_cell_has_no_layout(tmp_path, capsys):
@@ -83,3 +84,18 @@ def test_driver_variant_from_the_command_line(tmp_path):
     subckt, instances = drawn.parse((tmp_path / "bias_k4.spice").read_text())
     assert subckt[1] == "bias_k4" and subckt[-4:] == ["BIASP1", "BIASP2", "BIASP3", "BIASN1"]
     assert sum(nodes[:2] == ("PG", "NG") for nodes, _, _ in instances.values()) == 16
+
+
+def test_sensor_variant_from_the_command_line(tmp_path):
+    netlist_main(["sensor_p", str(tmp_path / "sensor_x.spice"), "--name", "sensor_x", "--set", "chain.fingers=8",
+                  "--set", "reset_fingers=3"])
+    subckt, instances = drawn.parse((tmp_path / "sensor_x.spice").read_text())
+    assert subckt[1:] == ["sensor_x", "VDDIO", "VSS", "BIAS", "RSTB", "OUT"]
+    assert sum(name.startswith("xfs") for name in instances) == 16
+    assert sum(name.startswith("xrs") for name in instances) == 6
+
+
+def test_sensor_variant_refuses_a_bad_chain(tmp_path, capsys):
+    with pytest.raises(SystemExit):
+        netlist_main(["sensor_n", str(tmp_path / "x.spice"), "--set", "chain.polarity=q"])
+    assert "polarity: 'q' is not one of" in capsys.readouterr().err

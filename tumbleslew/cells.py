@@ -7,6 +7,7 @@ from typing import Any, Callable
 
 from tumbleslew.driver.bias import BIAS_GEN
 from tumbleslew.driver.ladder import REF_LADDER
+from tumbleslew.driver.sensors import SENSOR_N, SENSOR_P, SENSOR_VT
 from tumbleslew.layout import follower, legs, mirror, pair, ring
 from tumbleslew.params import COMPARATOR_PAIR, FOLLOWER_P, LEGS_PFET, MIRROR_BIAS, RING2_PFET, RING_NFET
 
@@ -24,9 +25,12 @@ CELLS = {
     "mirror_bias": Cell(MIRROR_BIAS, mirror.build),
     "legs_pfet": Cell(LEGS_PFET, legs.build),
     "follower_p": Cell(FOLLOWER_P, follower.build),
-    # driver blocks on schematics; their layouts come with the sensor chains'
+    # driver blocks on schematics; their layouts come after the code study
     "bias_gen": Cell(BIAS_GEN, None),
     "ref_ladder": Cell(REF_LADDER, None),
+    "sensor_p": Cell(SENSOR_P, None),
+    "sensor_vt": Cell(SENSOR_VT, None),
+    "sensor_n": Cell(SENSOR_N, None),
 }
 
 CELL_NAME = re.compile(r"[A-Za-z][A-Za-z0-9_]*")
