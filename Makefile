@@ -59,8 +59,8 @@ pictures: $(LAYOUTS)
 # blocks with each process against the resistor corners that the lock does not pair it with
 crossings: all
 	$(PYTHON) -m tumbleslew.sim.crossings signoff/primitives.toml pair_mc mirror legs follower --csv doc/crossings.csv -j 4
-	$(PYTHON) -m tumbleslew.sim.crossings signoff/driver.toml bias ladder --resistors --supply vddio \
-		--csv doc/crossings_driver.csv -j 6
+	$(PYTHON) -m tumbleslew.sim.crossings signoff/driver.toml bias ladder sensors --resistors --supply vddio \
+		--csv doc/crossings_driver.csv -j 2
 
 # The sense study over the grid and with mismatch, outside CI: taps, class table, budget and plot
 sense-study: netlists

@@ -1,7 +1,7 @@
 ladder: reference ladder taps against their fractions of VDDIO with the switch on, and its idle current with it off
 
-.param f_vt_upper=0.80 f_vt_lower=0.76 f_p_upper=0.704 f_p_lower=0.676
-.param f_n_upper=0.4845 f_n_lower=0.4676 f_t_upper=0.318 f_t_lower=0.242
+.param f_vt_upper=0.7670 f_vt_lower=0.7257 f_p_upper=0.5898 f_p_lower=0.5677
+.param f_n_upper=0.4868 f_n_lower=0.4707 f_t_upper=0.3198 f_t_lower=0.2440
 .csparam f_vt_upper={f_vt_upper}
 .csparam f_vt_lower={f_vt_lower}
 .csparam f_p_upper={f_p_upper}

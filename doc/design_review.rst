@@ -28,9 +28,13 @@ fails, the fix we took and the test or run that covers it.
        the ``bias`` bench restarts it after a power-down at the 45 points
        (row bias_start) and reads its powered-down VDDIO current (row
        sensing_idle_bias), and the ladder's switch-off current is row
-       sensing_idle_ladder. The chains' side is covered when the sensors
-       and the decider are built, by the static bench before and after a
-       calibration and a test that the reset is low in idle.
+       sensing_idle_ladder. The chains power down by their current
+       sources alone (``sensor_p``, ``sensor_vt``, ``sensor_n``), and the
+       ``sensors`` bench reads their VDDIO current with the bias powered
+       down and the resets released (row sensing_idle_chains, 1.17 nA at
+       tt, 27 C). The rest is covered when the decider is built, by the
+       static bench before and after a calibration and a test that the
+       reset is low in idle.
    * - R2
      - Controls into VDDIO gates come from VDD without an up-shifter
      - At tt, 27 C, 3.3 V after calibration the ladder switch driven to
@@ -59,9 +63,16 @@ fails, the fix we took and the test or run that covers it.
        error over the sensors' output range at the five corners of the
        primitives lock (0.008 to 0.033 %, stretch row mirror_error), and
        ``tests/test_mirror.py`` holds its mismatch (0.92 % at 1 sigma by
-       Pelgrom) to a 40-sample Monte Carlo. The class margins are covered
-       when the sense bench, the code study and the offset benches are
-       written.
+       Pelgrom) to a 40-sample Monte Carlo. The sense study
+       (``make sense-study``, run on 2026-12-21, ``doc/sense_study.md``) measured the budget
+       at the drawn sizes with the locked resistor pairing: at tt the
+       whole 3 sigma budget is 12.1 mV on pout and 11.0 mV on
+       nout against half gaps of 36.5 and 25.5 mV, and every P and N
+       reading of the five corners lies at least 7.0 sigma from
+       each of its taps on the right side at 27 C, 3.3 V. The comparators'
+       own offset is still their 8 mV design target, and pcode_miss,
+       ncode_miss and the offset benches are covered when the comparators
+       and the sense bench are written.
    * - R4
      - Three legs cannot give 15 % code steps
      - The pull-up must span 68 to 157 um (2.31 times). The best three legs
@@ -123,8 +134,11 @@ fails, the fix we took and the test or run that covers it.
        (1.30 V): 0.7024 to 1.2103 V. Its 3 sigma of 36.8 mV is from a
        40-sample run of the same bench at tt, and its value at tt, 27 C is
        held to n (kT/q) ln(K) R2/R1 in ``tests/test_bias.py``
-       (``doc/bias_ladder.md``). The comparator's input margins are covered
-       when the sense bench and the code study are written.
+       (``doc/bias_ladder.md``). The sense study's 40 samples at each of
+       the five corners give a PTAT sigma of 12.6 mV at most, and
+       it sets the temperature taps halfway between the readings at -40,
+       27 and 125 C (``doc/sense_study.md``). The comparator's input
+       margins are covered when the temperature comparator is built.
    * - R9
      - The N comparator's offset had no locked row
      - The lock read only offset.offset_mv, so the PMOS-input N comparator
@@ -182,10 +196,15 @@ plan before the sense study").
      - An N chain of short, wide devices at a higher current, and a
        bias-current term in the budget, all from one simulation at the
        drawn sizes.
-     - Covered when the chains and the sense study are built. The bias
-       current's mismatch through ``mirror_bias`` is 0.92 % at 1 sigma by
-       Pelgrom and 0.93 % over 200 Monte Carlo seeds
-       (``doc/mirror_sizing.md``), an input to that term.
+     - ``sensor_n`` has two followers of 16 fingers of 8/1 at 64 uA a
+       stage, each finger its own instance. The sense study, on the
+       drawn sizes with signoff's models, gives N half gaps of 27.6
+       and 25.5 mV at 27 C, 3.3 V with the locked resistor
+       pairing, against a whole budget of 11.0 mV at 3 sigma that
+       holds a bias-current term of 4.6 mV (``doc/sense_study.md``).
+       The ``sensors`` bench holds every output 0.3 V from both rails at
+       the 45 points (row sensor_headroom; nout keeps 0.97 V in
+       ``signoff run signoff/driver.toml``, 2026-12-21).
    * - S2
      - The bias resistor's own spread moves a tt die's readings onto the
        class boundaries.
@@ -195,8 +214,14 @@ plan before the sense study").
      - The bias generator and the ladder are covered now: both benches ran
        with tt, sf and fs at both resistor corners, ss with low and ff
        with high resistance, at every temperature and VDDIO of the grid
-       (``make crossings``, ``doc/crossings.md``). The readings are covered
-       when the sense study and the code study are written.
+       (``make crossings``, ``doc/crossings.md``). The sense study ran
+       the chains at the same pairings over the whole grid: at 27 C, 3.3 V
+       every such point reads its own process class, tt with resistors
+       low nearest a boundary at 7.3 mV inside the N class (under
+       the whole budget of 11.0 mV), and the resistor term at tt is
+       16.7 mV on pout and 20.3 mV on nout
+       (``doc/sense_study.md``). The code study still has to count a class
+       miss there as one code step.
    * - S3
      - The temperature comparator was moved to the offset_n row.
      - medium
@@ -207,7 +232,13 @@ plan before the sense study").
      - medium
      - L = 2 um (600/2), and the sensor bench prints each output's
        settling error.
-     - Covered when the chains and the sensor bench are built.
+     - ``sensor_vt`` has followers of 60 fingers of 10/2 (600/2). The
+       ``sensors`` bench at the 45 points on the schematics
+       (``signoff run signoff/driver.toml``, 2026-12-21) leaves TVout
+       0.320 V below VDDIO at sf, -40 C, 2.97 V (row sensor_headroom,
+       0.3 V), and every output, with the PTAT voltage, within
+       1.43 mV of its 3 us value at the 800 ns compare instant (row
+       sensor_settling, 2 mV); TVout itself within 0.52 mV.
 
 Cases from the second review
 ----------------------------

@@ -277,7 +277,7 @@ def test_taps_match_hand_calculation(typical, tmp_path):
     below = numpy.cumsum(REF_LADDER.resistances()[::-1])[::-1][1:]
     for (name, fraction), resistance in zip(REF_LADDER.taps, below):
         simulated = fraction * VDDIO + typical[f"{name}_error_mv"] / 1000
-        # 1 % shows a swap of the two closest segments, 8 and 11.2 kOhm
+        # 1 % shows a swap of any two segments; the closest, 4.4 and 3.2 kOhm, move a tap by 1.2 %
         assert simulated == pytest.approx((VDDIO - current * switch) * resistance / string, rel=0.01), name
 
     simulated = (VDDIO - typical["string_ua"] * 1e-6 * string) / (typical["string_ua"] * 1e-6)

@@ -60,9 +60,9 @@ class LadderParams:
     w: float = 1.41
     total: float = 200e3
     least_area: float = 220.0
-    taps: tuple = (("vt_upper", 0.80), ("vt_lower", 0.76), ("p_upper", 0.704), ("p_lower", 0.676),
-                   ("n_upper", 0.4845), ("n_lower", 0.4676), ("t_upper", 0.318), ("t_lower", 0.242))
-    segments: tuple = ((4, 1), (3, 3), (2, 2), (2, 3), (4, 1), (1, 4), (6, 2), (3, 2), (5, 1))
+    taps: tuple = (("vt_upper", 0.7670), ("vt_lower", 0.7257), ("p_upper", 0.5898), ("p_lower", 0.5677),
+                   ("n_upper", 0.4868), ("n_lower", 0.4707), ("t_upper", 0.3198), ("t_lower", 0.2440))
+    segments: tuple = ((5, 1), (2, 3), (6, 2), (1, 3), (4, 2), (1, 4), (6, 2), (4, 2), (5, 1))
     switch_device: str = "pfet_g5v0d10v5"
     switch_w: float = 10.0
     switch_l: float = 0.5
@@ -211,8 +211,8 @@ class LadderParams:
 # of source and drain diffusion from the nrd and nrs that the netlist gives each finger.
 REF_LADDER = LadderParams(
     device="res_high_po", w=1.41, total=200e3, least_area=220.0,
-    taps=(("vt_upper", 0.80), ("vt_lower", 0.76), ("p_upper", 0.704), ("p_lower", 0.676),
-          ("n_upper", 0.4845), ("n_lower", 0.4676), ("t_upper", 0.318), ("t_lower", 0.242)),
-    segments=((4, 1), (3, 3), (2, 2), (2, 3), (4, 1), (1, 4), (6, 2), (3, 2), (5, 1)),
+    taps=(("vt_upper", 0.7670), ("vt_lower", 0.7257), ("p_upper", 0.5898), ("p_lower", 0.5677),
+          ("n_upper", 0.4868), ("n_lower", 0.4707), ("t_upper", 0.3198), ("t_lower", 0.2440)),
+    segments=((5, 1), (2, 3), (6, 2), (1, 3), (4, 2), (1, 4), (6, 2), (4, 2), (5, 1)),
     switch_device="pfet_g5v0d10v5", switch_w=10.0, switch_l=0.5, switch_fingers=10, switch_resistance=72.0,
 )

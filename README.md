@@ -20,7 +20,7 @@ Netlists are written through Hdl21 and sky130-hdl21. Where Hdl21 can't be instal
 | `tumbleslew/layout` | Magic Tcl writing, rows of fingers from Magic's own generators, guard rings, the ring check, the primitives' layouts |
 | `tumbleslew/netlist` | Hdl21 generators and the jinja2 fallback |
 | `tumbleslew/sim` | ngspice runner, log reading, offset statistics, hand calculations from the kit's model cards, the crossing runs |
-| `tumbleslew/driver` | the driver's blocks (bias generator, reference ladder) and their studies |
+| `tumbleslew/driver` | the driver's blocks (bias generator, reference ladder, sensor chains) and their studies |
 | `tumbleslew/cells.py` | the cells, each with its parameter set and layout builder (none yet for the driver's blocks) |
 | `benches` | ngspice decks |
 | `signoff` | primitives.toml, driver.toml, the locked limits, and the open items in `pending` |
@@ -88,8 +88,11 @@ The driver's blocks are built in the order of the plan (*Slew-compensated output
 |---|---|---|---|
 | `bias_gen` | self-biased PTAT current reference with start-up and power-down: the chains' bias currents and the PTAT voltage (0.906 V at 27 C) | schematic | `bias_start`, `ptat_low`, `ptat_high`, `sensing_idle_bias` (bench `bias`) |
 | `ref_ladder` | 200 kOhm res_high_po string with a PMOS power-down switch and eight taps at fractions of VDDIO | schematic | `ladder_tap_error`, `sensing_idle_ladder` (bench `ladder`) |
+| `sensor_p` | P sensor: two PMOS followers of 16 x 4/2 in their own n-wells, 1 uA a stage from BIASP1, reset to VDDIO by RSTB | schematic | `sensor_headroom`, `sensor_settling`, `sensing_idle_chains` (bench `sensors`, with the bias generator and all three chains) |
+| `sensor_vt` | VT sensor: two PMOS followers of 60 x 10/2 with bulks at VDDIO, 1 uA a stage from BIASP2, reset to VDDIO by RSTB | schematic | as `sensor_p` |
+| `sensor_n` | N sensor: two NMOS followers of 16 x 8/1 in p-wells over deep n-well, 16 times BIASN1 a stage, reset to VSS by RST | schematic | as `sensor_p` |
 
-`doc/bias_ladder.md` describes both, with their parameters, the figures of the sign-off run and the PTAT voltage against temperature (`python -m tumbleslew.driver.ptat_plot`).
+`doc/bias_ladder.md` describes the bias generator and the ladder, with their parameters, the figures of the sign-off run and the PTAT voltage against temperature (`python -m tumbleslew.driver.ptat_plot`). `doc/sense_study.md` describes the sensor chains and the sense study (`python -m tumbleslew.driver.sense_study`, outside CI), which measures every reading over the grid and with mismatch, chooses the ladder's taps and writes the class table `doc/sense_classes.csv` that the code study reads.
 
 ## History
 

@@ -46,6 +46,8 @@ A beta multiplier also rests with no current at all, so a start-up circuit must 
 
 Two 10/5 NMOS gate capacitors hold Y low while VDDIO ramps. In the earlier size without them, Y followed the ramp through the detector copy's overlap capacitance and stopped the start-up before it began, and the loop stayed off after a 100 ns ramp at every corner that was tried.
 
+The injector alone started the loop too slowly for the sensors. M2, held back by R1, is the only device that pulls PG down, and PG carries the gates of every PMOS copy (about 2.5 pF), so after an enable PG took some 300 ns to fall, and the current then overshot by up to 90 % before it settled about 1 us later. The sensors' compare instant is 800 ns after the enable, and in the first `sensors` runs (tumbleslew's driver configuration, `signoff sim signoff/driver.toml sensors`, 2026-12-21) the PTAT voltage was still up to 103 mV from its final value there (ff, -40 C, 3.63 V), and pout up to 24 mV. Two devices were added. A 1/8 NMOS in series with a 1/0.5 foot on PDB sinks some 20 uA from PG while X is high, so PG comes down in about 150 ns, and its long channel limits the overshoot. A 0.42/4 diode-connected NMOS holds NR near a threshold while the feet are off. Without it NR rose to within 60 mV of VDDIO, and on an enable its fall pulled NG 0.45 V below VSS through M2's gate, which delayed the start by another 100 ns. At the running NR of 0.1 to 0.2 V the diode is off, and the settled PTAT voltage moved by less than 0.01 mV when it was added. With both, the largest move of the PTAT voltage between 800 ns and 3 us in the `sensors` bench is 1.43 mV (ss, 125 C, 2.97 V), and bias_start still reads 1.00 at every point.
+
 PD at VDDIO pulls the mirror's gate PG and cascode gate PC to VDDIO and NG and the sink mirror's gate to VSS, which switches off only current sources, and resets Y low through its own NMOS. A PMOS gated by PD in series with the injector keeps it off while powered down. When PD falls the loop starts from Y low, exactly as after a supply ramp.
 
 R1 and R2 each stand on an NMOS foot to VSS that PD turns off. With PG at VDDIO, M2's 640 um of width drew its subthreshold current through R1, 26.7 of the 30.9 nA that the cell drew powered down at sf, 125 C and 3.63 V before the feet were added. With the feet off, NR rises until M2 cuts itself off. R1's foot has eight 4/0.5 fingers and R2's one, in the ratio of the strings, so each adds the same share to its string (the loop current fell by 0.5 % when they were added) and R2/R1 keeps its ratio at every corner.
@@ -69,6 +71,8 @@ R1 and R2 each stand on an NMOS foot to VSS that PD turns off. With PG at VDDIO,
 | `sink_feed`, `sink_reference` | fingers of the copy into the sink mirror, and of its reference | 2, 2 | 1 or more |
 | `detector_fingers` | fingers of the detector copy | 2 | 1 or more |
 | `injector_w`, `injector_l` | start-up injector | 2 um, 1.5 um | as `core_w`, `core_l` |
+| `pull_w`, `pull_l` | start-up pull-down on PG | 1 um, 8 um | as `core_w`, `core_l` |
+| `clamp_w`, `clamp_l` | diode holding NR while powered down | 0.42 um, 4 um | as `core_w`, `core_l` |
 | `hold_w`, `hold_l`, `hold_fingers` | capacitors on Y | 10 um, 5 um, 2 | as `core_w`, `core_l`; 1 or more |
 | `switch_w`, `switch_l` | power-down switches and logic | 1 um, 0.5 um | as `core_w`, `core_l` |
 | `foot_w`, `foot_l`, `foot_fingers` | the feet under R1 and R2; R2's has `foot_fingers`, R1's R2/R1 times as many | 4 um, 0.5 um, 1 | as `core_w`, `core_l`; 1 or more, and R2/R1 a whole number |
@@ -77,21 +81,21 @@ A bad value stops the netlister with a line that names the parameter (`ratio: 1 
 
 ## Reference ladder
 
-The ladder is a string of res_high_po from VDDIO through a series PMOS power-down switch to VSS, 200 kOhm in all, with eight taps at fixed fractions of VDDIO. The taps are placeholders until the sense study chooses them:
+The ladder is a string of res_high_po from VDDIO through a series PMOS power-down switch to VSS, 200 kOhm in all, with eight taps at fixed fractions of VDDIO. The sense study chose the taps (`doc/sense_study.md`):
 
 | Tap (port) | Fraction of VDDIO | Segment above it: units in series x parallel | Resistance | Resistor area |
 |---|---|---|---|---|
-| VT_UPPER | 0.80 | 4 x 1 | 39.93 kOhm | 238 um2 |
-| VT_LOWER | 0.76 | 3 x 3 | 8.00 kOhm | 425 um2 |
-| P_UPPER | 0.704 | 2 x 2 | 11.20 kOhm | 267 um2 |
-| P_LOWER | 0.676 | 2 x 3 | 5.60 kOhm | 298 um2 |
-| N_UPPER | 0.4845 | 4 x 1 | 38.30 kOhm | 228 um2 |
-| N_LOWER | 0.4676 | 1 x 4 | 3.38 kOhm | 324 um2 |
-| T_UPPER | 0.318 | 6 x 2 | 29.92 kOhm | 712 um2 |
-| T_LOWER | 0.242 | 3 x 2 | 15.21 kOhm | 362 um2 |
-| (VSS) | 0 | 5 x 1 | 48.40 kOhm | 288 um2 |
+| VT_UPPER | 0.7670 | 5 x 1 | 46.53 kOhm | 276 um2 |
+| VT_LOWER | 0.7257 | 2 x 3 | 8.26 kOhm | 445 um2 |
+| P_UPPER | 0.5898 | 6 x 2 | 27.18 kOhm | 645 um2 |
+| P_LOWER | 0.5677 | 1 x 3 | 4.42 kOhm | 238 um2 |
+| N_UPPER | 0.4868 | 4 x 2 | 16.18 kOhm | 383 um2 |
+| N_LOWER | 0.4707 | 1 x 4 | 3.22 kOhm | 309 um2 |
+| T_UPPER | 0.3198 | 6 x 2 | 30.18 kOhm | 719 um2 |
+| T_LOWER | 0.2440 | 4 x 2 | 15.16 kOhm | 358 um2 |
+| (VSS) | 0 | 5 x 1 | 48.80 kOhm | 290 um2 |
 
-Every unit is 1.41 um wide, because a second width would move against the first with the kit's poly width corners. Each segment is built of identical units near 10 kOhm, so the resistor heads, which have no temperature coefficient in the kit's model, are about the same share of every segment and the ratios hold over temperature. Every segment has at least 220 um2, the size that the plan's ladder mismatch term assumes, and the string has 3143 um2 in all. The unit lengths are worked out from the kit model's own equation, bottom segment first, each segment making up the rounding of those below it.
+Every unit is 1.41 um wide, because a second width would move against the first with the kit's poly width corners. Each segment is built of identical units near 10 kOhm, so the resistor heads, which have no temperature coefficient in the kit's model, are about the same share of every segment and the ratios hold over temperature. Every segment has at least 220 um2, the size that the plan's ladder mismatch term assumes, and the string has 3663 um2 in all. The segments were chosen again for the study's taps, among the counts that keep 220 um2, as the set whose tap ratios move least from -40 to 125 C (1.3e-5 at most) with little more area than the placeholders' 3143 um2. The unit lengths are worked out from the kit model's own equation, bottom segment first, each segment making up the rounding of those below it.
 
 The switch is ten 10/0.5 fingers of pfet_g5v0d10v5, with its bulk on VDDIO. Its 72 Ohm at tt, 27 C and 3.3 V is taken out of the top segment, so at that point each tap sits at its fraction. Over the corners the switch moves between about 50 and 100 Ohm, which moves a tap by well under 1 mV. PD at VDDIO turns it off. Ports are VDDIO, VSS, PD and the eight taps. A tap fraction outside 0 to 1, taps out of order down the string, an upper tap under its own lower, a width that is not a kit width, a segment under its least area and the device nokit each stop the netlister with a line naming the parameter (`tests/test_ladder.py`).
 
@@ -115,27 +119,27 @@ A run of `bias` takes 7.5 s and one of `ladder` 0.5 s (ngspice alone at tt on `c
 
 ## Figures
 
-The figures below are from `signoff run signoff/driver.toml` on 2026-12-21, on the schematics. Every row of ours was met on the schematic.
+The figures below are from `signoff run signoff/driver.toml --only spec` on 2026-12-21, on the schematics, after the start-up's pull-down on PG and the diode on NR were added. Every row of ours was met on the schematic.
 
 | Row | Worst | Where | Range over the 45 points |
 |---|---|---|---|
-| `bias_start` | 0.999997 | fs, -40 C, 2.97 V | 0.999997 to 1.000000 |
+| `bias_start` | 1.000000 | every point | 1.000000 to 1.000000 |
 | `ptat_low`, `ptat_high` | 0.7024 V and 1.2103 V | ff, -40 C, 2.97 V and ff, 125 C, 3.63 V | 0.7024 to 1.2103 V |
-| `ladder_tap_error` | -0.411 mV | ff, 125 C, 2.97 V | -0.411 to +0.223 mV |
-| `sensing_idle_bias` | 0.137 nA | tt, 27 C | |
+| `ladder_tap_error` | -0.375 mV | ff, 125 C, 2.97 V | -0.375 to +0.240 mV (with the sense study's taps) |
+| `sensing_idle_bias` | 0.196 nA | tt, 27 C | |
 | `sensing_idle_ladder` | 0.033 nA | tt, 27 C | |
 
 The same run printed, at 27 C and 3.3 V:
 
 | Corner | PTAT voltage | BIASN1 | BIASP1 | After an enable, 0.5 us | 1 us |
 |---|---|---|---|---|---|
-| tt | 0.9059 V | 3.914 uA | 0.982 uA | 1.22 | 1.0000 |
-| ss (resistors high) | 0.9058 V | 3.495 uA | 0.877 uA | 1.36 | 0.9997 |
-| ff (resistors low) | 0.9064 V | 4.518 uA | 1.134 uA | 1.10 | 1.0000 |
-| sf | 0.9060 V | 3.916 uA | 0.983 uA | 1.26 | 0.9999 |
-| fs | 0.9058 V | 3.913 uA | 0.982 uA | 1.19 | 1.0000 |
+| tt | 0.9059 V | 3.914 uA | 0.982 uA | 1.010 | 0.9996 |
+| ss (resistors high) | 0.9058 V | 3.495 uA | 0.877 uA | 1.015 | 0.9996 |
+| ff (resistors low) | 0.9064 V | 4.518 uA | 1.134 uA | 1.005 | 0.9998 |
+| sf | 0.9060 V | 3.916 uA | 0.983 uA | 1.010 | 0.9996 |
+| fs | 0.9058 V | 3.913 uA | 0.982 uA | 1.010 | 0.9997 |
 
-Over the 45 points BIASN1 runs from 2.79 uA (ss, -40 C, 2.97 V) to 5.68 uA (ff, 125 C, 3.63 V). Every start is complete within 1 us, to 0.83 % at worst (ss, -40 C, 3.63 V), but 0.5 us after an enable the current still overshoots by up to 90 % at the cold corners.
+Over the 45 points BIASN1 runs from 2.79 uA (ss, -40 C, 2.97 V) to 5.68 uA (ff, 125 C, 3.63 V). 0.5 us after an enable the current is within 2.4 % of its settled value at every point, and 1 us after it within 0.05 %. Before the start-up's pull-down on PG was added it overshot by up to 90 % at 0.5 us at the cold corners.
 
 ![PTAT voltage against temperature](img/ptat_temperature.png)
 
@@ -157,7 +161,7 @@ The plan asks for a PTAT error under 40 mV at 3 sigma, which 36.8 mV meets. The 
 
 `tests/test_bias.py` sweeps one core finger at tt and 27 C, takes n where it carries M1's share of the loop current (n = 2.11), and holds the PTAT voltage to n (kT/q) ln(K) (R2/R1) (copy ratio) = 0.908 V. The schematic gives 0.906 V, 0.3 % apart, against a 10 % bound that a swapped resistor, a wrong K or a copy off by 2 would all miss. The voltage on R1 is held to the same estimate over 8.
 
-`tests/test_ladder.py` works out the switch's on-resistance from the kit's card (73.4 Ohm by hand, 72.3 Ohm simulated) and holds each tap at tt, 27 C and 3.3 V to its fraction of VDDIO less the switch's drop. They agree to about 1e-5, and the test's bound is 1 %, which the two closest segments (8 and 11.2 kOhm) swapped would miss.
+`tests/test_ladder.py` works out the switch's on-resistance from the kit's card (73.4 Ohm by hand, 72.3 Ohm simulated) and holds each tap at tt, 27 C and 3.3 V to its fraction of VDDIO less the switch's drop. They agree to about 1e-5, and the test's bound is 1 %, which a swap of any two segments would miss (the closest, 4.4 and 3.2 kOhm, move a tap by 1.2 %).
 
 ## Crossings
 
@@ -167,6 +171,6 @@ The lock already runs both benches at every temperature and VDDIO of the grid, a
 
 - `sensing_idle_bias` holds the powered-down current at tt and 27 C only. At 125 C it reaches 11.8 nA (sf, 3.63 V). The rest of M2's and the large copies' leakage was not traced device by device.
 - The PTAT voltage rises by 4.2 mV at -40 C and 4.7 mV at 27 C from 2.97 to 3.63 V of VDDIO at tt (0.7025 to 0.7067 V and 0.9034 to 0.9081 V). The temperature comparator's taps move with VDDIO by far more, which is the sense the table wants.
-- The bias needs about 1 us to settle after an enable. The sensor bench of the chains enables the bias at 0 and compares at 800 ns, so the decider may have to enable the bias before the sensor reset, or the chains' settling row will see the overshoot.
-- The bias generator has about 2600 um2 of gate and 250 um2 of resistor, and the ladder 3143 um2 of resistor, before any layout. The driver's area row (20000 um2, stretch) will feel both.
+- With the diode, NR sits at 0.57 V while powered down and NG dips by only 3 mV at an enable (ss, 125 C, 2.97 V). What is left of the settling at 800 ns there is a tail that decays by about 3.3 times every 100 ns. Both the mirror's gate node PG (2.5 pF on the diode's gm) and the PTAT node (R2 against its capacitance with the comparator's input) have time constants near that, and the two were not separated. This is the worst point of the `sensors` bench's settling row (`doc/sense_study.md`).
+- The bias generator has about 2600 um2 of gate and 250 um2 of resistor, and the ladder 3663 um2 of resistor, before any layout. The driver's area row (20000 um2, stretch) will feel both.
 - The kit's model has no voltage coefficient for the resistor body, so no schematic run shows it.

@@ -15,7 +15,8 @@ CI must finish within 60 minutes on a 2-core machine, which leaves about 80 CPU-
 | mirror mismatch test, schematic mirror at tt | 40 samples | 0.6 s | 0.4 | `chip`, 8 cores, 2026-12-21 | `python -m pytest tests/test_mirror.py` (12 s of its 18 s, with 2 workers) |
 | `bias`, schematic bias generator at the 45 points | 45 | 7.5 s | 6.3 | `chip`, 8 cores and 2 cores, 2026-12-21 | ngspice alone on the deck at tt (7.5 s); the driver's spec check below less the ladder's runs |
 | `ladder`, schematic reference ladder at the 45 points | 45 | 0.5 s | 0.7 | `chip`, 8 cores and 2 cores, 2026-12-21 | ngspice alone on the deck at tt (0.5 s); about 1 s a run with signoff's own steps |
-| driver spec check, `bias` and `ladder` together | 92 | | 7.0 | `chip`, 2 cores, 2026-12-21 | `taskset -c 0,1 bash .ci/run` (211 s) |
+| `sensors`, schematic bias generator and three sensor chains at the 45 points | 46 | 5.7 s | 4.4 | `chip`, 8 cores, 2026-12-21 | ngspice alone on signoff's deck at tt, one core (5.6 to 5.8 s; 3.2 s of it reads the 380 kit device instances) |
+| driver spec check, `bias`, `ladder` and `sensors` together | 138 | | 16.1 | `chip`, 2 cores, 2026-12-21 | `taskset -c 0,1 signoff run signoff/driver.toml --only spec` (482 s; the bias and ladder part took 213 s of it) |
 | all tests | 334 | | 0.9 | `chip`, 2 cores, 2026-12-21 | `make test` in `.ci/run` (55 s for pytest) |
 | `.ci/run`, whole, wall time | 1 | 390 s | 13.0 | `chip`, 2 cores, 2026-12-21 | `taskset -c 0,1 bash .ci/run` on a clean clone of c606e73, empty HOME |
 
@@ -23,14 +24,16 @@ Two cores were had by pinning the run to cores 0 and 1 of an 8-core machine with
 
 ## Budget
 
-The remaining runs are budgeted as below, and a row moves to the table above once its bench is measured. The measured simulation so far comes to about 9.5 CPU-minutes: 7.0 for the driver's spec check, 0.8 for the primitives' spec check and about 1.7 for the faults, the ring check and the tests' own simulations. The `bias` bench is the largest of these, because its slow ramp alone lasts 100 us. It took the planned share of static, power_up and faults down from 10 to 2.0 CPU-minutes, which leaves those benches a few short runs at tt and one at ff, -40 C, 3.63 V, with the faults running only the rows that they name.
+The remaining runs are budgeted as below, and a row moves to the table above once its bench is measured.
+
+The `sensors` bench put the sum over the 80 CPU-minute budget. Each of its runs reads some 380 kit device instances (3.2 s before the simulation starts, against 0.23 s for the models alone), and the bench runs at the 45 points that its rows ask for. On two cores run together the 45 runs took 270 s, twice what one core alone gives, so part of the 16.1 CPU-minutes is the two runs slowing each other, and a quieter run may measure less. Two changes would bring it back inside the budget, and neither is made yet: the `bias` and `sensors` benches can share one deck and one read of the bias generator at each point (the sensors' enable is the bias bench's enable after its power-down at 110 us), which saves about a third of their combined time, and the VT and P followers can be drawn as fewer, wider fingers of the same total size (600/2 as 15 fingers of 40/2), which cuts the sensors' own instances by a quarter. Both change figures that the sense study measured, so they come with the next sensing issue. The measured simulation so far comes to about 9.5 CPU-minutes: 7.0 for the driver's spec check, 0.8 for the primitives' spec check and about 1.7 for the faults, the ring check and the tests' own simulations. The `bias` bench is the largest of these, because its slow ramp alone lasts 100 us. It took the planned share of static, power_up and faults down from 10 to 2.0 CPU-minutes, which leaves those benches a few short runs at tt and one at ff, -40 C, 3.63 V, with the faults running only the rows that they name.
 
 | Runs | Count | Budget a run | CPU-minutes | Status |
 |---|---|---|---|---|
 | slew, whole calibration | 45 | 45 s | 34 | not built |
 | sense, including code_yield samples | 205 | 6 s | 21 | not built |
 | offset and offset_n, 40 samples at 5 corners | 400 | 2 s | 13 | not built |
-| bias and ladder, 45 points each | 92 | | 7.0 | measured above |
+| bias, ladder and sensors, 45 points each | 138 | | 16.1 | measured above |
 | primitives' spec check, faults, ring check and tests | | | 2.5 | measured above |
 | static, power_up and the driver's faults | about 15 | | 2.0 | not built |
-| Total | | | 79.5 | |
+| Total | | | 88.6 | over the budget by 8.6 |

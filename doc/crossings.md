@@ -29,23 +29,34 @@ The follower chain is closest to VDDIO at ss, -40 C and 2.97 V, with 0.41 V of h
 
 ## Driver blocks: resistor crossings
 
-The driver's lock runs the bias generator and the reference ladder at every temperature (-40, 27, 125 C) and VDDIO (2.97, 3.3, 3.63 V) of the grid at each of its five corners, so ss at -40 C and 2.97 V, ff at 125 C and 2.97 V and sf and fs at both temperature extremes are already in `signoff run signoff/driver.toml`. The lock pairs ss with high resistance and ff with low and leaves tt, sf and fs at the nominal resistor. A resistor corner moves the bias current and the switch's share of the ladder by itself, so both benches also ran with tt, sf and fs at both resistor corners, ss with low and ff with high resistance, at the same 9 points each:
+The driver's lock runs the bias generator, the reference ladder and the sensor chains at every temperature (-40, 27, 125 C) and VDDIO (2.97, 3.3, 3.63 V) of the grid at each of its five corners, so ss at -40 C and 2.97 V, ff at 125 C and 2.97 V and sf and fs at both temperature extremes are already in `signoff run signoff/driver.toml`. The lock pairs ss with high resistance and ff with low and leaves tt, sf and fs at the nominal resistor. A resistor corner moves the bias current and the switch's share of the ladder by itself, so the three benches also ran with tt, sf and fs at both resistor corners, ss with low and ff with high resistance, at the same 9 points each:
 
-    python -m tumbleslew.sim.crossings signoff/driver.toml bias ladder --resistors --supply vddio --csv doc/crossings_driver.csv -j 6
+    python -m tumbleslew.sim.crossings signoff/driver.toml bias ladder sensors --resistors --supply vddio --csv doc/crossings_driver.csv -j 2
 
-(the second line of `make crossings`). The tool writes a configuration under `build/crossings/` that includes `signoff/driver.toml` and adds each pairing as a corner named like tt_rhigh, copied from its process's corner of the lock with res and cap changed, and runs `signoff sim` on the schematics. `doc/crossings_driver.csv` (generated) holds every figure. The run below was made on 2026-12-21, in about 140 s on 6 cores.
+(the second line of `make crossings`). The tool writes a configuration under `build/crossings/` that includes `signoff/driver.toml` and adds each pairing as a corner named like tt_rhigh, copied from its process's corner of the lock with res and cap changed, and runs `signoff sim` on the schematics. `doc/crossings_driver.csv` (generated) holds every figure. The run below was made on 2026-12-21, with the bias generator's new start-up and the sense study's taps, in 11.6 minutes on 2 cores.
 
 | Pairing | start_ratio, least | PTAT voltage (V) | BIASN1 (uA) | After an enable, 1 us | Ladder tap error (mV) | Powered-down current (nA) |
 |---|---|---|---|---|---|---|
-| tt, resistors high | 1.0000 | 0.7035 to 1.2066 | 2.75 to 4.32 | 0.9940 to 1.0000 | -0.174 to +0.260 | 0.089 to 5.9 |
-| tt, resistors low | 1.0000 | 0.7018 to 1.2097 | 3.66 to 5.77 | 0.9998 to 1.0000 | -0.487 to -0.070 | 0.089 to 5.9 |
-| sf, resistors high | 1.0000 | 0.7034 to 1.2063 | 2.75 to 4.32 | 0.9912 to 1.0098 | -0.220 to +0.234 | 0.091 to 11.8 |
-| sf, resistors low | 1.0000 | 0.7017 to 1.2087 | 3.66 to 5.77 | 0.9996 to 1.0000 | -0.547 to -0.080 | 0.091 to 11.8 |
-| fs, resistors high | 1.0000 | 0.7036 to 1.2074 | 2.75 to 4.32 | 0.9932 to 1.0000 | -0.132 to +0.285 | 0.090 to 3.0 |
-| fs, resistors low | 1.0000 | 0.7019 to 1.2111 | 3.66 to 5.78 | 0.9998 to 1.0001 | -0.431 to +0.066 | 0.090 to 3.0 |
-| ss, resistors low | 1.0000 | 0.7013 to 1.2093 | 3.71 to 5.86 | 0.9998 to 1.0000 | -0.566 to -0.085 | 0.089 to 4.8 |
-| ff, resistors high | 1.0000 | 0.7043 to 1.2078 | 2.71 to 4.25 | 0.9926 to 1.0303 | -0.118 to +0.295 | 0.090 to 7.2 |
+| tt, resistors high | 1.0000 | 0.7035 to 1.2066 | 2.75 to 4.32 | 0.9995 to 0.9997 | -0.170 to +0.276 | 0.152 to 6.273 |
+| tt, resistors low | 1.0000 | 0.7018 to 1.2097 | 3.66 to 5.77 | 0.9997 to 0.9998 | -0.444 to +0.075 | 0.152 to 6.273 |
+| sf, resistors high | 1.0000 | 0.7034 to 1.2063 | 2.75 to 4.32 | 0.9995 to 0.9997 | -0.212 to +0.251 | 0.155 to 13.661 |
+| sf, resistors low | 1.0000 | 0.7017 to 1.2087 | 3.66 to 5.77 | 0.9997 to 0.9998 | -0.499 to -0.071 | 0.155 to 13.661 |
+| fs, resistors high | 1.0000 | 0.7036 to 1.2075 | 2.75 to 4.32 | 0.9995 to 0.9997 | -0.133 to +0.299 | 0.150 to 5.044 |
+| fs, resistors low | 1.0000 | 0.7019 to 1.2111 | 3.66 to 5.78 | 0.9998 to 0.9998 | -0.393 to +0.099 | 0.150 to 5.044 |
+| ss, resistors low | 1.0000 | 0.7013 to 1.2093 | 3.71 to 5.86 | 0.9997 to 0.9998 | -0.516 to -0.076 | 0.151 to 5.386 |
+| ff, resistors high | 1.0000 | 0.7043 to 1.2078 | 2.71 to 4.25 | 0.9995 to 0.9996 | -0.119 to +0.310 | 0.154 to 8.160 |
 
-Every row of ours was met at every one of the 72 points (`bias_start` 0.95, `ptat_low` 0.55 V, `ptat_high` 1.30 V, `ladder_tap_error` 2 mV), and the powered-down currents, which the rows hold at tt and 27 C only, stayed under their 20 nA at every point too. No case was mended or added to `signoff/pending` in this run. An earlier run of the bias generator without the feet under R1 and R2 had drawn up to 30.9 nA powered down at 125 C, which is why they were added (`doc/bias_ladder.md`).
+| Pairing | margin_v, least (V) | settle_mv, largest | Chains powered down (nA) |
+|---|---|---|---|
+| tt, resistors high | 0.445 (-40 C, 2.97 V) | 1.233 (125 C, 2.97 V) | 0.95 to 5.07 |
+| tt, resistors low | 0.430 (-40 C, 2.97 V) | 0.445 (125 C, 2.97 V) | 0.95 to 5.07 |
+| sf, resistors high | 0.326 (-40 C, 2.97 V) | 1.244 (125 C, 2.97 V) | 0.95 to 14.21 |
+| sf, resistors low | 0.312 (-40 C, 2.97 V) | 0.481 (125 C, 2.97 V) | 0.95 to 14.21 |
+| fs, resistors high | 0.564 (-40 C, 2.97 V) | 1.207 (125 C, 2.97 V) | 0.95 to 3.44 |
+| fs, resistors low | 0.550 (-40 C, 2.97 V) | 0.411 (125 C, 2.97 V) | 0.95 to 3.44 |
+| ss, resistors low | 0.370 (-40 C, 2.97 V) | 0.619 (125 C, 2.97 V) | 0.94 to 3.59 |
+| ff, resistors high | 0.505 (-40 C, 2.97 V) | 1.075 (125 C, 2.97 V) | 0.97 to 8.48 |
 
-The PTAT voltage of one process moves by at most 3.7 mV between its two resistor corners (fs, 125 C), since it depends on the ratio R2/R1 and not on the sheet resistance. The bias currents move with 1/R1, from 2.71 uA (ff, resistors high, -40 C) to 5.86 uA (ss, resistors low, 125 C) on BIASN1. With resistors high the loop runs at less current and settles more slowly, up to 3 % off 1 us after an enable (ff, resistors high). The ladder's tap error grows toward the low resistor corner, where the switch's resistance is a larger share of the string, and stays under 0.57 mV.
+Every row of ours was met at every one of the 216 points (`bias_start` 0.95, `ptat_low` 0.55 V, `ptat_high` 1.30 V, `ladder_tap_error` 2 mV, `sensor_headroom` 0.3 V, `sensor_settling` 2 mV), and the powered-down currents, which the rows hold at tt and 27 C only, stayed under their 20 nA at every point too. No case was mended or added to `signoff/pending` in this run. An earlier run of the bias generator without the feet under R1 and R2 had drawn up to 30.9 nA powered down at 125 C, which is why they were added (`doc/bias_ladder.md`).
+
+The PTAT voltage of one process moves by at most 3.6 mV between its two resistor corners (fs, 125 C), since it depends on the ratio R2/R1 and not on the sheet resistance. The bias currents move with 1/R1, from 2.71 uA (ff, resistors high, -40 C) to 5.86 uA (ss, resistors low, 125 C) on BIASN1. With the start-up's pull-down on the mirror gate the current is within 2.2 % of its final value 0.5 us after an enable and within 0.05 % after 1 us at every pairing (the earlier run was up to 3 % off after 1 us, ff with resistors high). The ladder's tap error grows toward the low resistor corner, where the switch's resistance is a larger share of the string, and stays under 0.52 mV. The sensor chains' tightest headroom is TVout at -40 C and 2.97 V, 0.312 V with sf and resistors low, and their slowest settling is the PTAT voltage at 125 C and 2.97 V with resistors high, 1.24 mV.
