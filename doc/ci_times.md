@@ -16,9 +16,9 @@ CI must finish within 60 minutes on a 2-core machine, which leaves about 80 CPU-
 | `bias`, schematic bias generator at the 45 points | 45 | 7.5 s | 6.3 | `chip`, 8 cores and 2 cores, 2026-12-21 | ngspice alone on the deck at tt (7.5 s); the driver's spec check below less the ladder's runs |
 | `ladder`, schematic reference ladder at the 45 points | 45 | 0.5 s | 0.7 | `chip`, 8 cores and 2 cores, 2026-12-21 | ngspice alone on the deck at tt (0.5 s); about 1 s a run with signoff's own steps |
 | `sensors`, schematic bias generator and three sensor chains at the 45 points | 46 | 5.7 s | 4.4 | `chip`, 8 cores, 2026-12-21 | ngspice alone on signoff's deck at tt, one core (5.6 to 5.8 s; 3.2 s of it reads the 380 kit device instances) |
-| driver spec check, `bias`, `ladder` and `sensors` together | 138 | | 16.1 | `chip`, 2 cores, 2026-12-21 | `taskset -c 0,1 signoff run signoff/driver.toml --only spec` (482 s; the bias and ladder part took 213 s of it) |
-| all tests | 334 | | 0.9 | `chip`, 2 cores, 2026-12-21 | `make test` in `.ci/run` (55 s for pytest) |
-| `.ci/run`, whole, wall time | 1 | 390 s | 13.0 | `chip`, 2 cores, 2026-12-21 | `taskset -c 0,1 bash .ci/run` on a clean clone of c606e73, empty HOME |
+| driver spec check, `bias`, `ladder` and `sensors` together | 138 | | 12.4 | `chip`, 2 cores, 2026-12-21 | `taskset -c 0,1 bash .ci/run` on a clean clone of a97af5d (372 s; the `sensors` runs took 218 s of it, 9.5 s a run with two at once) |
+| all tests | 494 | | 0.9 | `chip`, 2 cores, 2026-12-21 | `make test` in `.ci/run` (52 s for pytest) |
+| `.ci/run`, whole, wall time | 1 | 510 s | 17.0 | `chip`, 2 cores, 2026-12-21 | `taskset -c 0,1 bash .ci/run` on a clean clone of a97af5d, empty HOME |
 
 Two cores were had by pinning the run to cores 0 and 1 of an 8-core machine with `taskset`.
 
@@ -26,14 +26,16 @@ Two cores were had by pinning the run to cores 0 and 1 of an 8-core machine with
 
 The remaining runs are budgeted as below, and a row moves to the table above once its bench is measured.
 
-The `sensors` bench put the sum over the 80 CPU-minute budget. Each of its runs reads some 380 kit device instances (3.2 s before the simulation starts, against 0.23 s for the models alone), and the bench runs at the 45 points that its rows ask for. On two cores run together the 45 runs took 270 s, twice what one core alone gives, so part of the 16.1 CPU-minutes is the two runs slowing each other, and a quieter run may measure less. Two changes would bring it back inside the budget, and neither is made yet: the `bias` and `sensors` benches can share one deck and one read of the bias generator at each point (the sensors' enable is the bias bench's enable after its power-down at 110 us), which saves about a third of their combined time, and the VT and P followers can be drawn as fewer, wider fingers of the same total size (600/2 as 15 fingers of 40/2), which cuts the sensors' own instances by a quarter. Both change figures that the sense study measured, so they come with the next sensing issue. The measured simulation so far comes to about 9.5 CPU-minutes: 7.0 for the driver's spec check, 0.8 for the primitives' spec check and about 1.7 for the faults, the ring check and the tests' own simulations. The `bias` bench is the largest of these, because its slow ramp alone lasts 100 us. It took the planned share of static, power_up and faults down from 10 to 2.0 CPU-minutes, which leaves those benches a few short runs at tt and one at ff, -40 C, 3.63 V, with the faults running only the rows that they name.
+The `sensors` bench put the sum over the 80 CPU-minute budget. Each of its runs reads some 380 kit device instances (3.2 s before the simulation starts, against 0.23 s for the models alone), and the bench runs at the 45 points that its rows ask for. With two runs at once on the two cores a run took 9.5 s in CI against 5.7 s alone, so part of the 12.4 CPU-minutes is the two runs slowing each other (an earlier run of the same check on two cores took 482 s, which shows how much this moves). Two changes would bring it back inside the budget, and neither is made yet: the `bias` and `sensors` benches can share one deck and one read of the bias generator at each point (the sensors' enable is the bias bench's enable after its power-down at 110 us), which by an estimate from the read and simulation times above saves a quarter to a third of their combined time, and the VT and P followers can be drawn as fewer, wider fingers of the same total size (600/2 as 15 fingers of 40/2, the P followers as 4 fingers of 16/2), which halves the chains' own instances, from 233 to 119. Both change figures that the sense study measured, so they come with the next sensing issue.
+
+The measured simulation so far comes to about 14.9 CPU-minutes: 12.4 for the driver's spec check, 0.8 for the primitives' spec check and about 1.7 for the faults, the ring check and the tests' own simulations. The `bias` bench, whose slow ramp alone lasts 100 us, took the planned share of static, power_up and faults down from 10 to 2.0 CPU-minutes, which leaves those benches a few short runs at tt and one at ff, -40 C, 3.63 V, with the faults running only the rows that they name.
 
 | Runs | Count | Budget a run | CPU-minutes | Status |
 |---|---|---|---|---|
 | slew, whole calibration | 45 | 45 s | 34 | not built |
 | sense, including code_yield samples | 205 | 6 s | 21 | not built |
 | offset and offset_n, 40 samples at 5 corners | 400 | 2 s | 13 | not built |
-| bias, ladder and sensors, 45 points each | 138 | | 16.1 | measured above |
+| bias, ladder and sensors, 45 points each | 138 | | 12.4 | measured above |
 | primitives' spec check, faults, ring check and tests | | | 2.5 | measured above |
 | static, power_up and the driver's faults | about 15 | | 2.0 | not built |
-| Total | | | 88.6 | over the budget by 8.6 |
+| Total | | | 84.9 | over the budget by 4.9 |

@@ -59,7 +59,7 @@ The study runs outside CI. Every simulation is `signoff sim` of `benches/sense_o
 - the grid: the five locked corners, tt, sf and fs with resistors high and low, ss with low and ff with high resistance, each at -40, 27 and 125 C and 2.97, 3.3 and 3.63 V (117 runs);
 - mismatch: 40 samples (seeds 1 to 40) at each of the five locked corners and at tt with each resistor corner, at 27 C and 3.3 V (280 runs).
 
-It writes `doc/sense_study_tables.md` (generated, every table below comes from it), the class table `doc/sense_classes.csv` (generated) and `doc/img/sense_readings.png`. The run on 2026-12-21 took 19 minutes on 2 cores for the grid and the samples, and another minute for the check with ideal bias currents below on 2 cores.
+It writes `doc/sense_study_tables.md` (generated, every table below comes from it), the class table `doc/sense_classes.csv` (generated) and `doc/img/sense_readings.png`. The run on 2026-12-21 that made every figure below took 5.1 minutes with 6 workers (27.6 CPU-minutes), with one thread to each ngspice run. An earlier run of the same study, whose ngspice runs were not held to one thread, gave the same tables.
 
 ### Readings
 
@@ -157,7 +157,7 @@ So the P and N classes can be told at the five corners with the locked resistor 
 
 The resistor pairings that the lock does not make all read their own process classes at 27 C and 3.3 V. The nearest to a boundary are tt with resistors low, whose nout lies 7.3 mV above N_LOWER, and tt with resistors high, 9.7 mV below N_UPPER. Both are inside the typical class, but by less than the whole budget of 11 mV, so with mismatch a tt die at a resistor extreme can read slow or fast N (2.0 and 2.6 of tt's 3.7 mV sigma, about 2 % and 0.5 % of dies). The P readings there keep 19.5 and 23.4 mV. sf, fs, ss with low and ff with high resistance keep more than 60 mV. The code study should count a wrong N class of a tt die at a resistor extreme as one code step.
 
-The temperature class of every grid point is right without mismatch. Its margins are least at -40 C and 2.97 V (20 to 22 mV, every process) and at 27 C and 3.63 V (22 mV), against a PTAT sigma of about 12.5 mV with the comparator's, so a die there reads the neighbouring temperature class in a few % of samples. The code study counts that as one code step, as the plan says.
+The temperature class of every grid point is right without mismatch. Its margins are least at -40 C and 2.97 V (20 to 22 mV, every process) and at 27 C and 3.63 V (22 mV), against a PTAT sigma of about 12.6 mV with the comparator's, so a die there reads the neighbouring temperature class at 1.7 sigma, about 4 % of dies by that sigma. The code study counts that as one code step (*Slew-compensated output driver and layout primitives*, section "Sensing").
 
 ### Class table
 
