@@ -174,6 +174,8 @@ def test_bench_matches_cell():
 
 def stand_in(offsets, idle=2.5):
     text = (CASES / "ladder_fake.sp").read_text().replace("@IDLE@", str(idle))
+    for name, fraction in REF_LADDER.taps:
+        text = text.replace(f"@F_{name.upper()}@", str(fraction))
     for name, offset in zip(TAPS, offsets):
         text = text.replace(f"@{name.upper()}@", str(offset))
     return text

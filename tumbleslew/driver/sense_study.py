@@ -210,6 +210,32 @@ def classes(pairs):
     return {speed: [corner for corner, value in pairs if value == speed] for speed in (-1, 0, 1)}
 
 
+def level(speeds, process, sensor):
+    """The class that a P or N reading of a process should give: -1 low, 0 middle, +1 high."""
+    return speeds[process][0 if sensor == "p" else 1] * SPEED_SENSE[sensor]
+
+
+def neighbours(grid, speeds, sensor):
+    """For each of a sensor's two boundaries at the design point: (tap name, the highest corner of the
+    class below it, the lowest corner of the class above it, every locked corner's reading)."""
+    temp, vddio = DESIGN
+    reading = SENSORS[sensor][0]
+    value = {corner: at(grid, corner, temp, vddio).figures[reading] for corner in LOCKED}
+    groups = classes([(corner, level(speeds, corner, sensor)) for corner in LOCKED])
+    if not all(groups.values()):
+        raise StudyError(f"{sensor}: every class needs a corner, and the classes are {groups}")
+    for name, low, high in (("lower", -1, 0), ("upper", 0, 1)):
+        below = max(groups[low], key=lambda corner: value[corner])
+        above = min(groups[high], key=lambda corner: value[corner])
+        yield f"{sensor}_{name}", below, above, value
+
+
+def sided(reading, tap_v, name, expected):
+    """Distance of a reading from a tap, positive on the side where a reading of the expected class lies."""
+    above = name == "upper" and expected == 1 or name == "lower" and expected >= 0
+    return reading - tap_v if above else tap_v - reading
+
+
 def place_tap(below, above, sigma_below, sigma_above):
     """The tap between two readings that leaves each the same margin in units of its own sigma."""
     if not above > below:
@@ -234,23 +260,11 @@ def choose_taps(grid, samples, speeds):
     the nearest corners of the two, weighted by each one's sigma against the tap.
     """
     chosen = {}
-    temp, vddio = DESIGN
-    for sensor, (reading, _) in SENSORS.items():
-        if sensor not in SPEED_SENSE:
-            continue
-        index = 0 if sensor == "p" else 1
-        level = {corner: speeds[corner][index] * SPEED_SENSE[sensor] for corner in LOCKED}
-        value = {corner: at(grid, corner, temp, vddio).figures[reading] for corner in LOCKED}
-        groups = classes(level.items())
-        if not all(groups.values()):
-            raise StudyError(f"{sensor}: every class needs a corner, and the levels are {level}")
-        for name, low, high in (("lower", -1, 0), ("upper", 0, 1)):
-            tap_name = f"{sensor}_{name}"
-            below = max(groups[low], key=lambda corner: value[corner])
-            above = min(groups[high], key=lambda corner: value[corner])
-            spread = {corner: whole_sigma(samples[corner], reading, tap_name) for corner in (below, above)}
-            tap = place_tap(value[below], value[above], spread[below], spread[above])
-            chosen[f"{sensor}_{name}"] = tap / vddio
+    for sensor in SPEED_SENSE:
+        reading = SENSORS[sensor][0]
+        for tap, below, above, value in neighbours(grid, speeds, sensor):
+            spread = {corner: whole_sigma(samples[corner], reading, tap) for corner in (below, above)}
+            chosen[tap] = place_tap(value[below], value[above], spread[below], spread[above]) / DESIGN[1]
     return chosen
 
 
@@ -299,14 +313,13 @@ def margins(point, samples, fractions, speeds):
     the tap, over its mismatch samples. A negative margin is a reading on the wrong side.
     """
     found = []
-    for sensor, index in (("p", 0), ("n", 1)):
+    for sensor in SPEED_SENSE:
         reading = SENSORS[sensor][0]
-        level = speeds[point.process][index] * SPEED_SENSE[sensor]
+        expected = level(speeds, point.process, sensor)
         for name in ("upper", "lower"):
             tap = f"{sensor}_{name}"
             tap_v = fractions[tap] * point.vddio
-            side = +1 if (name == "upper" and level == 1) or (name == "lower" and level >= 0) else -1
-            margin = side * (point.figures[reading] - tap_v)
+            margin = sided(point.figures[reading], tap_v, name, expected)
             spread = whole_sigma(samples, reading, tap)
             found.append({"corner": point.corner, "sensor": sensor, "tap": tap, "tap_v": tap_v,
                           "reading_v": point.figures[reading], "margin_mv": 1000 * margin,
@@ -338,17 +351,8 @@ def budget(grid, samples, corner="tt"):
 
 def half_gaps(grid, speeds):
     """Half the distance in mV between the nearest corners of neighbouring classes at the design point."""
-    temp, vddio = DESIGN
-    found = {}
-    for sensor, index in (("p", 0), ("n", 1)):
-        reading = SENSORS[sensor][0]
-        value = {corner: at(grid, corner, temp, vddio).figures[reading] for corner in LOCKED}
-        groups = classes([(corner, speeds[corner][index] * SPEED_SENSE[sensor]) for corner in LOCKED])
-        for name, low, high in (("lower", -1, 0), ("upper", 0, 1)):
-            below = max(value[corner] for corner in groups[low])
-            above = min(value[corner] for corner in groups[high])
-            found[f"{sensor}_{name}"] = 500 * (above - below)
-    return found
+    return {tap: 500 * (value[above] - value[below])
+            for sensor in SPEED_SENSE for tap, below, above, value in neighbours(grid, speeds, sensor)}
 
 
 def crossing_report(grid, fractions, speeds):
@@ -359,13 +363,12 @@ def crossing_report(grid, fractions, speeds):
     for corner in RESISTOR_CORNERS:
         point = at(grid, corner, temp, vddio)
         got = point_classes(point, fractions)
-        for sensor, index in (("p", 0), ("n", 1)):
-            expected = speeds[point.process][index] * SPEED_SENSE[sensor]
+        for sensor in SPEED_SENSE:
+            expected = level(speeds, point.process, sensor)
             reading = point.figures[SENSORS[sensor][0]]
-            upper = fractions[f"{sensor}_upper"] * vddio
-            lower = fractions[f"{sensor}_lower"] * vddio
             # distance inside the expected class to its nearer boundary; negative when across it
-            inside = {1: reading - upper, 0: min(upper - reading, reading - lower), -1: lower - reading}[expected]
+            inside = min(sided(reading, fractions[f"{sensor}_{name}"] * vddio, name, expected)
+                         for name in ("upper", "lower"))
             rows.append({"corner": corner, "sensor": sensor, "reading_v": reading, "expected": expected,
                          "class": got[sensor], "inside_mv": 1000 * inside})
     return rows
@@ -450,6 +453,13 @@ def table(rows, columns):
     return "\n".join(lines)
 
 
+def class_cells(grid, fractions, corner, sensor):
+    """A sensor's class at a corner for each temperature, at 2.97, 3.3 and 3.63 V, as table cells."""
+    return {f"{temp} C": " ".join(str(point_classes(at(grid, corner, temp, supply), fractions)[sensor])
+                                  for supply in SUPPLIES)
+            for temp in TEMPS}
+
+
 def report(grid, samples, fractions, speeds):
     """The study's tables in Markdown."""
     temp, vddio = DESIGN
@@ -512,16 +522,9 @@ def report(grid, samples, fractions, speeds):
     out += ["## Class of every grid point against its process", ""]
     rows = []
     for corner in CORNERS:
-        for sensor, index in (("p", 0), ("n", 1)):
-            counts = {}
-            for temp_point in TEMPS:
-                for supply in SUPPLIES:
-                    point = at(grid, corner, temp_point, supply)
-                    got = point_classes(point, fractions)[sensor]
-                    counts.setdefault(temp_point, []).append(str(got))
-            expected = speeds[corner.split("_")[0]][index] * SPEED_SENSE[sensor]
-            rows.append({"corner": corner, "reading": sensor, "expected": expected,
-                         **{f"{temp_point} C": " ".join(counts[temp_point]) for temp_point in TEMPS}})
+        for sensor in SPEED_SENSE:
+            rows.append({"corner": corner, "reading": sensor, "expected": level(speeds, corner.split("_")[0], sensor),
+                         **class_cells(grid, fractions, corner, sensor)})
     out += [table(rows, ["corner", "reading", "expected", *(f"{temp_point} C" for temp_point in TEMPS)]), ""]
     out += ["Each cell gives the class at 2.97, 3.3 and 3.63 V; expected is the class at 27 C, 3.3 V.", ""]
 
@@ -529,11 +532,7 @@ def report(grid, samples, fractions, speeds):
     rows = []
     for corner in CORNERS:
         for sensor in ("t", "vt"):
-            cells = {}
-            for temp_point in TEMPS:
-                got = [str(point_classes(at(grid, corner, temp_point, supply), fractions)[sensor]) for supply in SUPPLIES]
-                cells[f"{temp_point} C"] = " ".join(got)
-            rows.append({"corner": corner, "reading": sensor, **cells})
+            rows.append({"corner": corner, "reading": sensor, **class_cells(grid, fractions, corner, sensor)})
     out += [table(rows, ["corner", "reading", *(f"{temp_point} C" for temp_point in TEMPS)]), ""]
     out += ["Each cell gives the class at 2.97, 3.3 and 3.63 V.", ""]
     return "\n".join(out)
