@@ -92,7 +92,9 @@ def draw_ring(layout, cell, ring):
         "left": db.Box(x0, y0 + width, x0 + width, left_top),
         "right": db.Box(x1 - width, y0 + width, x1, y1 - width),
     }
-    insert(TAP, [box for side, box in sides.items() if side != ring.get("open_side")])
+    open_sides = ring.get("open_side", [])
+    open_sides = [open_sides] if isinstance(open_sides, str) else open_sides
+    insert(TAP, [box for side, box in sides.items() if side not in open_sides])
 
     # implant and well
     insert(IMPLANTS[ring["tap"]], (db.Region(outer.enlarged(IMPLANT_MARGIN, IMPLANT_MARGIN))
@@ -105,7 +107,11 @@ def draw_ring(layout, cell, ring):
     loop = Loop(ring["box"], ring["width"])
     for pair, kind in ((LICON, "licon"), (MCON, "mcon")):
         spacing = ring[kind]
-        insert(pair, squares(loop, positions(loop.length, spacing["pitch"], spacing.get("gaps", []))))
+        if "at" in spacing:
+            arcs = [nm(at) for at in spacing["at"]]
+        else:
+            arcs = positions(loop.length, spacing["pitch"], spacing.get("gaps", []))
+        insert(pair, squares(loop, arcs))
     insert(LI1, footprint.each())
     insert(MET1, footprint.each())
 

@@ -30,6 +30,8 @@ VARIANTS = {
     "mirror_bias": MIRROR_BIAS,
     "mirror_1to2": MirrorParams(w=1.5, l=5, input_units=1, output_units=2, cascode_w=2, cascode_l=5,
                                 bias_w=0.5, bias_l=6, dummies=2),
+    # the legal edge: no dummies at the row ends, only the one between the cascodes
+    "mirror_bare": MirrorParams(dummies=0),
 }
 
 

@@ -7,9 +7,9 @@ A ring is drawn as four tap rectangles, the top and bottom ones running the full
 | Key | Meaning |
 |---|---|
 | `name`, `tap`, `net`, `box`, `width` | Copied into the sidecar. |
-| `licon`, `mcon` | `pitch` in um for evenly spaced contacts, and optional `gaps`, a list of `[position, length]` in um that are left without contacts. |
+| `licon`, `mcon` | `pitch` in um for evenly spaced contacts, and optional `gaps`, a list of `[position, length]` in um that are left without contacts; or `at`, a list of the positions in um of the only contacts drawn. |
 | `label` | Text of the met1 label at the middle of the bottom side. It defaults to `net`, and `null` leaves it out. |
-| `open_side` | `left`, `right`, `top` or `bottom`. That tap rectangle is not drawn. |
+| `open_side` | `left`, `right`, `top` or `bottom`, or a list of them. Those tap rectangles are not drawn. |
 | `corner_gap` | Length in um by which the left side stops short of the top side. |
 
 Positions are measured anticlockwise along the centreline from its lower left corner.
