@@ -69,7 +69,10 @@ def variant(params, changes):
     for outer, fields in nested.items():
         if not dataclasses.is_dataclass(getattr(params, outer, None)):
             raise ValueError(f"{outer}: {type(params).__name__} has no parameter set of that name")
-        changes[outer] = variant(getattr(params, outer), fields)
+        try:
+            changes[outer] = variant(getattr(params, outer), fields)
+        except ValueError as error:
+            raise ValueError(f"{outer}.{error}") from None
 
     known = {field.name for field in dataclasses.fields(params)}
     for name in changes:
@@ -96,9 +99,14 @@ def add_arguments(parser):
                         help="change a parameter, such as w=5, weights=2,4,4 or ring.kind=double")
 
 
+def refuse(parser, reason):
+    """Stop the command with exit 2 and one line on stderr, which starts with the refused parameter's name."""
+    parser.exit(2, f"{reason}\n")
+
+
 def from_arguments(parser, arguments):
     """The parameter set and cell name that the command line asks for; a bad one stops the command."""
     try:
         return chosen(arguments.cell, arguments.name, arguments.set)
     except ValueError as error:
-        parser.error(str(error))
+        refuse(parser, error)

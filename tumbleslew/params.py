@@ -1,5 +1,6 @@
 """Parameter sets of the primitives, shared by the schematic and the layout."""
 
+import math
 import numbers
 from dataclasses import dataclass
 
@@ -9,9 +10,33 @@ from tumbleslew import kit
 def _number(name, value, least, unit="um"):
     if isinstance(value, bool) or not isinstance(value, numbers.Real):
         raise ValueError(f"{name}: {value!r} is not a number")
+    if not math.isfinite(value):
+        raise ValueError(f"{name}: {value} is not a finite number")
     if not value >= least:
         raise ValueError(f"{name}: {value} {unit} is below the least legal value, {least} {unit}")
     return float(value)
+
+
+# Every length of the library lies on this grid, so that half of any width or length, where a row or
+# ring is centred, still lies on the kit's 5 nm manufacturing grid.
+GRID_NM = 10
+
+
+def grid_nm(name, microns):
+    """A length in um as integer nm; it must lie on the library's 10 nm grid."""
+    value = round(microns * 1000)
+    if abs(value - microns * 1000) > 1e-6 or value % GRID_NM:
+        below = math.floor(microns * 1000 / GRID_NM) * GRID_NM
+        raise ValueError(f"{name}: {microns} um is off the {GRID_NM} nm grid that the library draws on "
+                         f"(the lengths beside it are {below / 1000:g} and {(below + GRID_NM) / 1000:g} um)")
+    return value
+
+
+def _length(name, value, least):
+    """A length in um: a number, at least `least`, on the library's grid."""
+    length = _number(name, value, least)
+    grid_nm(name, length)
+    return length
 
 
 def _count(name, value, least):
@@ -76,8 +101,8 @@ class PairParams:
 
     def __post_init__(self):
         chosen = kit.device(self.device)
-        _number("w", self.w, chosen.w_min)
-        _number("l", self.l, chosen.l_min)
+        _length("w", self.w, chosen.w_min)
+        _length("l", self.l, chosen.l_min)
         _count("fingers", self.fingers, 2)
         _count("rows", self.rows, 1)
         _count("dummies", self.dummies, 0)
@@ -160,11 +185,11 @@ class RingParams:
     def __post_init__(self):
         if self.kind not in RING_KINDS:
             raise ValueError(f"kind: {self.kind!r} is not one of {', '.join(RING_KINDS)}")
-        _number("width", self.width, 0.53)
-        _number("pitch", self.pitch, 0.8)
+        _length("width", self.width, 0.53)
+        _length("pitch", self.pitch, 0.8)
         if self.pitch > 2.0:
             raise ValueError(f"pitch: {self.pitch} um is over the 2 um that a ring's contacts may be apart")
-        _number("space", self.space, 0.5)
+        _length("space", self.space, 0.5)
         for name in ("net", "supply"):
             value = getattr(self, name)
             if not isinstance(value, str) or not value.isidentifier():
@@ -192,8 +217,8 @@ class RingedDevice:
 
     def __post_init__(self):
         chosen = kit.device(self.device)
-        _number("w", self.w, chosen.w_min)
-        _number("l", self.l, chosen.l_min)
+        _length("w", self.w, chosen.w_min)
+        _length("l", self.l, chosen.l_min)
         _count("fingers", self.fingers, 1)
         if not isinstance(self.ring, RingParams):
             raise ValueError(f"ring: {self.ring!r} is not a RingParams")
@@ -255,9 +280,9 @@ class MirrorParams:
         if chosen.polarity != "p":
             raise ValueError(f"device: {self.device} is not a PMOS, and the mirror's bulks and sources sit on VDD")
         for name in ("w", "cascode_w", "bias_w"):
-            _number(name, getattr(self, name), chosen.w_min)
+            _length(name, getattr(self, name), chosen.w_min)
         for name in ("l", "cascode_l", "bias_l"):
-            _number(name, getattr(self, name), chosen.l_min)
+            _length(name, getattr(self, name), chosen.l_min)
         _count("input_units", self.input_units, 1)
         _count("output_units", self.output_units, 1)
         _count("dummies", self.dummies, 0)
@@ -370,8 +395,8 @@ class FingerArray:
 
     def __post_init__(self):
         chosen = kit.device(self.device)
-        _number("w", self.w, chosen.w_min)
-        _number("l", self.l, chosen.l_min)
+        _length("w", self.w, chosen.w_min)
+        _length("l", self.l, chosen.l_min)
         _count("dummies", self.dummies, 0)
         if not isinstance(self.weights, tuple) or len(self.weights) < 2:
             raise ValueError(f"weights: {self.weights!r} is not a tuple of two or more legs' weights")
@@ -474,9 +499,9 @@ class FollowerChain:
         _count("source_fingers", self.source_fingers, 1)
         _count("reference_fingers", self.reference_fingers, 1)
         for name in ("w", "source_w"):
-            _number(name, getattr(self, name), chosen.w_min)
+            _length(name, getattr(self, name), chosen.w_min)
         for name in ("l", "source_l"):
-            _number(name, getattr(self, name), chosen.l_min)
+            _length(name, getattr(self, name), chosen.l_min)
         if self.bulk not in BULKS:
             raise ValueError(f"bulk: {self.bulk!r} is not one of {', '.join(BULKS)}")
 

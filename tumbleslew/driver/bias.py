@@ -4,7 +4,7 @@ import math
 from dataclasses import dataclass
 
 from tumbleslew import kit
-from tumbleslew.params import Instance, MirrorParams, Resistor, _count, _number
+from tumbleslew.params import Instance, MirrorParams, Resistor, _count, _length
 
 # net of the mirror primitive -> net of the bias cell
 _MIRROR_NETS = {"VDD": "VDDIO", "IN": "PG", "CAS": "PC", "OUT": "NG", "n1": "mir_n1", "n2": "mir_n2"}
@@ -84,11 +84,11 @@ class BiasParams:
         if not isinstance(self.mirror, MirrorParams):
             raise ValueError(f"mirror: {self.mirror!r} is not a MirrorParams")
         resistor = kit.resistor_width(self.resistor, self.res_w, "res_w")
-        _number("res_l", self.res_l, resistor.l_min)
+        _length("res_l", self.res_l, resistor.l_min)
         for name in ("core_w", "sink_w", "injector_w", "pull_w", "clamp_w", "hold_w", "switch_w", "foot_w"):
-            _number(name, getattr(self, name), chosen.w_min)
+            _length(name, getattr(self, name), chosen.w_min)
         for name in ("core_l", "sink_l", "injector_l", "pull_l", "clamp_l", "hold_l", "switch_l", "foot_l"):
-            _number(name, getattr(self, name), chosen.l_min)
+            _length(name, getattr(self, name), chosen.l_min)
         _count("core_fingers", self.core_fingers, 1)
         _count("ratio", self.ratio, 2)
         for name in ("r1_units", "r1_parallel", "r2_units", "ptat_fingers", "detector_fingers", "sink_feed",

@@ -5,7 +5,7 @@ import re
 from dataclasses import dataclass
 
 from tumbleslew import kit
-from tumbleslew.params import Instance, Resistor, _count, _number
+from tumbleslew.params import GRID_NM, Instance, Resistor, _count, _length, _number
 
 # res_high_po in the kit's combined models: one head of HEAD / (weff + HEAD_WIDTH) ohm at r0, with no
 # temperature coefficient, and a body of SHEET ohm/sq over (l + END) x weff with tc1 and tc2 about TNOM
@@ -18,7 +18,7 @@ TC2 = 0.122e-5
 TNOM = 30.0
 
 # length grid and design temperature
-GRID = 0.01
+GRID = GRID_NM / 1000
 DESIGN_TEMP = 27.0
 
 RAILS = ("VDDIO", "VSS", "PD")
@@ -93,8 +93,8 @@ class LadderParams:
         if switch.polarity != "p":
             raise ValueError(f"switch_device: {self.switch_device} is not a PMOS, and PD at VDDIO must turn "
                              "the switch off")
-        _number("switch_w", self.switch_w, switch.w_min)
-        _number("switch_l", self.switch_l, switch.l_min)
+        _length("switch_w", self.switch_w, switch.w_min)
+        _length("switch_l", self.switch_l, switch.l_min)
         _count("switch_fingers", self.switch_fingers, 1)
         _number("switch_resistance", self.switch_resistance, 0, "ohm")
         top = self.targets()[0] + self.switch_resistance

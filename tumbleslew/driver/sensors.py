@@ -3,7 +3,7 @@
 from dataclasses import dataclass
 
 from tumbleslew import kit
-from tumbleslew.params import FollowerChain, Instance, _count, _number
+from tumbleslew.params import FollowerChain, Instance, _count, _length
 
 
 @dataclass(frozen=True)
@@ -26,8 +26,8 @@ class SensorParams:
         if not isinstance(self.chain, FollowerChain):
             raise ValueError(f"chain: {self.chain!r} is not a FollowerChain")
         device = kit.device(self.chain.device)
-        _number("reset_w", self.reset_w, device.w_min)
-        _number("reset_l", self.reset_l, device.l_min)
+        _length("reset_w", self.reset_w, device.w_min)
+        _length("reset_l", self.reset_l, device.l_min)
         _count("reset_fingers", self.reset_fingers, 1)
 
     @property

@@ -4,7 +4,7 @@ import argparse
 import sys
 from pathlib import Path
 
-from tumbleslew.cells import CELLS, add_arguments, from_arguments
+from tumbleslew.cells import CELLS, add_arguments, from_arguments, refuse
 
 
 def main(argv=None):
@@ -13,7 +13,7 @@ def main(argv=None):
     args = parser.parse_args(argv)
     params, name = from_arguments(parser, args)
     if CELLS[args.cell].build is None:
-        parser.error(f"cell: {args.cell} has no layout yet, only a schematic")
+        refuse(parser, f"cell: {args.cell} has no layout yet, only a schematic")
     gds = Path(args.out)
     gds.parent.mkdir(parents=True, exist_ok=True)
     CELLS[args.cell].build(params, name, gds.parent / f"{name}.magic", gds)

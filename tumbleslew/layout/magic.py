@@ -6,6 +6,7 @@ from dataclasses import dataclass, field
 from pathlib import Path
 
 from tumbleslew import kit
+from tumbleslew.params import grid_nm
 
 GRID = 5
 
@@ -21,11 +22,9 @@ def um(value):
 
 
 def nm(name, microns):
-    """A size in um as integer nm, which must lie on the 10 nm grid that rows and rings are drawn on."""
-    value = round(microns * 1000)
-    if abs(value - microns * 1000) > 1e-6 or value % 10:
-        raise ValueError(f"{name}: {microns} um is not on the 10 nm grid that the library draws on")
-    return value
+    """A size in um as integer nm. The parameter sets refuse a length off the library's grid, and this
+    is the same check (params.grid_nm) again where a layout converts one."""
+    return grid_nm(name, microns)
 
 
 def on_grid(name, value):

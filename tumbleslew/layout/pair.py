@@ -6,8 +6,6 @@ from tumbleslew.params import PairParams
 
 def script(params: PairParams, cell="pair_cmp"):
     """The Magic script of a pair: rows of fingers, stubs to metal2 buses, and metal1 columns with the ports."""
-    if not cell.startswith("pair"):
-        raise ValueError(f"cell: {cell!r} must start with 'pair'")
     specs = [rows.FingerRow(params.w, params.l, tuple(finger.gate for finger in params.row(index)),
                             tuple(params.diffusions(index)))
              for index in range(params.rows)]

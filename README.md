@@ -46,6 +46,8 @@ Every cell is drawn and netlisted by name, and a variant of it by a new name wit
     python -m tumbleslew.netlist CELL build/netlist/CELL.spice
     python -m tumbleslew.layout legs_pfet build/gds/legs_x.gds --name legs_x --set w=5 --set weights=2,4,4
 
+Both commands check the parameter set the same way before they write anything: a size out of range or off the library's 10 nm grid, an unknown parameter or a bad name stops either one with exit 2 and one line on stderr that starts with the parameter's name (`ring.pitch` for a ring's own field). `tests/test_grid.py` tries every length of every cell through both.
+
 `doc/primitives.md` is the library's datasheet: every primitive's parameters with their units and legal values, its ports, a picture of each signed-off cell (`make pictures` draws them with `klayout -zz`), and the figures of the release run. `make crossings` runs every bench at the crossings outside CI, and `doc/crossings.md` gives the results.
 
 ### Guard rings

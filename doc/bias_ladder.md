@@ -57,11 +57,11 @@ R1 and R2 each stand on an NMOS foot to VSS that PD turns off. With PG at VDDIO,
 | Parameter | Meaning | Value | Legal values |
 |---|---|---|---|
 | `device` | core NMOS | nfet_g5v0d10v5 | an NMOS of the kit that the library draws |
-| `core_w`, `core_l` | M1 and M2 finger | 20 um, 1.5 um | W at least 0.42 um, L at least 0.5 um |
+| `core_w`, `core_l` | M1 and M2 finger | 20 um, 1.5 um | W at least 0.42 um, L at least 0.5 um, both on the 10 nm grid |
 | `core_fingers` | M1 fingers | 4 | 1 or more |
 | `ratio` | K, M2 fingers over M1 fingers | 8 | a whole number of 2 or more |
 | `mirror` | the loop's mirror primitive | 4/7.5, 4 units a side, cascodes 2/0.8, bias 1/6 | any `MirrorParams` |
-| `resistor`, `res_w`, `res_l` | the resistor unit | res_high_po, 0.69 um, 60 um (28.8 kOhm) | a kit width (0.35, 0.69, 1.41, 2.85, 5.73 um), L at least 0.5 um |
+| `resistor`, `res_w`, `res_l` | the resistor unit | res_high_po, 0.69 um, 60 um (28.8 kOhm) | a kit width (0.35, 0.69, 1.41, 2.85, 5.73 um), L at least 0.5 um on the 10 nm grid |
 | `r1_units`, `r1_parallel` | R1, units in series and strings in parallel | 1, 2 | 1 or more |
 | `r2_units` | R2, units in series | 4 | 1 or more |
 | `ptat_fingers` | fingers of the copy into R2 | 8 (copy ratio 1) | 1 or more |

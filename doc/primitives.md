@@ -22,7 +22,7 @@ Give both commands the same `--name` and `--set` options, so the two views match
     legs.build(params, "legs_x", "build/gds/legs_x.magic", "build/gds/legs_x.gds")
     write_cell(params, "build/netlist/legs_x.spice", "legs_x")
 
-Sizes are in um, and every W and L must lie on the 10 nm grid. Each cell is labelled on metal1 at its ports and carries its own taps, so it passes DRC and LVS on its own. A new variant should be put through `signoff run` as a cell of a configuration before it is used.
+Sizes are in um, and every length parameter lies on the library's 10 nm grid: each W and L, the ring's width, pitch and space, and every length of the driver's blocks (the bias generator's, the ladder switch's and the sensor chains' W and L, the resistor unit's L). Half of such a length, where a row or a ring is centred, still lies on the kit's 5 nm grid. The grid is one check on the parameter set (`grid_nm` in `tumbleslew/params.py`), so the layout and the netlist command lines refuse an off-grid length alike, with exit 2 and one line that starts with the parameter's name, as given on the command line (`ring.pitch: 1.575 um is off the 10 nm grid ...`). A resistor width takes only the kit's drawn widths (0.35, 0.69, 1.41, 2.85 and 5.73 um). Each cell is labelled on metal1 at its ports and carries its own taps, so it passes DRC and LVS on its own. A new variant should be put through `signoff run` as a cell of a configuration before it is used.
 
 ## Signed-off cells
 
@@ -51,13 +51,13 @@ The pair's Monte Carlo runs at tt only, as the specification asks.
 
 ![pair_cmp](img/pair_cmp.png)
 
-Each side has `fingers` fingers of W x L, split evenly over `rows`. Two fingers of one side share a drain between two tail diffusions, the units run A B B A along a row, and every other row is swapped, so both sides share one centroid. Dummy fingers close each row end with their gates on BULK and diffusions on TAIL. Tap strips between the rows tie the substrate (or, for a PMOS pair, the n-well) to BULK. The cell name must start with `pair`.
+Each side has `fingers` fingers of W x L, split evenly over `rows`. Two fingers of one side share a drain between two tail diffusions, the units run A B B A along a row, and every other row is swapped, so both sides share one centroid. Dummy fingers close each row end with their gates on BULK and diffusions on TAIL. Tap strips between the rows tie the substrate (or, for a PMOS pair, the n-well) to BULK. A pair may be drawn under any cell name.
 
 | Parameter | Unit | Legal values | `pair_cmp` |
 |---|---|---|---|
 | device | | nfet_g5v0d10v5, pfet_g5v0d10v5 | nfet_g5v0d10v5 |
-| w | um | 0.42 or more | 5 |
-| l | um | 0.5 or more | 2 |
+| w | um | 0.42 or more, on the 10 nm grid | 5 |
+| l | um | 0.5 or more, on the 10 nm grid | 2 |
 | fingers | | a side, a multiple of 2 x rows | 8 |
 | rows | | 1 or more; even where a row holds an odd count of units a side | 2 |
 | dummies | | 0 or more at each row end | 1 |
@@ -80,12 +80,12 @@ A single ring is a p+ tap ring on `net`. A double ring adds an n+ tap ring in it
 | Parameter | Unit | Legal values | `ring_nfet` | `ring2_pfet` |
 |---|---|---|---|---|
 | device | | nfet_g5v0d10v5, pfet_g5v0d10v5 | nfet_g5v0d10v5 | pfet_g5v0d10v5 |
-| w, l | um | 0.42 or more, 0.5 or more | 5, 1 | 5, 1 |
+| w, l | um | 0.42 or more, 0.5 or more, on the 10 nm grid | 5, 1 | 5, 1 |
 | fingers | | 1 or more | 2 | 2 |
 | ring.kind | | single, double | single | double |
-| ring.width | um | 0.53 or more (only 0.53 is signed off) | 0.53 | 0.53 |
-| ring.pitch | um | 0.8 to 2 | 1 | 1 |
-| ring.space | um | 0.5 or more, from the block to the inner ring | 1 | 1 |
+| ring.width | um | 0.53 or more (only 0.53 is signed off), on the 10 nm grid | 0.53 | 0.53 |
+| ring.pitch | um | 0.8 to 2, on the 10 nm grid | 1 | 1 |
+| ring.space | um | 0.5 or more, from the block to the inner ring, on the 10 nm grid | 1 | 1 |
 | ring.net, ring.supply | | net names, different for a double ring | VSS, VDDIO | VSS, VDDIO |
 
 Ports are D, G and S, then B for a PMOS, then the ring nets (VSS, and VDDIO for a double ring).
@@ -99,10 +99,10 @@ A wide-swing PMOS cascode mirror with its own diode-connected cascode bias devic
 | Parameter | Unit | Legal values | `mirror_bias` |
 |---|---|---|---|
 | device | | pfet_g5v0d10v5 | pfet_g5v0d10v5 |
-| w, l | um | mirror unit, 0.42 or more, 0.5 or more | 2, 14 |
+| w, l | um | mirror unit, 0.42 or more, 0.5 or more, on the 10 nm grid | 2, 14 |
 | input_units, output_units | | 1 or more, not both odd; the ratio is output over input | 2, 2 |
-| cascode_w, cascode_l | um | as w, l | 4, 6 |
-| bias_w, bias_l | um | as w, l | 0.7, 12 |
+| cascode_w, cascode_l | um | as w, l, on the 10 nm grid | 4, 6 |
+| bias_w, bias_l | um | as w, l, on the 10 nm grid | 0.7, 12 |
 | dummies | | 0 or more at each row end | 1 |
 
 | Port | Function |
@@ -123,8 +123,8 @@ Ratioed legs of one finger size in one row, for the driver's output stage. A uni
 | Parameter | Unit | Legal values | `legs_pfet` |
 |---|---|---|---|
 | device | | nfet_g5v0d10v5, pfet_g5v0d10v5 | pfet_g5v0d10v5 |
-| w | um | finger width, 0.42 or more | 4 |
-| l | um | 0.5 or more | 0.5 |
+| w | um | finger width, 0.42 or more, on the 10 nm grid | 4 |
+| l | um | 0.5 or more, on the 10 nm grid | 0.5 |
 | weights | | a tuple of two or more whole numbers, at most one of them odd | (2, 3, 4) |
 | dummies | | 0 or more at each end | 1 |
 
@@ -147,10 +147,10 @@ A chain of source followers, each biased by a current source that mirrors the cu
 |---|---|---|---|
 | polarity | | p, n | p |
 | stages | | 1 or more | 2 |
-| w, l | um | follower finger, 0.42 or more, 0.5 or more | 4, 2 |
+| w, l | um | follower finger, 0.42 or more, 0.5 or more, on the 10 nm grid | 4, 2 |
 | fingers | | a follower, 1 or more | 1 |
 | bulk | | source, rail | source |
-| source_w, source_l | um | current source and reference finger | 2, 14 |
+| source_w, source_l | um | current source and reference finger, 0.42 or more, 0.5 or more, on the 10 nm grid | 2, 14 |
 | source_fingers | | a current source, 1 or more | 1 |
 | reference_fingers | | the reference, 1 or more | 1 |
 
