@@ -24,9 +24,10 @@ def test_drawn_fingers_and_ports(cell, tmp_path):
     assert found.labels == set(PairParams.PORTS)
 
 
-def test_cell_name_must_start_with_pair():
-    with pytest.raises(ValueError, match="^cell:"):
-        pair.script(COMPARATOR_PAIR, cell="cmp_pair")
+def test_pair_takes_any_cell_name():
+    drawn_script = pair.script(COMPARATOR_PAIR, cell="cmp_pair")
+    assert drawn_script.cell == "cmp_pair"
+    assert "load cmp_pair_row0 -silent" in drawn_script.lines
 
 
 def test_length_off_the_grid():
