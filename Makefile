@@ -12,7 +12,7 @@ RING_CELLS := ring_nfet ring2_pfet
 NETLISTS := $(CELLS:%=build/netlist/%.spice) $(DRIVER_CELLS:%=build/netlist/%.spice)
 LAYOUTS := $(CELLS:%=build/gds/%.gds)
 
-.PHONY: all venv netlists layouts ring-check test signoff clean pair-offset pictures crossings sense-study
+.PHONY: all venv netlists layouts ring-check test signoff clean pair-offset pictures crossings sense-study reference-figures
 
 all: netlists layouts
 
@@ -65,3 +65,7 @@ crossings: all
 # The sense study over the grid and with mismatch, outside CI: taps, class table, budget and plot
 sense-study: netlists
 	$(PYTHON) -m tumbleslew.driver.sense_study -j 2
+
+# the papers' figures recomputed, into the generated tables of doc/reference_figures.md
+reference-figures: $(VENV)/installed
+	$(PYTHON) doc/reference_figures.py

@@ -25,7 +25,7 @@ Netlists are written through Hdl21 and sky130-hdl21. Where Hdl21 can't be instal
 | `benches` | ngspice decks |
 | `signoff` | primitives.toml, driver.toml, the locked limits, and the open items in `pending` |
 | `tests` | pytest; own inputs in `tests/cases`, outside files in `tests/fixtures`, fault patches in `tests/faults` |
-| `doc` | the library's datasheet, sizing notes, the driver's block notes, crossing runs, the design review table, CI times |
+| `doc` | the library's datasheet, sizing notes, the driver's block notes, crossing runs, the design review table, CI times, the reference papers' figures recomputed |
 
 GDS, extraction output and waveforms are written to `build/` and never committed.
 
@@ -83,6 +83,8 @@ The pair is drawn from `PairParams` in `tumbleslew/params.py` (device nfet_g5v0d
 `doc/pair_sizing.md` sizes the pair from the kit's mismatch parameters. `make pair-offset` runs the pair's offset bench over 40 seeds at tt on the schematic and holds mean +/- 3 sigma to the comparators' 8 mV design target, and to nothing else. The specification's 15 mV for the pair is held by signoff alone, on the extracted layout.
 
 ## Driver blocks
+
+We take our load and slew window from the reference papers, and `doc/reference_figures.md` recomputes every figure of theirs that we use or compare against from their own printed numbers (`make reference-figures` writes its tables). Two of the buffer paper's four slew improvements do not follow from its own slews, and its claim to meet the ATA window at 1.8 and 2.5 V does not hold against its own Table 1, so our documents quote only the recomputed values.
 
 The driver's blocks are built in the order of the plan (*Slew-compensated output driver and layout primitives*, section "Releases"), on schematics first, and signed off in `signoff/driver.toml`. Every locked row of the driver that has no bench or layout yet is listed in `signoff/pending` with its reason.
 
