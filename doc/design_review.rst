@@ -240,6 +240,61 @@ plan before the sense study").
        1.43 mV of its 3 us value at the 800 ns compare instant (row
        sensor_settling, 2 mV); TVout itself within 0.52 mV.
 
+Comparators
+-----------
+
+C1 and C2 are from *Design review of the architecture plan* (section
+"Review of the comparator plan before the comparators"). C3 is a case we
+found while sizing the comparators, and the comparators wait on it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - Row
+     - Fault
+     - Severity
+     - Fix
+     - Covered by
+   * - C1
+     - A latch built straight on the pair kicks the sensor, PTAT and tap
+       nodes by about 1 V, and an offset bench with held ideal inputs
+       cannot see it.
+     - high
+     - A continuous-time preamplifier ahead of the latch, and offset
+       benches that drive each comparator through its real source
+       impedances with the select stepping and the clock running.
+     - Not built yet; listed in signoff/pending as
+       ``driver:spec:comparator_offset`` and
+       ``driver:spec:comparator_offset_n``.
+   * - C2
+     - The offset bisection never checks its bracket, so a comparator that
+       never flips reports the bracket's end.
+     - medium
+     - Decide both bracket ends first and fail the run unless both are
+       resolved and in the expected sense.
+     - Not built yet, with the offset benches.
+   * - C3
+     - The ladder's taps settle too slowly for a compare one 20 MHz cycle
+       after a select step. At tt, 27 C, 3.3 V the comparator pair's
+       input, stepped from P_UPPER to P_LOWER through a 2/0.5 tap gate,
+       lifts P_LOWER by 64 mV, and the 200 kOhm ladder leaves 9.1 mV of
+       it 25 ns later, 2.7 mV after 50 ns and 0.02 mV after 150 ns
+       (``tests/cases/tap_step.sp``). With a prototype comparator (a
+       preamplifier with diode loads and a clocked latch, in a scratch run
+       on 2026-12-21 whose cells and deck are not committed) the error
+       24 ns after the step was 43 mV, so the design review's 1 mV within
+       50 ns does not hold with this ladder.
+     - high
+     - Not decided. A ladder of the same segments at the kit width
+       2.85 um and 50 kOhm (40 switch fingers) keeps the area, 3627 um2
+       against 3663 um2, and leaves 0.53 mV 25 ns after the step in the
+       same case. The other way is a sequencer that gives the lower-tap
+       compare more than one cycle. Either changes the sense study's
+       ladder or the plan's calibration sequence.
+     - ``tests/test_tap_step.py``: the 25 ns figure is a listed miss
+       (``xfail``), and the same case on the 50 kOhm ladder passes.
+
 Cases from the second review
 ----------------------------
 
