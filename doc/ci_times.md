@@ -31,7 +31,7 @@ The `sensors` bench put the sum over the 80 CPU-minute budget. Each of its runs 
 
 The measured simulation so far comes to about 14.9 CPU-minutes: 12.4 for the driver's spec check, 0.8 for the primitives' spec check and about 1.7 for the faults, the ring check and the tests' own simulations. The `bias` bench, whose slow ramp alone lasts 100 us, took the planned share of static, power_up and faults down from 10 to 2.0 CPU-minutes, which leaves those benches a few short runs at tt and one at ff, -40 C, 3.63 V, with the faults running only the rows that they name.
 
-The offset benches' line does not hold either. In scratch runs on 2026-12-21 (tt, 27 C, 3.3 V, one thread) with prototype comparators, the sensor chains, the ladder and tap gates, one decision of the `offset` bench (a compare against the upper tap, the select step, a compare against the lower tap) took 1.2 s of transient for 48 ns and 4.4 s for 100 ns, after about 3.5 s to read its 425 kit device instances, and the VT chain's 127 instances took about half of each. Twelve decisions come to about 30 CPU-seconds a run for `offset` and about 7 for `offset_n` (214 instances), so the 400 runs would take about 125 CPU-minutes against the 13 below. The comparators wait on a decision about this budget (and on row C3 of *Design review*), and their line stays as planned until then.
+The offset benches' line does not hold either. In scratch runs on 2026-12-21 (tt, 27 C, 3.3 V, one thread) with prototype comparators, the sensor chains, the ladder and tap gates, one decision of the `offset` bench (a compare against the upper tap, the select step, a compare against the lower tap, 100 ns) took 1.3 s of transient on an idle core with steps of at most 1 ns (2.3 s with 0.2 ns), after about 3.5 s to read its 425 kit device instances, and the VT chain's 127 instances took about half of it. Twelve decisions come to about 18 CPU-seconds a run for `offset` and about 5 for `offset_n` (214 instances), so the 400 runs would take about 75 CPU-minutes against the 13 below. The comparators wait on a decision about this budget (and on row C3 of *Design review*), and their line stays as planned until then.
 
 | Runs | Count | Budget a run | CPU-minutes | Status |
 |---|---|---|---|---|
