@@ -7,7 +7,9 @@ from typing import Any, Callable
 
 from tumbleslew.driver.bias import BIAS_GEN
 from tumbleslew.driver.ladder import REF_LADDER
+from tumbleslew.driver.output import OUT_STAGE
 from tumbleslew.driver.sensors import SENSOR_N, SENSOR_P, SENSOR_VT
+from tumbleslew.driver.shifters import LEVEL_SHIFT
 from tumbleslew.layout import follower, legs, mirror, pair, ring
 from tumbleslew.params import COMPARATOR_PAIR, FOLLOWER_P, LEGS_PFET, MIRROR_BIAS, RING2_PFET, RING_NFET
 
@@ -31,6 +33,8 @@ CELLS = {
     "sensor_p": Cell(SENSOR_P, None),
     "sensor_vt": Cell(SENSOR_VT, None),
     "sensor_n": Cell(SENSOR_N, None),
+    "level_shift": Cell(LEVEL_SHIFT, None),
+    "out_stage": Cell(OUT_STAGE, None),
 }
 
 CELL_NAME = re.compile(r"[A-Za-z][A-Za-z0-9_]*")

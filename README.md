@@ -19,8 +19,8 @@ Netlists are written through Hdl21 and sky130-hdl21. Where Hdl21 can't be instal
 |---|---|
 | `tumbleslew/layout` | Magic Tcl writing, rows of fingers from Magic's own generators, guard rings, the ring check, the primitives' layouts |
 | `tumbleslew/netlist` | Hdl21 generators and the jinja2 fallback |
-| `tumbleslew/sim` | ngspice runner, log reading, offset statistics, hand calculations from the kit's model cards, the crossing runs |
-| `tumbleslew/driver` | the driver's blocks (bias generator, reference ladder, sensor chains) and their studies |
+| `tumbleslew/sim` | ngspice runner, log reading, offset statistics, hand calculations from the kit's model cards, the crossing runs, the slew fit and the stress scan |
+| `tumbleslew/driver` | the driver's blocks (bias generator, reference ladder, sensor chains, level shifter, output stage) and their studies |
 | `tumbleslew/cells.py` | the cells, each with its parameter set and layout builder (none yet for the driver's blocks) |
 | `benches` | ngspice decks |
 | `signoff` | primitives.toml, driver.toml, the locked limits, and the open items in `pending` |

@@ -14,6 +14,7 @@ CI must finish within 60 minutes on a 2-core machine, which leaves about 80 CPU-
 | Pelgrom test, schematic pair at tt | 40 samples | 0.4 s | 0.3 | `chip`, 2 cores, 2026-12-20 | `python -m pytest tests/test_pelgrom.py` (about 9 s with 2 workers) |
 | mirror mismatch test, schematic mirror at tt | 40 samples | 0.6 s | 0.4 | `chip`, 8 cores, 2026-12-21 | `python -m pytest tests/test_mirror.py` (12 s of its 18 s, with 2 workers) |
 | tap step test, schematic ladder and pair at tt | 2 | 1.3 s | 0.04 | `chip`, 8 cores, 2026-12-21 | `python -m pytest tests/test_tap_step.py` (1.1 s and 1.4 s a run for the 200 and the 50 kOhm ladder) |
+| shifter, stress scan and slew fit tests, small case decks | 17 | 0.1 to 0.8 s | 0.1 | `chip`, 8 cores, 2026-12-21 | `python -m pytest tests/test_shifters.py tests/test_stress.py tests/test_slewfit.py` (6.8, 1.7 and 0.6 s) |
 | `bias`, schematic bias generator at the 45 points | 45 | 7.5 s | 6.3 | `chip`, 8 cores and 2 cores, 2026-12-21 | ngspice alone on the deck at tt (7.5 s); the driver's spec check below less the ladder's runs |
 | `ladder`, schematic reference ladder at the 45 points | 45 | 0.5 s | 0.7 | `chip`, 8 cores and 2 cores, 2026-12-21 | ngspice alone on the deck at tt (0.5 s); about 1 s a run with signoff's own steps |
 | `sensors`, schematic bias generator and three sensor chains at the 45 points | 46 | 5.7 s | 4.4 | `chip`, 8 cores, 2026-12-21 | ngspice alone on signoff's deck at tt, one core (5.6 to 5.8 s; 3.2 s of it reads the 380 kit device instances) |
