@@ -7,7 +7,7 @@ export PYTHONPATH := $(CURDIR)
 
 CELLS := pair_cmp ring_nfet ring2_pfet mirror_bias legs_pfet follower_p
 # driver blocks drawn so far, as schematics only
-DRIVER_CELLS := bias_gen ref_ladder sensor_p sensor_vt sensor_n level_shift out_stage
+DRIVER_CELLS := bias_gen ref_ladder sensor_p sensor_vt sensor_n level_shift out_stage pre_driver
 RING_CELLS := ring_nfet ring2_pfet
 NETLISTS := $(CELLS:%=build/netlist/%.spice) $(DRIVER_CELLS:%=build/netlist/%.spice)
 LAYOUTS := $(CELLS:%=build/gds/%.gds)
@@ -61,6 +61,8 @@ crossings: all
 	$(PYTHON) -m tumbleslew.sim.crossings signoff/primitives.toml pair_mc mirror legs follower --csv doc/crossings.csv -j 4
 	$(PYTHON) -m tumbleslew.sim.crossings signoff/driver.toml bias ladder sensors --resistors --supply vddio \
 		--csv doc/crossings_driver.csv -j 2
+	$(PYTHON) -m tumbleslew.sim.crossings signoff/driver.toml code_sweep power_up --supply vddio \
+		--csv doc/crossings_output.csv -j 2
 
 # The sense study over the grid and with mismatch, outside CI: taps, class table, budget and plot
 sense-study: netlists

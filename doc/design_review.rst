@@ -82,8 +82,14 @@ fails, the fix we took and the test or run that covers it.
      - The 15 % rule is dropped. The code study minimises the worst-to-best
        ratio over the grid directly and chooses the leg sizes and whether a
        base leg is used.
-     - Covered when the code study and the slew bench are written, by the
-       study's predicted slews against the slew bench at 45 points.
+     - The study's input is in place: the ``code_sweep`` bench prints every
+       code's rise and fall slew through the pre-driver into 20 pF, and
+       signoff runs it at the five corners at 27 C and 3.3 V, with the
+       break-before-make gap (row bbm_gap, 0.92 ns least) and the drive
+       order (row code_order) met (``doc/output_stage.md``,
+       ``signoff sim signoff/driver.toml code_sweep``, 2026-12-21). The
+       study itself and its predicted slews against the slew bench are
+       not built yet.
    * - R5
      - Half-width P1b does not push ss below 0.4 V/ns
      - At ss, 125 C, 2.97 V with all legs on the slew is 0.640 V/ns, and
@@ -116,8 +122,16 @@ fails, the fix we took and the test or run that covers it.
      - medium
      - ENABLE_H, from the chip's power-on reset as in the kit's own I/O,
        holds every P gate at VDDIO and every N gate at VSS.
-     - Covered when the power_up bench is written, by the VDDIO current and
-       stress at ff, -40 C, 3.63 V.
+     - The ``power_up`` bench holds ENABLE_H low while VDDIO rises with VDD
+       at 0 V and while VDD falls under VDDIO, and reads the VDDIO current
+       after each (row power_up_current, 1 uA, at the 45 points). On the
+       schematics the largest was 0.064 uA (sf, 125 C, 3.63 V) and the pad
+       stayed under 18 mV (``signoff sim signoff/driver.toml power_up``,
+       2026-12-21). Its reads come after the ramps, so a current that flows
+       only during one would be missed; the stage's own supply is printed
+       over the whole run for that (3.4 uA at most at tt, the charging of
+       its junctions). The stress of the 1.8 V devices during power-up is
+       not read yet.
    * - R8
      - The PTAT reading lies outside the NMOS comparator's range and is
        loose

@@ -109,3 +109,15 @@ def test_resistor_corners_need_every_process(tmp_path):
 def test_supply_name_reaches_the_command():
     assert crossings.command("c.toml", "bias", "tt_rhigh", -40, 2.97, "out", supply="vddio")[6:10] == [
         "--at", "temp=-40", "--at", "vddio=2.97"]
+
+
+def test_crossings_take_the_configuration_s_names(tmp_path):
+    config = tmp_path / "block.toml"
+    config.write_text("".join(f'[[corner]]\nname = "{name}"\nprocess = "{name}"\n\n' for name in ("ss", "ff", "sf", "fs")))
+    assert crossings.crossing_points(config) == [("ss", -40, 2.97), ("ff", 125, 2.97), ("sf", -40, 3.3),
+                                                 ("sf", 125, 3.3), ("fs", -40, 3.3), ("fs", 125, 3.3)]
+    assert crossings.crossing_points(Path("signoff/primitives.toml"))[:2] == [("ss_hot", -40, 2.97),
+                                                                             ("ff_cold", 125, 2.97)]
+    config.write_text('[[corner]]\nname = "ss"\nprocess = "ss"\n')
+    with pytest.raises(crossings.CrossingError, match="no corner ff for the crossings"):
+        crossings.crossing_points(config)

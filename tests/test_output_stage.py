@@ -1,11 +1,20 @@
 import dataclasses
+from pathlib import Path
 
+import numpy
 import pytest
 
 import drawn
 
 from tumbleslew.driver.output import OUT_STAGE, OutputStageParams
+from tumbleslew.driver.predriver import PRE_DRIVER
+from tumbleslew.netlist import write_cell
 from tumbleslew.params import FingerArray
+from tumbleslew.sim import handcalc, measure, ngspice, slewfit
+
+BENCH = Path(__file__).resolve().parents[1] / "benches" / "code_sweep.sp"
+VDDIO = 3.3
+LOAD = 20e-12
 
 NO_BASE = OutputStageParams(
     pull_up=FingerArray(device="pfet_g5v0d10v5", w=4.5, l=0.5, weights=(4, 8, 12), dummies=1),
@@ -27,8 +36,8 @@ def test_bad_parameter_is_named(fields, parameter):
 
 
 def test_leg_widths():
-    assert [OUT_STAGE.width("up", leg) for leg in "abc0"] == [16, 32, 48, 64]
-    assert [OUT_STAGE.width("down", leg) for leg in "abc0"] == [7, 14, 21, 28]
+    assert [OUT_STAGE.width("up", leg) for leg in "abc0"] == [16, 32, 64, 64]
+    assert [OUT_STAGE.width("down", leg) for leg in "abc0"] == [7, 14, 28, 28]
     # the enabled widths span the plan's 68 to 157 um pull-up and 29 to 65 um pull-down
     assert OUT_STAGE.width("up", "0") <= 68 and sum(OUT_STAGE.width("up", leg) for leg in "abc0") >= 157
     assert OUT_STAGE.width("down", "0") <= 29 and sum(OUT_STAGE.width("down", leg) for leg in "abc0") >= 65
@@ -54,3 +63,39 @@ def test_every_leg_drives_the_pad(params, gates, tmp_path):
         widths[gate] = widths.get(gate, 0) + float(values["w"].strip("'"))
     side = {"P": "up", "N": "down"}
     assert widths == {gate: params.width(side[gate[0]], gate[2:]) for gate in gates}
+
+
+# the code sweep at tt, 27 C, 3.3 V on the schematics
+
+@pytest.fixture(scope="module")
+def swept(tmp_path_factory):
+    folder = tmp_path_factory.mktemp("code_sweep")
+    write_cell(PRE_DRIVER, folder / "pre_driver.spice", "pre_driver")
+    write_cell(OUT_STAGE, folder / "out_stage.spice", "out_stage")
+    cells = folder / "cells.spice"
+    cells.write_text((folder / "pre_driver.spice").read_text() + (folder / "out_stage.spice").read_text())
+    head = ngspice.header(cells, "tt", temp=27, vdd=1.8, params={"vddio": VDDIO})
+    log = ngspice.run(ngspice.deck(BENCH.read_text(), head), folder / "run")
+    names = [f"{edge}_slew_{code}" for edge in ("rise", "fall") for code in range(8)]
+    return measure.figures(log, names), folder / "run" / "code_sweep.raw"
+
+
+@pytest.mark.parametrize("edge, code, window", [("rise", 0, (0, 50e-9)), ("fall", 7, (750e-9, 800e-9))])
+def test_slew_fit_agrees_with_the_bench(swept, edge, code, window):
+    figures, raw = swept
+    fitted = slewfit.fit(raw, "pad", 0, VDDIO, edge, *window)
+    assert fitted.slew == pytest.approx(figures[f"{edge}_slew_{code}"], rel=0.02)
+
+
+def test_all_legs_against_the_cards(swept):
+    """Every leg on: 20 pF over the legs' current from the kit's cards, taken across the 20-80 % band."""
+    figures, _ = swept
+    section = handcalc.section_parameters("tt")
+    pads = numpy.linspace(0.2 * VDDIO, 0.8 * VDDIO, 61)
+    for edge, array, vds in (("rise", OUT_STAGE.pull_up, VDDIO - pads), ("fall", OUT_STAGE.pull_down, pads)):
+        device = handcalc.transistor(array.device, {"w": str(array.w), "l": str(array.l), "nrd": "0.29 / w",
+                                                    "nrs": "0.29 / w"}, section, "tt", 27)
+        fingers = 2 * sum(array.weights)
+        current = numpy.array([fingers * handcalc.drain_current(device, VDDIO, value) for value in vds])
+        estimate = 0.6 * VDDIO / numpy.trapezoid(LOAD / current, pads) * 1e-9
+        assert figures[f"{edge}_slew_7"] == pytest.approx(estimate, rel=0.25)

@@ -8,6 +8,7 @@ from typing import Any, Callable
 from tumbleslew.driver.bias import BIAS_GEN
 from tumbleslew.driver.ladder import REF_LADDER
 from tumbleslew.driver.output import OUT_STAGE
+from tumbleslew.driver.predriver import PRE_DRIVER
 from tumbleslew.driver.sensors import SENSOR_N, SENSOR_P, SENSOR_VT
 from tumbleslew.driver.shifters import LEVEL_SHIFT
 from tumbleslew.layout import follower, legs, mirror, pair, ring
@@ -35,6 +36,7 @@ CELLS = {
     "sensor_n": Cell(SENSOR_N, None),
     "level_shift": Cell(LEVEL_SHIFT, None),
     "out_stage": Cell(OUT_STAGE, None),
+    "pre_driver": Cell(PRE_DRIVER, None),
 }
 
 CELL_NAME = re.compile(r"[A-Za-z][A-Za-z0-9_]*")

@@ -23,6 +23,17 @@ DEVICES = {
 }
 
 
+# 1.8 V devices for the logic on VDD. The primitives draw 5 V devices only, so these are netlisted
+# in the driver's own cells and are not a device that a primitive's parameter set accepts.
+CORE_DEVICES = {
+    device.name: device
+    for device in (
+        Device("nfet_01v8", "n", "NMOS_1p8V_STD", 0.42, 0.15),
+        Device("pfet_01v8", "p", "PMOS_1p8V_STD", 0.42, 0.15),
+    )
+}
+
+
 @dataclass(frozen=True)
 class ResistorDevice:
     name: str
@@ -47,8 +58,15 @@ def device(name):
     return DEVICES[name]
 
 
+def netlisted(name):
+    """A device that a netlist may hold: one of the primitives' 5 V devices or a 1.8 V logic device."""
+    if name in CORE_DEVICES:
+        return CORE_DEVICES[name]
+    return device(name)
+
+
 def model(name):
-    return f"sky130_fd_pr__{device(name).name}"
+    return f"sky130_fd_pr__{netlisted(name).name}"
 
 
 def resistor(name):

@@ -48,7 +48,7 @@ def module(params, cell):
                                                             sub=net(device.bulk)),
                        name=device.name)
             continue
-        primitive = getattr(sky130_hdl21.primitives, kit.device(device.device).hdl21)
+        primitive = getattr(sky130_hdl21.primitives, kit.netlisted(device.device).hdl21)
         result.add(primitive(w=device.w, l=device.l)(d=net(device.drain), g=net(device.gate),
                                                      s=net(device.source), b=net(device.bulk)),
                    name=device.name)

@@ -21,6 +21,24 @@ CROSSINGS = (
     ("fs", 125, 3.3),
 )
 
+# The driver's configuration names the lock's slow and fast corners by their process alone, with
+# the same pairing of resistors and parasitics.
+PROCESS_NAMES = {"ss_hot": "ss", "ff_cold": "ff"}
+
+
+def crossing_points(config):
+    """The crossings, under the corner names of a configuration."""
+    known = corners(config)
+    points = []
+    for name, temp, supply in CROSSINGS:
+        if name not in known:
+            name = PROCESS_NAMES.get(name, name)
+        if name not in known:
+            raise CrossingError(f"{config} has no corner {name} for the crossings")
+        points.append((name, temp, supply))
+    return points
+
+
 # The lock pairs ss with high resistance and ff with low. A resistor corner can move a block on its
 # own, so the driver's blocks also run with each process against the resistor corners it is not
 # paired with, at every temperature and supply of the grid.
@@ -167,7 +185,7 @@ def main(argv=None):
         names = resistor_config(args.config, config)
         grid = [(name, temp, supply) for name in names for temp in GRID_TEMPS for supply in GRID_SUPPLIES]
     else:
-        grid = list(CROSSINGS)
+        grid = crossing_points(config)
     points = [(bench, *crossing) for bench in args.benches for crossing in grid]
     with ThreadPoolExecutor(args.jobs) as pool:
         results = list(pool.map(lambda point: run_point(config, *point, args.folder, args.supply), points))

@@ -208,3 +208,218 @@ def slope_factor(gates, currents, current, temp):
 def thermal_voltage(temp):
     """kT/q in V at temp in C."""
     return BOLTZMANN * (temp + 273.15) / ELEMENTARY_CHARGE
+
+
+# Monte Carlo draws, each taken at its mean
+DRAWS = ("agauss", "gauss", "aunif", "unif")
+
+
+class _Nominal(ast.NodeTransformer):
+    def __init__(self, names):
+        self.names = names
+
+    def visit_Call(self, node):
+        self.generic_visit(node)
+        name = node.func.id.lower() if isinstance(node.func, ast.Name) else None
+        if name in DRAWS and node.args:
+            return ast.Constant(_evaluate(node.args[0], self.names))
+        if name == "sqrt" and len(node.args) == 1:
+            return ast.Constant(math.sqrt(_evaluate(node.args[0], self.names)))
+        raise ValueError(ast.dump(node))
+
+
+def nominal(text, names=None):
+    """A parameter expression's value, with sqrt and every Monte Carlo draw taken at its mean."""
+    known = {name.lower(): value for name, value in (names or {}).items()}
+    expression = text.strip().strip(ngspice.QUOTES).replace("{", "(").replace("}", ")")
+    try:
+        tree = _Nominal(known).visit(ast.parse(expression, mode="eval"))
+        return _evaluate(tree, known)
+    except (SyntaxError, ValueError, ZeroDivisionError) as error:
+        raise CardError(f"{text.strip()} is not a number in terms of the known parameters") from error
+
+
+def _assignments(text):
+    """The name = value pairs of a card, in order, names in lower case."""
+    pieces = re.split(r"(\w+)\s*=(?!=)", text)
+    return [(name.lower(), value.strip()) for name, value in zip(pieces[1::2], pieces[2::2])]
+
+
+def _cards(text):
+    """SPICE cards with continuations joined and comments dropped."""
+    cards = []
+    for line in text.splitlines():
+        line = re.split(r"[;$]", line, maxsplit=1)[0].strip()
+        if not line or line.startswith("*"):
+            continue
+        if line.startswith("+") and cards:
+            cards[-1] += " " + line[1:]
+        else:
+            cards.append(line)
+    return cards
+
+
+def section_parameters(section="tt", library=None):
+    """Nominal values of the .param cards that a library section reads outside any subcircuit.
+
+    A parameter whose value cannot be worked out here (a unit suffix, a function) is left out.
+    """
+    library = ngspice.library() if library is None else Path(library)
+    values = {}
+
+    def take(card):
+        for name, text in _assignments(card[len(".param"):]):
+            try:
+                values[name] = nominal(text, values)
+            except CardError:
+                pass
+
+    for line in ngspice.section_cards(library, section):
+        words = line.split()
+        if words[0].lower() == ".param":
+            take(line)
+        elif words[0].lower() == ".include":
+            inside = False
+            for card in _cards(Path(words[1]).read_text(errors="replace")):
+                head = card.split()[0].lower()
+                inside = (inside or head == ".subckt") and head != ".ends"
+                if not inside and head == ".param":
+                    take(card)
+    return values
+
+
+def subcircuit_values(path, device, given, names=TYPICAL):
+    """Nominal values of a device subcircuit's own parameters, with `given` (name: number or expression)
+    in place of their defaults, and of those it passes to its transistor, such as delvto."""
+    path = Path(path)
+    name = kit.model(device)
+    body = re.search(rf"^\.subckt\s+{re.escape(name)}\s.*?^\.ends\b", path.read_text(errors="replace"),
+                     re.MULTILINE | re.DOTALL | re.IGNORECASE)
+    if body is None:
+        raise CardError(f"{path} defines no subcircuit {name}")
+
+    given = {key.lower(): value for key, value in given.items()}
+    known = {key.lower(): value for key, value in names.items()}
+    for key, text in given.items():
+        known[key] = float(text) if isinstance(text, (int, float)) else nominal(text, known)
+    values = {key: known[key] for key in given}
+
+    for card in _cards(body.group(0)):
+        head = card.split()[0].lower()
+        if head in (".subckt", ".param") or head.startswith("m"):
+            for key, text in _assignments(card):
+                if key in given and not head.startswith("m"):
+                    continue
+                # passed on under its own name, as `as = {as}`, whose name Python reserves
+                if key in known and re.fullmatch(rf"\{{\s*{key}\s*\}}", text, re.IGNORECASE):
+                    values[key] = known[key]
+                    continue
+                try:
+                    values[key] = known[key] = nominal(text, known)
+                except CardError as error:
+                    raise CardError(f"{key} of {name} in {path}: {error}") from error
+    return values
+
+
+# ni of silicon near room temperature, in the cm-3 of the cards' ndep
+INTRINSIC = 1.0e10
+
+
+@dataclass(frozen=True)
+class Transistor:
+    """One device at the corner and temperature, in SI units; vth is abs(Vth) at zero body bias."""
+    vth: float
+    mobility: float
+    ua: float
+    ub: float
+    uc: float
+    vsat: float
+    capacitance: float
+    toxe: float
+    width: float
+    length: float
+    series: float
+    k1: float
+    phi: float
+
+
+def transistor(device, given, section, corner, temp):
+    """One device of a netlist (its short name and its instance's w, l, nrd and nrs) at a corner and temperature."""
+    path = model_file(device, corner)
+    w, l = float(given["w"]), float(given["l"])
+    card = bin_card(path, device, w, l)
+    subcircuit = subcircuit_values(path, device, {key: given[key] for key in ("w", "l", "nrd", "nrs")},
+                                            section)
+    names = {**section, **subcircuit}
+
+    def binned(key):
+        return card.binned(key, w, l, names)
+
+    # temperature terms as BSIM4 takes them with tempmod 0
+    ratio = (temp + 273.15) / (card.number("tnom") + 273.15)
+    sign = 1 if kit.device(device).polarity == "n" else -1
+    vth = sign * (binned("vth0") + subcircuit.get("delvto", 0)) + binned("kt1") * (ratio - 1)
+    mobility = binned("u0") * (1e-4 if binned("u0") > 1 else 1) * subcircuit.get("mulu0", 1)
+    mobility *= ratio ** binned("ute")
+
+    # rdsmod 0 puts rdsw inside the channel, and we split it evenly between source and drain.
+    # The diffusion's own rsh x nrd sits outside, on each side.
+    width, length = card.effective(w, l, names)
+    inside = binned("rdsw") / (width * 1e6) ** card.number("wr", 1) / 2
+    outside = card.number("rsh", names=names) * subcircuit["nrd"]
+
+    return Transistor(
+        vth=vth,
+        mobility=mobility,
+        ua=binned("ua") + binned("ua1") * (ratio - 1),
+        ub=binned("ub") + binned("ub1") * (ratio - 1),
+        uc=binned("uc") + binned("uc1") * (ratio - 1),
+        vsat=(binned("vsat") - binned("at") * (ratio - 1)) * subcircuit.get("mulvsat", 1),
+        capacitance=oxide_capacitance(card),
+        toxe=card.number("toxe"),
+        width=width,
+        length=length,
+        series=inside + outside,
+        k1=binned("k1"),
+        phi=2 * thermal_voltage(card.number("tnom")) * math.log(card.number("ndep") / INTRINSIC),
+    )
+
+
+# DIBL, channel-length modulation and the bulk-charge factor are left out. Across a 0.35 um
+# effective channel they add about a tenth to the current.
+def channel_current(device, vgs, vds, vsb):
+    """Drain current of the bare channel, as magnitudes in V and A."""
+    vth = device.vth + device.k1 * (math.sqrt(device.phi + vsb) - math.sqrt(device.phi))
+    overdrive = vgs - vth
+    if overdrive <= 0:
+        return 0.0
+
+    # mobmod 0 degradation at the effective vertical field
+    field = (overdrive + 2 * vth) / device.toxe
+    mobility = device.mobility / (1 + (device.ua - device.uc * vsb) * field + device.ub * field ** 2)
+
+    # velocity saturation, with the linear region below vdsat
+    saturation = 2 * device.vsat / mobility * device.length
+    vds = min(vds, saturation * overdrive / (saturation + overdrive))
+    beta = mobility * device.capacitance * device.width / device.length
+    return beta * (overdrive - vds / 2) * vds / (1 + vds / saturation)
+
+
+def bisect(function, low, high):
+    """The root of a function that changes sign once between low and high."""
+    for _ in range(60):
+        middle = (low + high) / 2
+        if (function(middle) > 0) == (function(low) > 0):
+            low = middle
+        else:
+            high = middle
+    return (low + high) / 2
+
+
+def drain_current(device, vgs, vds, vsb=0.0):
+    """Drain current with the series resistance on each side, from terminal magnitudes."""
+    def excess(current):
+        drop = current * device.series
+        return channel_current(device, vgs - drop, vds - 2 * drop, vsb + drop) - current
+
+    return bisect(excess, 0.0, channel_current(device, vgs, vds, vsb))

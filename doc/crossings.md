@@ -60,3 +60,22 @@ The driver's lock runs the bias generator, the reference ladder and the sensor c
 Every row of ours was met at every one of the 216 points (`bias_start` 0.95, `ptat_low` 0.55 V, `ptat_high` 1.30 V, `ladder_tap_error` 2 mV, `sensor_headroom` 0.3 V, `sensor_settling` 2 mV), and the powered-down currents, which the rows hold at tt and 27 C only, stayed under their 20 nA at every point too. No case was mended or added to `signoff/pending` in this run. An earlier run of the bias generator without the feet under R1 and R2 had drawn up to 30.9 nA powered down at 125 C, which is why they were added (`doc/bias_ladder.md`).
 
 The PTAT voltage of one process moves by at most 3.6 mV between its two resistor corners (fs, 125 C), since it depends on the ratio R2/R1 and not on the sheet resistance. The bias currents move with 1/R1, from 2.71 uA (ff, resistors high, -40 C) to 5.86 uA (ss, resistors low, 125 C) on BIASN1. With the start-up's pull-down on the mirror gate the current is within 2.2 % of its final value 0.5 us after an enable and within 0.05 % after 1 us at every pairing (the earlier run was up to 3 % off after 1 us, ff with resistors high). The ladder's tap error grows toward the low resistor corner, where the switch's resistance is a larger share of the string, and stays under 0.52 mV. The sensor chains' tightest headroom is TVout at -40 C and 2.97 V, 0.312 V with sf and resistors low, and their slowest settling is the PTAT voltage at 125 C and 2.97 V with resistors high, 1.24 mV.
+
+## Output stage and pre-driver
+
+The code sweep and the power-up bench ran once at the six crossings on the schematics (the third line of `make crossings`):
+
+    python -m tumbleslew.sim.crossings signoff/driver.toml code_sweep power_up --supply vddio --csv doc/crossings_output.csv -j 2
+
+In the driver's configuration the lock's slow and fast corners are named ss and ff, with the same resistor and parasitic pairing as the primitives' ss_hot and ff_cold. `doc/crossings_output.csv` (generated) holds the rows, and the slews and stress below come from each run's own log in `build/crossings/`. The run was made on 2026-12-21 in 1.0 minute on 6 cores.
+
+| Crossing | Slowest and fastest slew (V/ns) | Longest delay | Least gap | 1.8 V stress | Power-up current |
+|---|---|---|---|---|---|
+| ss, -40 C, 2.97 V | 0.323 to 1.021 | 8.35 ns | 1.21 ns | 2.09 V | 0.0010 uA |
+| ff, 125 C, 2.97 V | 0.288 to 0.834 | 8.85 ns | 1.05 ns | 2.07 V | 0.029 uA |
+| sf, -40 C, 3.3 V | 0.408 to 1.383 | 6.77 ns | 0.96 ns | 2.10 V | 0.0013 uA |
+| sf, 125 C, 3.3 V | 0.310 to 0.988 | 8.71 ns | 1.09 ns | 2.07 V | 0.059 uA |
+| fs, -40 C, 3.3 V | 0.449 to 1.274 | 7.11 ns | 0.98 ns | 2.11 V | 0.0010 uA |
+| fs, 125 C, 3.3 V | 0.318 to 0.953 | 9.42 ns | 1.19 ns | 2.07 V | 0.0097 uA |
+
+Both rows of the code sweep (bbm_gap, at least 0.1 ns, and code_order) and the power-up row (1 uA) were met at every crossing. The slew spread over the codes is the code study's input, not a row here. The 1.8 V stress of 2.07 to 2.11 V is the inner node of the pre-driver's UP gate described in `doc/output_stage.md`, over the 1.98 V of the locked stress_1v8 row, which the slew bench will hold; it is listed there as not mended yet.

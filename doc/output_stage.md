@@ -1,27 +1,28 @@
-# Output stage and level shifter
+# Output stage, pre-driver and level shifter
 
-The pad is driven by three switched pull-up legs (P1a to P1c) and three switched pull-down legs (N1a to N1c), beside an always-on base leg of each polarity, all of 5 V devices at L = 0.5 um (*Slew-compensated output driver and layout primitives*, section "Output stage, pre-driver and level shifters"). Each leg's gate is driven to the full VDDIO by a level shifter from the VDD domain and a VDDIO inverter. The stage and the shifter exist as schematics. The pre-driver with its break-before-make, the code sweep and the power-up bench are not built yet, so nothing here is held by signoff.
+The pad is driven by three switched pull-up legs (P1a to P1c) and three switched pull-down legs (N1a to N1c), beside an always-on base leg of each polarity, all of 5 V devices at L = 0.5 um (*Slew-compensated output driver and layout primitives*, section "Output stage, pre-driver and level shifters"). The pre-driver makes each leg's enable from DOUT and its code bit on VDD, with break-before-make over all legs together, and a level shifter and a VDDIO inverter drive each leg's gate over the whole VDDIO. The stage, the pre-driver and the shifter exist as schematics. Signoff runs two benches on them, `code_sweep` at the five corners (27 C, 3.3 V) and `power_up` at the 45 points, with three rows of our own.
 
     python -m tumbleslew.netlist out_stage build/netlist/out_stage.spice
+    python -m tumbleslew.netlist pre_driver build/netlist/pre_driver.spice
     python -m tumbleslew.netlist level_shift build/netlist/level_shift.spice
 
 ## Output stage (`out_stage`)
 
-`OutputStageParams` in `tumbleslew/driver/output.py` holds two finger arrays of the library, one for each side, so the legs of a side share one centroid (the NMOS finger array is the same primitive on nfet_g5v0d10v5). Every finger is its own instance. The leg sizes are a starting point for the code study, which will set them: the base leg alone gives about the plan's least enabled width and all legs together its largest.
+`OutputStageParams` in `tumbleslew/driver/output.py` holds two finger arrays of the library, one for each side, so the legs of a side share one centroid (the NMOS finger array is the same primitive on nfet_g5v0d10v5). Every finger is its own instance. The leg sizes are a starting point for the code study, which will set them. The base leg alone gives about the plan's least enabled width and all legs together its largest, and the switched legs are binary, so the code is also the drive order.
 
 | Parameter | Meaning | Default | Legal values |
 |---|---|---|---|
-| `pull_up` | finger array of the pull-up legs: a, b, c, then the base | pfet_g5v0d10v5, 4/0.5 fingers, weights 2, 4, 6, 8 | a PMOS `FingerArray` with one leg a gate |
-| `pull_down` | the same for the pull-down legs | nfet_g5v0d10v5, 1.75/0.5 fingers, weights 2, 4, 6, 8 | an NMOS `FingerArray` with one leg a gate |
+| `pull_up` | finger array of the pull-up legs: a, b, c, then the base | pfet_g5v0d10v5, 4/0.5 fingers, weights 2, 4, 8, 8 | a PMOS `FingerArray` with one leg a gate |
+| `pull_down` | the same for the pull-down legs | nfet_g5v0d10v5, 1.75/0.5 fingers, weights 2, 4, 8, 8 | an NMOS `FingerArray` with one leg a gate |
 | `base` | whether the arrays' last leg is an always-on base leg | true | true or false |
 
 | Leg | Pull-up width | Pull-down width |
 |---|---|---|
 | a | 16 um | 7 um |
 | b | 32 um | 14 um |
-| c | 48 um | 21 um |
+| c | 64 um | 28 um |
 | base | 64 um | 28 um |
-| all | 160 um | 70 um |
+| all | 176 um | 77 um |
 
 | Port | Function |
 |---|---|
@@ -29,6 +30,51 @@ The pad is driven by three switched pull-up legs (P1a to P1c) and three switched
 | PAD | every leg's drain |
 | PGa, PGb, PGc, PG0 | pull-up leg gates (PG0 for the base leg) |
 | NGa, NGb, NGc, NG0 | pull-down leg gates (NG0 for the base leg) |
+
+## Pre-driver (`pre_driver`)
+
+`PreDriverParams` in `tumbleslew/driver/predriver.py` holds the logic on VDD in 1.8 V devices (nfet_01v8, pfet_01v8) and everything on VDDIO in 5 V devices. UP lets the pull-up legs on and DN the pull-down legs, and each waits for the other side. UP is DOUT and NOFF, where NOFF says that every pull-down gate is low. DN is the inverse of DOUT and POFF, where POFF says that every pull-up gate is high. Both are read back from the leg gates themselves through a NOR (pull-down gates) or NAND (pull-up gates) of 5 V devices on VDDIO and a 5 V inverter on VDD, so the gap holds whatever the corner does to the shifters and buffers. A leg's enable is UP or DN with its code bit (UP or DN alone for the base leg). It goes through a level shifter, and a VDDIO inverter drives the leg's gate, so both sides end in one inversion. A pull-down's shifter takes its enable inverted and idles high, so its gate idles low, and a pull-up's shifter idles low, so its gate idles at VDDIO.
+
+The inverters that shift the read-back down to VDD see the whole VDDIO swing on their gates. Through their own gate-drain capacitance that threw NANY to 2.03 V and -0.39 V, so each of their outputs carries a gate capacitor of a 1.8 V NMOS (2/2), which holds them within 1.84 V and -0.19 V at tt.
+
+| Parameter | Meaning | Default |
+|---|---|---|
+| `base` | drive a base leg (PG0, NG0) from UP and DN alone | true |
+| `logic_wn`, `logic_wp`, `logic_l` | gates on VDD, 1.8 V devices | 0.42 and 0.84/0.15 |
+| `feedback_wn`, `feedback_wp`, `feedback_l` | the read-back NOR, NAND and down-shifting inverters, 5 V devices | 1 and 2/0.5 |
+| `buffer_wn`, `buffer_wp`, `buffer_l` | the VDDIO inverter on each leg gate | 4 and 8/0.5 |
+| `cap_w`, `cap_l` | the gate capacitor on each down-shifted node | 2/2 |
+| `shifter` | the level shifter of every leg | `ShifterParams()` |
+
+| Port | Function |
+|---|---|
+| VDD, VDDIO, VSS | supplies |
+| DOUT | data, VDD levels |
+| PCODE1 to PCODE3, NCODE1 to NCODE3 | code bits of legs a, b and c, VDD levels |
+| ENABLE_H | VDDIO level, low while VDD is not valid |
+| PGa to PG0, NGa to NG0 | leg gates, to `out_stage` |
+
+## Code sweep
+
+`benches/code_sweep.sp` drives the pre-driver and the stage into 20 pF. It sets code k (0 to 7) on both PCODE and NCODE from k x 100 ns, while the pad is low, and DOUT rises 10 ns later and falls at 60 ns, so every code gives one rise and one fall. DOUT and the code bits come from VDD-level sources behind 1 kOhm. For each code it prints the 20-80 % rise and fall slew, the 50 % delay from DOUT, and the break-before-make gap of each edge, taken from the last gate of one side off (a pull-up gate above VDDIO - 0.5 V, a pull-down gate under 0.5 V) to the first of the other side on. It then prints the slowest and fastest slew, the longest delay, the least gap (`bbm_gap_ns`, our row bbm_gap, at least 0.1 ns) and `code_order` (our row code_order, 1 when both edges get faster with every step of the code). Its post step runs our stress scan on the run's raw file and prints `stress_1v8_v` and `stress_5v_v`. Signoff runs it at the five corners, 27 C and 3.3 V, and the code study will run the same bench over the 45 points.
+
+| Corner | Rise, code 0 to 7 | Fall, code 0 to 7 | Longest delay | Least gap | 1.8 V stress | 5 V stress |
+|---|---|---|---|---|---|---|
+| tt | 0.381 to 1.043 V/ns | 0.418 to 1.146 V/ns | 7.72 ns | 1.02 ns | 2.09 V | 4.21 V |
+| ss | 0.355 to 0.972 V/ns | 0.391 to 1.071 V/ns | 8.57 ns | 1.19 ns | 2.07 V | 4.03 V |
+| ff | 0.409 to 1.118 V/ns | 0.447 to 1.221 V/ns | 7.00 ns | 0.92 ns | 2.08 V | 4.16 V |
+| sf | 0.357 to 0.979 V/ns | 0.444 to 1.213 V/ns | 7.50 ns | 0.98 ns | 2.08 V | 4.11 V |
+| fs | 0.405 to 1.108 V/ns | 0.393 to 1.074 V/ns | 7.97 ns | 1.06 ns | 2.10 V | 4.06 V |
+
+These are `signoff sim signoff/driver.toml code_sweep` on 2026-12-21, with both rows met at every corner. Every code is faster than the one below it on both edges. The slowest edge of each corner is the base leg alone, and at ss and sf it lies under 0.4 V/ns, which is the code study's to place. The longest delay is always a fall of a weak code, where the pad itself takes most of it, and it exceeds the 5 ns of the specification's delay row (a stretch row, held by the slew bench).
+
+The stress scan finds 2.07 to 2.10 V on a 1.8 V device, over the 1.98 V of the specification's stress_1v8 row (held by the slew bench, not built yet). It is the NMOS of the UP gate whose source is the gate's inner node: that node undershoots to -0.28 V when DOUT falls through its 1 kOhm. This has to be mended before the slew bench, for example with the DOUT input at the bottom of that gate's stack or a slower DOUT edge inside the pre-driver, and is not done yet. The 5 V figure, 4.2 V at most, is an inner node of the read-back NOR and stays under the 5.5 V rating.
+
+Two hand checks stand beside the bench. With every leg on at tt, 27 C and 3.3 V, 20 pF over the legs' current from the kit's cards, taken across the 20-80 % band, gives 1.025 V/ns for the rise against 1.043 V/ns simulated and 1.307 V/ns for the fall against 1.146 V/ns (`tests/test_output_stage.py`, which holds both within 25 %). The least-squares fit of our slew fit to the raw waveform agrees with the bench's printed slew of the code 0 rise and the code 7 fall within 2 % in the same test.
+
+## Power-up
+
+`benches/power_up.sp` holds ENABLE_H low throughout. VDDIO rises in 1 us with VDD at 0 V and is read 0.4 us later, then VDD rises to 1.8 V and falls back to 0 V while VDDIO stays, and VDDIO is read again 0.4 us after VDD is gone. DOUT and the code bits follow VDD, so every leg is asked on as VDD falls. It prints the larger reading as `vddio_ua` (row power_up_current, at most 1 uA, at the 45 points). In `signoff sim signoff/driver.toml power_up` on 2026-12-21 the current was 0.001 to 0.064 uA, the largest at sf, 125 C, 3.63 V, and the pad never rose above 18 mV, so no leg turned on. With ENABLE_H tied high instead (a scratch run at tt), the same ramp left the shifters to chance and the pad went to VDDIO, which is what the hold is for. Both reads come after the ramps, so a current that flowed only while VDDIO or VDD moved would be missed. For that the bench also prints the stage's own supply current over the whole run, `stage_peak_ua`, which is 2.6 to 3.4 uA at tt, ff and ss (the charging of the legs' junctions as VDDIO rises), where a P and an N leg on together would draw milliamperes. No row holds it yet. The stress of the 1.8 V devices during power-up is not read yet either.
 
 ## Level shifter (`level_shift`)
 
@@ -64,8 +110,12 @@ Into 20 fF, OUT rises 0.22 to 0.32 ns after IN and falls 0.74 to 1.58 ns after i
 | fs | 125 C | 2.97 V | 0.31 ns | 1.44 ns |
 | ss | 125 C | 2.97 V | 0.32 ns | 1.58 ns |
 
-Not done yet: the hand calculation of the pull-down to PMOS ratio from the kit's card, the shifter's crossings through `make crossings`, and a bench of the shifter in signoff.
+`tests/test_shifter_handcalc.py` works the same bias point out from the kit's fs cards, with the corner's threshold shift, temperature terms, mobility degradation, velocity saturation and series resistance: 256 uA and 53 uA, a ratio of 4.8 against the simulated 5.3, within its 25 %. The shifter has no signoff bench of its own; the code sweep and the power-up bench run it inside the pre-driver.
 
-## Measurements for the code sweep
+## Slew fit and stress scan
 
-Two tools of ours will read the code sweep's raw waveforms. `tumbleslew/sim/slewfit.py` fits a least-squares line to the 20-80 % band of one edge of a node and fails on a window that holds no edge, two edges, an edge of the other direction, too few samples in the band, or a missing or garbled raw file (`python -m tumbleslew.sim.slewfit RAW pad rise --high 3.3 --start 10e-9 --stop 40e-9`). Its check against a bench's printed slews comes with the code sweep. `tumbleslew/sim/stress.py` finds every kit MOS device in a deck and its cell netlists, reads each device's four terminal nodes in the raw file, and prints the largest voltage across any pair, as `stress_1v8_v` for 1.8 V devices and `stress_5v_v` for 5 V devices, with the device, the pair and the time (`python -m tumbleslew.sim.stress DECK CELLS... RAW`). It reads only the time points that the raw file holds, and follows no `.include`, so every cell netlist must be listed.
+`tumbleslew/sim/slewfit.py` fits a least-squares line to the 20-80 % band of one edge of a node in a raw file. It fails on a window that holds no edge, two edges, an edge of the other direction or too few samples in the band, and on a missing or garbled raw file (`python -m tumbleslew.sim.slewfit RAW pad rise --high 3.3 --start 0 --stop 50e-9`). `tumbleslew/sim/stress.py` finds every kit MOS device in a deck and its cell netlists, reads each device's four terminal nodes in the raw file, and prints the largest voltage across any pair, as `stress_1v8_v` for 1.8 V devices and `stress_5v_v` for 5 V devices, with the device, the pair and the time (`python -m tumbleslew.sim.stress DECK CELLS... RAW`). It reads only the time points that the raw file holds and follows no `.include`, so every cell netlist must be listed.
+
+## Not done yet
+
+The code sweep plot, the code sweep over the 45 points (the code study's), the 1.8 V stress above, a bench of the shifter on its own in signoff, and the layouts.
