@@ -85,7 +85,7 @@ fails, the fix we took and the test or run that covers it.
      - The study's input is in place: the ``code_sweep`` bench prints every
        code's rise and fall slew through the pre-driver into 20 pF, and
        signoff runs it at the five corners at 27 C and 3.3 V, with the
-       break-before-make gap (row bbm_gap, 0.92 ns least) and the drive
+       break-before-make gap (row bbm_gap, 1.81 ns least) and the drive
        order (row code_order) met (``doc/output_stage.md``,
        ``signoff sim signoff/driver.toml code_sweep``, 2026-12-21). The
        study itself and its predicted slews against the slew bench are
@@ -129,8 +129,8 @@ fails, the fix we took and the test or run that covers it.
        stayed under 18 mV (``signoff sim signoff/driver.toml power_up``,
        2026-12-21). Its reads come after the ramps, so a current that flows
        only during one would be missed; the stage's own supply is printed
-       over the whole run for that (3.4 uA at most at tt, the charging of
-       its junctions). The stress of the 1.8 V devices during power-up is
+       over the whole run for that (6.5 uA at most over the 45 points,
+       the charging of its junctions). The stress of the 1.8 V devices during power-up is
        not read yet.
    * - R8
      - The PTAT reading lies outside the NMOS comparator's range and is

@@ -55,7 +55,7 @@ def test_every_length_is_found():
     names = {name for _, name, _ in LENGTHS}
     assert {"w", "l", "cascode_l", "source_l", "ring.pitch", "ring.space", "ring.width", "res_l",
             "mirror.cascode_l", "chain.source_l", "reset_w", "switch_l", "cross_l", "pull_up.w", "pull_down.l"} <= names
-    assert len(LENGTHS) == 2 + 2 * 5 + 6 + 2 + 4 + (17 + 6) + 2 + 3 * 6 + 11 + 4 + (11 + 11)
+    assert len(LENGTHS) == 2 + 2 * 5 + 6 + 2 + 4 + (17 + 6) + 2 + 3 * 6 + 11 + 4 + (13 + 11)
 
 
 @pytest.mark.parametrize("cell, name, default", LENGTHS, ids=[f"{cell}-{name}" for cell, name, _ in LENGTHS])

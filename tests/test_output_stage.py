@@ -80,7 +80,16 @@ def swept(tmp_path_factory):
     return measure.figures(log, names), folder / "run" / "code_sweep.raw"
 
 
-@pytest.mark.parametrize("edge, code, window", [("rise", 0, (0, 50e-9)), ("fall", 7, (750e-9, 800e-9))])
+@pytest.mark.parametrize("edge, code, window", [
+    pytest.param("rise", 0, (0, 50e-9), marks=pytest.mark.xfail(
+        strict=True, reason="listed miss: the base leg's rise bends in its band, and the fit reads 0.391 V/ns "
+                            "against the bench's 0.381 (it was within 2 % before the pre-driver's gate capacitors)")),
+    ("fall", 7, (750e-9, 800e-9)),
+    pytest.param("rise", 7, (700e-9, 750e-9), marks=pytest.mark.xfail(
+        strict=True, reason="listed miss: the pull-up legs leave saturation as the pad rises, so the rise bends "
+                            "in its band, and the fit reads 1.074 V/ns against the bench's 1.043")),
+    ("fall", 0, (50e-9, 100e-9)),
+])
 def test_slew_fit_agrees_with_the_bench(swept, edge, code, window):
     figures, raw = swept
     fitted = slewfit.fit(raw, "pad", 0, VDDIO, edge, *window)

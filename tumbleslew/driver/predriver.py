@@ -18,14 +18,17 @@ def inverter(name, out, gate, supply, wn, wp, l, devices=(LOGIC_N, LOGIC_P)):
             Instance(f"{name}n", nmos, out, gate, "VSS", "VSS", wn, l)]
 
 
-def nand(name, out, gates, supply, wn, wp, l, devices=(LOGIC_N, LOGIC_P)):
-    """PMOS in parallel, NMOS in series from OUT down to VSS."""
+def nand(name, out, gates, supply, wn, wp, l, devices=(LOGIC_N, LOGIC_P), inner=None):
+    """PMOS in parallel, NMOS in series from OUT down to VSS; `inner` (w, l) adds a gate capacitor on each
+    node inside the stack."""
     nmos, pmos = devices
     found = [Instance(f"{name}p{index}", pmos, out, gate, supply, supply, wp, l) for index, gate in enumerate(gates)]
     upper = out
     for index, gate in enumerate(gates):
         lower = "VSS" if index == len(gates) - 1 else f"{name}_s{index}"
         found.append(Instance(f"{name}n{index}", nmos, upper, gate, lower, "VSS", wn, l))
+        if inner and lower != "VSS":
+            found.append(Instance(f"{name}c{index}", nmos, "VSS", lower, "VSS", "VSS", *inner))
         upper = lower
     return found
 
@@ -63,8 +66,10 @@ class PreDriverParams:
     buffer_wn: float = 4.0
     buffer_wp: float = 8.0
     buffer_l: float = 0.5
-    cap_w: float = 2.0
+    cap_w: float = 4.0
     cap_l: float = 2.0
+    inner_w: float = 0.42
+    inner_l: float = 1.0
     shifter: ShifterParams = ShifterParams()
 
     def __post_init__(self):
@@ -73,10 +78,10 @@ class PreDriverParams:
         if not isinstance(self.shifter, ShifterParams):
             raise ValueError(f"shifter: {self.shifter!r} is not a ShifterParams")
         logic = kit.CORE_DEVICES[LOGIC_N]
-        for name in ("logic_wn", "logic_wp", "cap_w"):
+        for name in ("logic_wn", "logic_wp", "cap_w", "inner_w"):
             _length(name, getattr(self, name), logic.w_min)
-        _length("logic_l", self.logic_l, logic.l_min)
-        _length("cap_l", self.cap_l, logic.l_min)
+        for name in ("logic_l", "cap_l", "inner_l"):
+            _length(name, getattr(self, name), logic.l_min)
         device = kit.device(HV_N)
         for name in ("feedback", "buffer"):
             for suffix in ("wn", "wp"):
@@ -94,11 +99,14 @@ class PreDriverParams:
 
     def devices(self):
         logic = dict(supply="VDD", wn=self.logic_wn, wp=self.logic_wp, l=self.logic_l)
+        # An input edge that arrives while both NMOS of a NAND are off couples the node between them
+        # below VSS (-0.28 V with DOUT falling), which put 2.08 V across a 1.8 V device above it.
+        stacked = dict(logic, inner=(self.inner_w, self.inner_l))
         found = inverter("doutb", "DOUTB", "DOUT", **logic)
 
         # UP and DN, each waiting for the other side's gates to be off
-        found += nand("upb", "UPB", ("DOUT", "NOFF"), **logic) + inverter("up", "UP", "UPB", **logic)
-        found += nand("dnb", "DNB", ("DOUTB", "POFF"), **logic) + inverter("dn", "DN", "DNB", **logic)
+        found += nand("upb", "UPB", ("DOUT", "NOFF"), **stacked) + inverter("up", "UP", "UPB", **logic)
+        found += nand("dnb", "DNB", ("DOUTB", "POFF"), **stacked) + inverter("dn", "DN", "DNB", **logic)
 
         # leg enables; a pull-down's shifter takes the enable inverted, so both sides end in one inverter
         for side, gate, code in (("p", "PG", "PCODE"), ("n", "NG", "NCODE")):
@@ -109,7 +117,7 @@ class PreDriverParams:
                     found += inverter(f"{side}inv0", disable, timing, **logic)
                     found += inverter(f"{side}buf0", enable, disable, **logic)
                 else:
-                    found += nand(f"{side}nand{leg}", disable, (timing, f"{code}{index}"), **logic)
+                    found += nand(f"{side}nand{leg}", disable, (timing, f"{code}{index}"), **stacked)
                     found += inverter(f"{side}inv{leg}", enable, disable, **logic)
                 shifter_in = (enable, disable) if side == "p" else (disable, enable)
                 idle = "low" if side == "p" else "high"
@@ -127,9 +135,10 @@ class PreDriverParams:
 
         # The down-shifting inverters' inputs swing the whole VDDIO, and their gate-drain capacitance
         # alone threw NANY to 2.03 V and -0.39 V, which put 2.2 V across a 1.8 V device downstream.
-        # A gate capacitor on each output holds the swing near the rails.
+        # A gate capacitor on each output, and on NOFF, UP and DN, whose fast edges did the same
+        # one gate further on, keeps every 1.8 V device under 1.98 V.
         found += [Instance(f"cap{node.lower()}", LOGIC_N, "VSS", node, "VSS", "VSS", self.cap_w, self.cap_l)
-                  for node in ("NANY", "POFF")]
+                  for node in ("NANY", "NOFF", "POFF", "UP", "DN")]
         return found
 
     def _shifter(self, name, on, off, out, idle):

@@ -35,7 +35,7 @@ The pad is driven by three switched pull-up legs (P1a to P1c) and three switched
 
 `PreDriverParams` in `tumbleslew/driver/predriver.py` holds the logic on VDD in 1.8 V devices (nfet_01v8, pfet_01v8) and everything on VDDIO in 5 V devices. UP lets the pull-up legs on and DN the pull-down legs, and each waits for the other side. UP is DOUT and NOFF, where NOFF says that every pull-down gate is low. DN is the inverse of DOUT and POFF, where POFF says that every pull-up gate is high. Both are read back from the leg gates themselves through a NOR (pull-down gates) or NAND (pull-up gates) of 5 V devices on VDDIO and a 5 V inverter on VDD, so the gap holds whatever the corner does to the shifters and buffers. A leg's enable is UP or DN with its code bit (UP or DN alone for the base leg). It goes through a level shifter, and a VDDIO inverter drives the leg's gate, so both sides end in one inversion. A pull-down's shifter takes its enable inverted and idles high, so its gate idles low, and a pull-up's shifter idles low, so its gate idles at VDDIO.
 
-The inverters that shift the read-back down to VDD see the whole VDDIO swing on their gates. Through their own gate-drain capacitance that threw NANY to 2.03 V and -0.39 V, so each of their outputs carries a gate capacitor of a 1.8 V NMOS (2/2), which holds them within 1.84 V and -0.19 V at tt.
+The inverters that shift the read-back down to VDD see the whole VDDIO swing on their gates. Through their own gate-drain capacitance that threw NANY to 2.03 V and -0.39 V at tt, and 2.2 V stood across a 1.8 V device downstream. Each of their outputs, NOFF after them, and UP and DN, whose edges reached the next gates as fast, therefore carry the gate of a 1.8 V NMOS of 4/2 as a capacitor. An edge that reaches a NAND while both its NMOS are off couples the node between them below VSS (-0.28 V as DOUT fell), so that node carries a 0.42/1 gate as well. The read-back is slower for it, and the gaps are wider.
 
 | Parameter | Meaning | Default |
 |---|---|---|
@@ -43,7 +43,8 @@ The inverters that shift the read-back down to VDD see the whole VDDIO swing on 
 | `logic_wn`, `logic_wp`, `logic_l` | gates on VDD, 1.8 V devices | 0.42 and 0.84/0.15 |
 | `feedback_wn`, `feedback_wp`, `feedback_l` | the read-back NOR, NAND and down-shifting inverters, 5 V devices | 1 and 2/0.5 |
 | `buffer_wn`, `buffer_wp`, `buffer_l` | the VDDIO inverter on each leg gate | 4 and 8/0.5 |
-| `cap_w`, `cap_l` | the gate capacitor on each down-shifted node | 2/2 |
+| `cap_w`, `cap_l` | the gate capacitor on NANY, NOFF, POFF, UP and DN | 4/2 |
+| `inner_w`, `inner_l` | the gate capacitor inside each NAND's NMOS stack | 0.42/1 |
 | `shifter` | the level shifter of every leg | `ShifterParams()` |
 
 | Port | Function |
@@ -60,21 +61,21 @@ The inverters that shift the read-back down to VDD see the whole VDDIO swing on 
 
 | Corner | Rise, code 0 to 7 | Fall, code 0 to 7 | Longest delay | Least gap | 1.8 V stress | 5 V stress |
 |---|---|---|---|---|---|---|
-| tt | 0.381 to 1.043 V/ns | 0.418 to 1.146 V/ns | 7.72 ns | 1.02 ns | 2.09 V | 4.21 V |
-| ss | 0.355 to 0.972 V/ns | 0.391 to 1.071 V/ns | 8.57 ns | 1.19 ns | 2.07 V | 4.03 V |
-| ff | 0.409 to 1.118 V/ns | 0.447 to 1.221 V/ns | 7.00 ns | 0.92 ns | 2.08 V | 4.16 V |
-| sf | 0.357 to 0.979 V/ns | 0.444 to 1.213 V/ns | 7.50 ns | 0.98 ns | 2.08 V | 4.11 V |
-| fs | 0.405 to 1.108 V/ns | 0.393 to 1.074 V/ns | 7.97 ns | 1.06 ns | 2.10 V | 4.06 V |
+| tt | 0.381 to 1.043 V/ns | 0.418 to 1.143 V/ns | 9.05 ns | 2.07 ns | 1.92 V | 4.04 V |
+| ss | 0.355 to 0.973 V/ns | 0.391 to 1.071 V/ns | 10.19 ns | 2.49 ns | 1.93 V | 4.08 V |
+| ff | 0.409 to 1.120 V/ns | 0.447 to 1.222 V/ns | 8.11 ns | 1.81 ns | 1.92 V | 4.03 V |
+| sf | 0.357 to 0.978 V/ns | 0.444 to 1.213 V/ns | 8.79 ns | 2.05 ns | 1.93 V | 4.30 V |
+| fs | 0.405 to 1.109 V/ns | 0.393 to 1.075 V/ns | 9.34 ns | 2.13 ns | 1.92 V | 4.22 V |
 
 These are `signoff sim signoff/driver.toml code_sweep` on 2026-12-21, with both rows met at every corner. Every code is faster than the one below it on both edges. The slowest edge of each corner is the base leg alone, and at ss and sf it lies under 0.4 V/ns, which is the code study's to place. The longest delay is always a fall of a weak code, where the pad itself takes most of it, and it exceeds the 5 ns of the specification's delay row (a stretch row, held by the slew bench).
 
-The stress scan finds 2.07 to 2.10 V on a 1.8 V device, over the 1.98 V of the specification's stress_1v8 row (held by the slew bench, not built yet). It is the NMOS of the UP gate whose source is the gate's inner node: that node undershoots to -0.28 V when DOUT falls through its 1 kOhm. This has to be mended before the slew bench, for example with the DOUT input at the bottom of that gate's stack or a slower DOUT edge inside the pre-driver, and is not done yet. The 5 V figure, 4.2 V at most, is an inner node of the read-back NOR and stays under the 5.5 V rating.
+The stress scan finds at most 1.93 V on a 1.8 V device, under the 1.98 V of the specification's stress_1v8 row (held by the slew bench, not built yet). Before the gate capacitors on the read-back and on UP and DN it found 2.07 to 2.10 V, the first time on a NAND's inner node as DOUT fell. The 5 V figure, 4.3 V at most, is an inner node of the read-back NOR and stays under the 5.5 V rating. The delays grew by about 1 ns with the capacitors and are the code study's to weigh against the stretch row.
 
-Two hand checks stand beside the bench. With every leg on at tt, 27 C and 3.3 V, 20 pF over the legs' current from the kit's cards, taken across the 20-80 % band, gives 1.025 V/ns for the rise against 1.043 V/ns simulated and 1.307 V/ns for the fall against 1.146 V/ns (`tests/test_output_stage.py`, which holds both within 25 %). The least-squares fit of our slew fit to the raw waveform agrees with the bench's printed slew of the code 0 rise and the code 7 fall within 2 % in the same test.
+Two hand checks stand beside the bench. With every leg on at tt, 27 C and 3.3 V, 20 pF over the legs' current from the kit's cards, taken across the 20-80 % band, gives 1.025 V/ns for the rise against 1.043 V/ns simulated and 1.307 V/ns for the fall against 1.143 V/ns (`tests/test_output_stage.py`, which holds both within 25 %). The least-squares fit of our slew fit to the raw waveform agrees with the bench's printed slew of the code 0 and code 7 falls within 2 % in the same test. The rises do not: the pull-up legs leave saturation as the pad rises, so a rise bends in its band, and the fit reads 0.391 against 0.381 V/ns for code 0 and 1.074 against 1.043 V/ns for code 7 (2.6 and 3.0 %). Both stay in the test as listed misses. The bench's slew is the specification's 20-80 % definition, and the code study must allow for the few percent by which a line through the band differs from it on a rise.
 
 ## Power-up
 
-`benches/power_up.sp` holds ENABLE_H low throughout. VDDIO rises in 1 us with VDD at 0 V and is read 0.4 us later, then VDD rises to 1.8 V and falls back to 0 V while VDDIO stays, and VDDIO is read again 0.4 us after VDD is gone. DOUT and the code bits follow VDD, so every leg is asked on as VDD falls. It prints the larger reading as `vddio_ua` (row power_up_current, at most 1 uA, at the 45 points). In `signoff sim signoff/driver.toml power_up` on 2026-12-21 the current was 0.001 to 0.064 uA, the largest at sf, 125 C, 3.63 V, and the pad never rose above 18 mV, so no leg turned on. With ENABLE_H tied high instead (a scratch run at tt), the same ramp left the shifters to chance and the pad went to VDDIO, which is what the hold is for. Both reads come after the ramps, so a current that flowed only while VDDIO or VDD moved would be missed. For that the bench also prints the stage's own supply current over the whole run, `stage_peak_ua`, which is 2.6 to 3.4 uA at tt, ff and ss (the charging of the legs' junctions as VDDIO rises), where a P and an N leg on together would draw milliamperes. No row holds it yet. The stress of the 1.8 V devices during power-up is not read yet either.
+`benches/power_up.sp` holds ENABLE_H low throughout. VDDIO rises in 1 us with VDD at 0 V and is read 0.4 us later, then VDD rises to 1.8 V and falls back to 0 V while VDDIO stays, and VDDIO is read again 0.4 us after VDD is gone. DOUT and the code bits follow VDD, so every leg is asked on as VDD falls. It prints the larger reading as `vddio_ua` (row power_up_current, at most 1 uA, at the 45 points). In `signoff sim signoff/driver.toml power_up` on 2026-12-21 the current was 0.001 to 0.064 uA, the largest at sf, 125 C, 3.63 V, and the pad never rose above 18 mV, so no leg turned on. With ENABLE_H tied high instead (a scratch run at tt), the same ramp left the shifters to chance and the pad went to VDDIO, which is what the hold is for. Both reads come after the ramps, so a current that flowed only while VDDIO or VDD moved would be missed. For that the bench also prints the stage's own supply current over the whole run, `stage_peak_ua`, which is 1.1 to 6.5 uA over the 45 points (the charging of the legs' junctions as VDDIO rises), where a P and an N leg on together would draw milliamperes. No row holds it yet. The stress of the 1.8 V devices during power-up is not read yet either.
 
 ## Level shifter (`level_shift`)
 
@@ -118,4 +119,4 @@ Into 20 fF, OUT rises 0.22 to 0.32 ns after IN and falls 0.74 to 1.58 ns after i
 
 ## Not done yet
 
-The code sweep plot, the code sweep over the 45 points (the code study's), the 1.8 V stress above, a bench of the shifter on its own in signoff, and the layouts.
+The code sweep plot, the code sweep over the 45 points (the code study's), the stress scan of the power-up bench, a row on the stage's supply current during the ramps, a bench of the shifter on its own in signoff, and the layouts.
