@@ -12,7 +12,7 @@ RING_CELLS := ring_nfet ring2_pfet
 NETLISTS := $(CELLS:%=build/netlist/%.spice) $(DRIVER_CELLS:%=build/netlist/%.spice)
 LAYOUTS := $(CELLS:%=build/gds/%.gds)
 
-.PHONY: all venv netlists layouts ring-check test signoff clean pair-offset pictures crossings sense-study reference-figures
+.PHONY: all venv netlists layouts ring-check test signoff clean pair-offset pictures crossings sense-study reference-figures code-plot
 
 all: netlists layouts
 
@@ -71,3 +71,7 @@ sense-study: netlists
 # the papers' figures recomputed, into the generated tables of doc/reference_figures.md
 reference-figures: $(VENV)/installed
 	$(PYTHON) doc/reference_figures.py
+
+# every code's slew at the five corners, from the code sweep, into doc/code_sweep.csv and its plot
+code-plot: netlists
+	$(PYTHON) -m tumbleslew.driver.code_plot --csv doc/code_sweep.csv --png doc/img/code_sweep.png -j 5

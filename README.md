@@ -99,7 +99,7 @@ The driver's blocks are built in the order of the plan (*Slew-compensated output
 | `out_stage` | pull-up legs P1a to P1c and a base leg of 5 V PMOS, pull-down legs N1a to N1c and a base leg of 5 V NMOS, at L = 0.5 um, each side one finger array | schematic | `code_order` (bench `code_sweep`, with `pre_driver`) |
 | `level_shift` | the level shifter alone, VDD to VDDIO, held at its idle output while ENABLE_H is low | schematic | none; run inside `pre_driver` |
 
-`doc/bias_ladder.md` describes the bias generator and the ladder, with their parameters, the figures of the sign-off run and the PTAT voltage against temperature (`python -m tumbleslew.driver.ptat_plot`). `doc/sense_study.md` describes the sensor chains and the sense study (`python -m tumbleslew.driver.sense_study`, outside CI), which measures every reading over the grid and with mismatch, chooses the ladder's taps and writes the class table `doc/sense_classes.csv` that the code study reads. `doc/output_stage.md` describes the output stage, the pre-driver and the level shifter, the code sweep that signoff runs at the five corners and the power-up bench.
+`doc/bias_ladder.md` describes the bias generator and the ladder, with their parameters, the figures of the sign-off run and the PTAT voltage against temperature (`python -m tumbleslew.driver.ptat_plot`). `doc/sense_study.md` describes the sensor chains and the sense study (`python -m tumbleslew.driver.sense_study`, outside CI), which measures every reading over the grid and with mismatch, chooses the ladder's taps and writes the class table `doc/sense_classes.csv` that the code study reads. `doc/output_stage.md` describes the output stage, the pre-driver and the level shifter, the code sweep that signoff runs at the five corners (`make code-plot` plots every code's slews) and the power-up bench.
 
 ## History
 

@@ -67,7 +67,9 @@ The inverters that shift the read-back down to VDD see the whole VDDIO swing on 
 | sf | 0.357 to 0.978 V/ns | 0.444 to 1.213 V/ns | 8.79 ns | 2.05 ns | 1.93 V | 4.30 V |
 | fs | 0.405 to 1.109 V/ns | 0.393 to 1.075 V/ns | 9.34 ns | 2.13 ns | 1.92 V | 4.22 V |
 
-These are `signoff sim signoff/driver.toml code_sweep` on 2026-12-21, with both rows met at every corner. Every code is faster than the one below it on both edges. The slowest edge of each corner is the base leg alone, and at ss and sf it lies under 0.4 V/ns, which is the code study's to place. The longest delay is always a fall of a weak code, where the pad itself takes most of it, and it exceeds the 5 ns of the specification's delay row (a stretch row, held by the slew bench).
+![code sweep](img/code_sweep.png)
+
+The plot and `doc/code_sweep.csv` (both generated) hold every code's slews, written by `make code-plot` (`python -m tumbleslew.driver.code_plot`), which runs the same `signoff sim` at the five corners. These are `signoff sim signoff/driver.toml code_sweep` on 2026-12-21, with both rows met at every corner. Every code is faster than the one below it on both edges. The slowest edge of each corner is the base leg alone, and at ss and sf it lies under 0.4 V/ns, which is the code study's to place. The longest delay is always a fall of a weak code, where the pad itself takes most of it, and it exceeds the 5 ns of the specification's delay row (a stretch row, held by the slew bench).
 
 The stress scan finds at most 1.93 V on a 1.8 V device, under the 1.98 V of the specification's stress_1v8 row (held by the slew bench, not built yet). Before the gate capacitors on the read-back and on UP and DN it found 2.07 to 2.10 V, the first time on a NAND's inner node as DOUT fell. The 5 V figure, 4.3 V at most, is an inner node of the read-back NOR and stays under the 5.5 V rating. The delays grew by about 1 ns with the capacitors and are the code study's to weigh against the stretch row.
 
@@ -119,4 +121,4 @@ Into 20 fF, OUT rises 0.22 to 0.32 ns after IN and falls 0.74 to 1.58 ns after i
 
 ## Not done yet
 
-The code sweep plot, the code sweep over the 45 points (the code study's), the stress scan of the power-up bench, a row on the stage's supply current during the ramps, a bench of the shifter on its own in signoff, and the layouts.
+The code sweep over the 45 points (the code study's), the stress scan of the power-up bench, a row on the stage's supply current during the ramps, a bench of the shifter on its own in signoff, and the layouts.
