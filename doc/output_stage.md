@@ -77,7 +77,7 @@ Two hand checks stand beside the bench. With every leg on at tt, 27 C and 3.3 V,
 
 ## Power-up
 
-`benches/power_up.sp` holds ENABLE_H low throughout. VDDIO rises in 1 us with VDD at 0 V and is read 0.4 us later, then VDD rises to 1.8 V and falls back to 0 V while VDDIO stays, and VDDIO is read again 0.4 us after VDD is gone. DOUT and the code bits follow VDD, so every leg is asked on as VDD falls. It prints the larger reading as `vddio_ua` (row power_up_current, at most 1 uA, at the 45 points). In `signoff sim signoff/driver.toml power_up` on 2026-12-21 the current was 0.001 to 0.064 uA, the largest at sf, 125 C, 3.63 V, and the pad never rose above 18 mV, so no leg turned on. With ENABLE_H tied high instead (a scratch run at tt), the same ramp left the shifters to chance and the pad went to VDDIO, which is what the hold is for. Both reads come after the ramps, so a current that flowed only while VDDIO or VDD moved would be missed. For that the bench also prints the stage's own supply current over the whole run, `stage_peak_ua`, which is 1.1 to 6.5 uA over the 45 points (the charging of the legs' junctions as VDDIO rises), where a P and an N leg on together would draw milliamperes. No row holds it yet. The stress of the 1.8 V devices during power-up is not read yet either.
+`benches/power_up.sp` holds ENABLE_H low throughout. VDDIO rises in 1 us with VDD at 0 V and is read 0.4 us later, then VDD rises to 1.8 V and falls back to 0 V while VDDIO stays, and VDDIO is read again 0.4 us after VDD is gone. DOUT and the code bits follow VDD, so every leg is asked on as VDD falls. It prints the larger reading as `vddio_ua` (row power_up_current, at most 1 uA, at the 45 points). In `signoff sim signoff/driver.toml power_up` on 2026-12-21 the current was 0.001 to 0.064 uA, the largest at sf, 125 C, 3.63 V, and the pad never rose above 18 mV, so no leg turned on. With ENABLE_H tied high instead (a scratch run at tt), the same ramp left the shifters to chance and the pad went to VDDIO, which is what the hold is for. Both reads come after the ramps, so a current that flowed only while VDDIO or VDD moved would be missed. For that the bench also prints the stage's own supply current over the whole run, `stage_peak_ua`, which is 1.1 to 6.5 uA over the 45 points (the charging of the legs' junctions as VDDIO rises), where a P and an N leg on together would draw milliamperes. No row holds it yet. The bench's post step runs our stress scan on its raw file as well: no 1.8 V device saw more than 1.804 V and no 5 V device more than 3.70 V at any of the 45 points.
 
 ## Level shifter (`level_shift`)
 
@@ -121,4 +121,4 @@ Into 20 fF, OUT rises 0.22 to 0.32 ns after IN and falls 0.74 to 1.58 ns after i
 
 ## Not done yet
 
-The code sweep over the 45 points (the code study's), the stress scan of the power-up bench, a row on the stage's supply current during the ramps, a bench of the shifter on its own in signoff, and the layouts.
+The code sweep over the 45 points (the code study's), a row on the stage's supply current during the ramps, a bench of the shifter on its own in signoff, and the layouts.
