@@ -6,6 +6,7 @@ import pytest
 
 import drawn
 
+from tumbleslew import kit
 from tumbleslew.driver.output import OUT_STAGE, OutputStageParams
 from tumbleslew.driver.predriver import PRE_DRIVER
 from tumbleslew.netlist import write_cell
@@ -77,7 +78,8 @@ def swept(tmp_path_factory):
     head = ngspice.header(cells, "tt", temp=27, vdd=1.8, params={"vddio": VDDIO})
     log = ngspice.run(ngspice.deck(BENCH.read_text(), head), folder / "run")
     names = [f"{edge}_slew_{code}" for edge in ("rise", "fall") for code in range(8)]
-    return measure.figures(log, names), folder / "run" / "code_sweep.raw"
+    _, stage = drawn.parse((folder / "out_stage.spice").read_text())
+    return measure.figures(log, names), folder / "run" / "code_sweep.raw", stage
 
 
 @pytest.mark.parametrize("edge, code, window", [
@@ -91,19 +93,22 @@ def swept(tmp_path_factory):
     ("fall", 0, (50e-9, 100e-9)),
 ])
 def test_slew_fit_agrees_with_the_bench(swept, edge, code, window):
-    figures, raw = swept
+    figures, raw, _ = swept
     fitted = slewfit.fit(raw, "pad", 0, VDDIO, edge, *window)
     assert fitted.slew == pytest.approx(figures[f"{edge}_slew_{code}"], rel=0.02)
 
 
 def test_all_legs_against_the_cards(swept):
     """Every leg on: 20 pF over the legs' current from the kit's cards, taken across the 20-80 % band."""
-    figures, _ = swept
+    figures, _, stage = swept
     section = handcalc.section_parameters("tt")
     pads = numpy.linspace(0.2 * VDDIO, 0.8 * VDDIO, 61)
     for edge, array, vds in (("rise", OUT_STAGE.pull_up, VDDIO - pads), ("fall", OUT_STAGE.pull_down, pads)):
-        device = handcalc.transistor(array.device, {"w": str(array.w), "l": str(array.l), "nrd": "0.29 / w",
-                                                    "nrs": "0.29 / w"}, section, "tt", 27)
+        # one leg finger's size and diffusion as the netlist writes them
+        given = next(values for nodes, model, values in stage.values()
+                     if nodes[0] == "PAD" and model == kit.model(array.device))
+        device = handcalc.transistor(array.device, {key: given[key].strip("'") for key in ("w", "l", "nrd", "nrs")},
+                                     section, "tt", 27)
         fingers = 2 * sum(array.weights)
         current = numpy.array([fingers * handcalc.drain_current(device, VDDIO, value) for value in vds])
         estimate = 0.6 * VDDIO / numpy.trapezoid(LOAD / current, pads) * 1e-9

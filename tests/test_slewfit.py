@@ -59,7 +59,7 @@ def test_missing_node_fails(raw):
 
 
 def test_missing_raw_fails(tmp_path):
-    with pytest.raises(slewfit.SlewError, match="raw file missing"):
+    with pytest.raises(slewfit.SlewError, match="does not exist"):
         slewfit.fit(tmp_path / "none.raw", "pad", 0, 3.3, "rise")
 
 

@@ -21,10 +21,8 @@ def um(value):
     return f"{value / 1000:.3f}um"
 
 
-def nm(name, microns):
-    """A size in um as integer nm. The parameter sets refuse a length off the library's grid, and this
-    is the same check (params.grid_nm) again where a layout converts one."""
-    return grid_nm(name, microns)
+# a size in um as integer nm, through the parameter sets' own grid check
+nm = grid_nm
 
 
 def on_grid(name, value):

@@ -7,6 +7,8 @@ from pathlib import Path
 
 import numpy
 
+from tumbleslew.sim.raw import RawError, waveforms
+
 BAND = (0.2, 0.8)
 # fewer points than this in the band can't hold a line against the simulator's own steps
 LEAST_POINTS = 5
@@ -27,31 +29,15 @@ class Edge:
 
 def waveform(raw, node):
     """Time in s and the node's voltage, from an ngspice raw file."""
-    from spicelib import RawRead
-
-    raw = Path(raw)
-    if not raw.is_file():
-        raise SlewError(f"{raw}: raw file missing")
     try:
-        data = RawRead(str(raw), verbose=False)
-        names = [name.lower() for name in data.get_trace_names()]
-    except Exception as error:
-        raise SlewError(f"{raw}: raw file unreadable ({type(error).__name__}: {error})") from None
-    if "time" not in names:
-        raise SlewError(f"{raw}: no time axis, so not a transient run")
-    wanted = f"v({node.lower()})"
-    if wanted not in names:
-        raise SlewError(f"{raw}: no {wanted} among {len(names)} traces")
-    traces = data.get_trace_names()
-    try:
-        time = numpy.abs(numpy.asarray(data.get_trace(traces[names.index("time")]).get_wave(0), dtype=float))
-        volts = numpy.asarray(data.get_trace(traces[names.index(wanted)]).get_wave(0), dtype=float)
-    except Exception as error:
-        raise SlewError(f"{raw}: {wanted} unreadable ({type(error).__name__}: {error})") from None
-    if len(time) < 2 or len(time) != len(volts) or not numpy.all(numpy.isfinite(volts)):
-        raise SlewError(f"{raw}: {wanted} is not a whole waveform")
-    if numpy.any(numpy.diff(time) < 0):
-        raise SlewError(f"{raw}: time runs backwards")
+        time, nets = waveforms(raw)
+    except RawError as error:
+        raise SlewError(str(error)) from None
+    if node.lower() not in nets:
+        raise SlewError(f"{raw}: no v({node.lower()}) among {len(nets)} traces")
+    volts = nets[node.lower()]
+    if not numpy.all(numpy.isfinite(volts)):
+        raise SlewError(f"{raw}: v({node.lower()}) holds a value that is not finite")
     return time, volts
 
 

@@ -1,12 +1,16 @@
 """Largest voltage across any two terminals of every kit MOS device over a transient, read from the raw file."""
 
+import argparse
 import re
+import sys
 from dataclasses import dataclass
 from itertools import combinations
 from pathlib import Path
 
 import numpy
-from spicelib import RawRead
+
+from tumbleslew.sim.raw import RawError
+from tumbleslew.sim.raw import waveforms as read_raw
 
 KINDS = {
     "1v8": {"sky130_fd_pr__nfet_01v8", "sky130_fd_pr__nfet_01v8_lvt", "sky130_fd_pr__nfet_01v8_esd",
@@ -169,31 +173,10 @@ def devices(netlists):
 
 
 def waveforms(raw):
-    """Time axis and node voltages by net name of a transient's raw file."""
-    raw = Path(raw)
-    if not raw.is_file():
-        raise StressError(f"raw file {raw} does not exist")
     try:
-        data = RawRead(raw, "*", verbose=False)
-    except Exception as error:
-        # spicelib raises many kinds of error on a garbled file
-        raise StressError(f"raw file {raw} can't be read: {error}") from error
-
-    if len(data.plots) != 1:
-        raise StressError(f"raw file {raw} holds {len(data.plots)} plots, not one")
-    names = data.get_trace_names()
-    if names[0].lower() != "time":
-        raise StressError(f"raw file {raw} has no time axis ({data.get_plot_names()[0]})")
-    # spicelib reads a cut last number of an ASCII file as it stands
-    if data.raw_type == "values:" and not raw.read_bytes().endswith(b"\n"):
-        raise StressError(f"raw file {raw} is cut short")
-    if data.nPoints < 1:
-        raise StressError(f"raw file {raw} holds no points")
-
-    time = numpy.asarray(data.get_axis(), dtype=float)
-    nets = {re.sub(r"^v\((.*)\)$", r"\1", name.lower()): numpy.asarray(data.get_wave(name), dtype=float)
-            for name in names[1:]}
-    return time, nets
+        return read_raw(raw)
+    except RawError as error:
+        raise StressError(str(error)) from None
 
 
 def stresses(devices, time, nets):
@@ -232,9 +215,6 @@ def scan(netlists, raw, kinds=tuple(KINDS)):
 
 
 def main(argv=None):
-    import argparse
-    import sys
-
     parser = argparse.ArgumentParser(prog="python -m tumbleslew.sim.stress",
                                      description="Largest voltage across the terminals of any 1.8 V and any 5 V "
                                                  "device over a transient")
