@@ -12,7 +12,7 @@ RING_CELLS := ring_nfet ring2_pfet
 NETLISTS := $(CELLS:%=build/netlist/%.spice) $(DRIVER_CELLS:%=build/netlist/%.spice)
 LAYOUTS := $(CELLS:%=build/gds/%.gds)
 
-.PHONY: all venv netlists layouts ring-check test signoff clean pair-offset pictures crossings sense-study reference-figures code-plot
+.PHONY: all venv netlists layouts ring-check test signoff clean pair-offset pictures crossings sense-study reference-figures code-plot code-study
 
 all: netlists layouts
 
@@ -75,3 +75,8 @@ reference-figures: $(VENV)/installed
 # every code's slew at the five corners, from the code sweep, into doc/code_sweep.csv and its plot
 code-plot: netlists
 	$(PYTHON) -m tumbleslew.driver.code_plot --csv doc/code_sweep.csv --png doc/img/code_sweep.png -j 5
+
+# The code study outside CI: every code's slew over the grid from the first legs, the chosen legs and their
+# own sweep, the code table, the drift figures and the P1b point
+code-study: $(VENV)/installed
+	$(PYTHON) -m tumbleslew.driver.code_study --start 2,4,8,8/2,4,8,8 -j 6

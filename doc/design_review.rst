@@ -82,14 +82,19 @@ fails, the fix we took and the test or run that covers it.
      - The 15 % rule is dropped. The code study minimises the worst-to-best
        ratio over the grid directly and chooses the leg sizes and whether a
        base leg is used.
-     - The study's input is in place: the ``code_sweep`` bench prints every
-       code's rise and fall slew through the pre-driver into 20 pF, and
-       signoff runs it at the five corners at 27 C and 3.3 V, with the
-       break-before-make gap (row bbm_gap, 1.81 ns least) and the drive
-       order (row code_order) met (``doc/output_stage.md``,
-       ``signoff sim signoff/driver.toml code_sweep``, 2026-12-21). The
-       study itself and its predicted slews against the slew bench are
-       not built yet.
+     - The code study (``make code-study``, ``doc/code_study.md``, its two
+       sweeps of 117 points each run on 2026-12-21) chose binary switched
+       legs of 8, 16 and 32 um beside an 80 um base up, and 3.5, 7 and
+       14 um beside 35 um down, minimising the worst-to-best ratio over the
+       117 grid points and every 5 K and 30 mV between them. With sensing
+       errors it reaches 1.72 at the 45 locked points and 1.77 over the
+       whole range, against 2.31 for a fixed driver at the typical code,
+       with every edge inside 0.495 to 0.876 V/ns. Our design target of
+       1.5 is not reached: the hot and cold class tuples, which hold 50 of
+       the 117 grid points, spread by 1.5 to 1.6 at one code. The study's
+       predicted slews are held to the ``code_sweep`` bench at five points
+       in ``tests/test_code_study.py``. The slew bench's comparison comes
+       with the top.
    * - R5
      - Half-width P1b does not push ss below 0.4 V/ns
      - At ss, 125 C, 2.97 V with all legs on the slew is 0.640 V/ns, and
@@ -100,9 +105,14 @@ fails, the fix we took and the test or run that covers it.
        carries the largest share, with a minimum of 0.9 times the study's
        predicted slew. The faulty copy's measured slew is recorded in this
        row.
-     - Covered when the output stage and the code study are built, by the
-       ``[[fault]]`` p1b_half_width. Its measured slew goes into this row
-       then.
+     - The code study placed the point (``doc/code_study.md``, "The P1b
+       point", 2026-12-21): P1b carries its largest share, 16.7 % of the
+       pull-up width, at Pcode 2, and fs at -40 C and 3.3 V is the locked
+       point with that code and the slowest rise, 0.698 V/ns. A sweep at
+       that point with P1b at half width gives 0.639 V/ns (0.915 times),
+       so a row at 0.9 times would not catch the fault with these legs;
+       0.95 times would, with 3.4 % to spare. The ``[[fault]]``
+       p1b_half_width and its row come with the top.
    * - R6
      - CI cannot finish in 60 minutes on 2 cores
      - 200 code-yield calibrations at about 45 s, 45 slew runs and 400 ramp
@@ -126,11 +136,11 @@ fails, the fix we took and the test or run that covers it.
        at 0 V and while VDD falls under VDDIO, and reads the VDDIO current
        after each (row power_up_current, 1 uA, at the 45 points). On the
        schematics the largest was 0.064 uA (sf, 125 C, 3.63 V) and the pad
-       stayed under 18 mV (``signoff sim signoff/driver.toml power_up``,
-       2026-12-21). Its reads come after the ramps, so a current that flows
-       only during one would be missed; the stage's own supply is printed
-       over the whole run for that (6.5 uA at most over the 45 points,
-       the charging of its junctions). Its stress scan saw at most 1.804 V
+       stayed under 15 mV (``signoff sim signoff/driver.toml power_up``,
+       2026-12-21, at the code study's legs). Its reads come after the
+       ramps, so a current that flows only during one would be missed; the
+       stage's own supply is printed over the whole run for that (5.1 uA at
+       most over the 45 points, the charging of its junctions). Its stress scan saw at most 1.804 V
        on a 1.8 V device.
    * - R8
      - The PTAT reading lies outside the NMOS comparator's range and is
@@ -234,8 +244,13 @@ plan before the sense study").
        low nearest a boundary at 7.3 mV inside the N class (under
        the whole budget of 11.0 mV), and the resistor term at tt is
        16.7 mV on pout and 20.3 mV on nout
-       (``doc/sense_study.md``). The code study still has to count a class
-       miss there as one code step.
+       (``doc/sense_study.md``). The code study ran the code sweep at the
+       same 13 pairings over the whole grid (``make code-study``,
+       2026-12-21): the slews do not follow the resistor corner, and every
+       point whose reading lies within the 3 sigma budget of a tap, tt
+       with either resistor corner among them, counts one code step either
+       way and every tuple that it can read. Every edge stays inside 0.495
+       to 0.876 V/ns with them (``doc/code_study.md``).
    * - S3
      - The temperature comparator was moved to the offset_n row.
      - medium

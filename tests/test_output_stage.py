@@ -1,5 +1,4 @@
 import dataclasses
-from pathlib import Path
 
 import numpy
 import pytest
@@ -8,12 +7,9 @@ import drawn
 
 from tumbleslew import kit
 from tumbleslew.driver.output import OUT_STAGE, OutputStageParams
-from tumbleslew.driver.predriver import PRE_DRIVER
-from tumbleslew.netlist import write_cell
 from tumbleslew.params import FingerArray
-from tumbleslew.sim import handcalc, measure, ngspice, slewfit
+from tumbleslew.sim import handcalc, measure, slewfit
 
-BENCH = Path(__file__).resolve().parents[1] / "benches" / "code_sweep.sp"
 VDDIO = 3.3
 LOAD = 20e-12
 
@@ -37,11 +33,12 @@ def test_bad_parameter_is_named(fields, parameter):
 
 
 def test_leg_widths():
-    assert [OUT_STAGE.width("up", leg) for leg in "abc0"] == [16, 32, 64, 64]
-    assert [OUT_STAGE.width("down", leg) for leg in "abc0"] == [7, 14, 28, 28]
-    # the enabled widths span the plan's 68 to 157 um pull-up and 29 to 65 um pull-down
-    assert OUT_STAGE.width("up", "0") <= 68 and sum(OUT_STAGE.width("up", leg) for leg in "abc0") >= 157
-    assert OUT_STAGE.width("down", "0") <= 29 and sum(OUT_STAGE.width("down", leg) for leg in "abc0") >= 65
+    assert [OUT_STAGE.width("up", leg) for leg in "abc0"] == [8, 16, 32, 80]
+    assert [OUT_STAGE.width("down", leg) for leg in "abc0"] == [3.5, 7, 14, 35]
+    # super-increasing switched legs, so every step of the code adds width
+    for side in ("up", "down"):
+        a, b, c = (OUT_STAGE.width(side, leg) for leg in "abc")
+        assert a < b and a + b < c
 
 
 @pytest.mark.parametrize("params, gates", [
@@ -69,27 +66,17 @@ def test_every_leg_drives_the_pad(params, gates, tmp_path):
 # the code sweep at tt, 27 C, 3.3 V on the schematics
 
 @pytest.fixture(scope="module")
-def swept(tmp_path_factory):
-    folder = tmp_path_factory.mktemp("code_sweep")
-    write_cell(PRE_DRIVER, folder / "pre_driver.spice", "pre_driver")
-    write_cell(OUT_STAGE, folder / "out_stage.spice", "out_stage")
-    cells = folder / "cells.spice"
-    cells.write_text((folder / "pre_driver.spice").read_text() + (folder / "out_stage.spice").read_text())
-    head = ngspice.header(cells, "tt", temp=27, vdd=1.8, params={"vddio": VDDIO})
-    log = ngspice.run(ngspice.deck(BENCH.read_text(), head), folder / "run")
+def swept(code_sweep):
+    log, raw, folder = code_sweep("tt", 27.0, VDDIO)
     names = [f"{edge}_slew_{code}" for edge in ("rise", "fall") for code in range(8)]
     _, stage = drawn.parse((folder / "out_stage.spice").read_text())
-    return measure.figures(log, names), folder / "run" / "code_sweep.raw", stage
+    return measure.figures(log, names), raw, stage
 
 
 @pytest.mark.parametrize("edge, code, window", [
-    pytest.param("rise", 0, (0, 50e-9), marks=pytest.mark.xfail(
-        strict=True, reason="listed miss: the base leg's rise bends in its band, and the fit reads 0.391 V/ns "
-                            "against the bench's 0.381 (it was within 2 % before the pre-driver's gate capacitors)")),
+    ("rise", 0, (0, 50e-9)),
     ("fall", 7, (750e-9, 800e-9)),
-    pytest.param("rise", 7, (700e-9, 750e-9), marks=pytest.mark.xfail(
-        strict=True, reason="listed miss: the pull-up legs leave saturation as the pad rises, so the rise bends "
-                            "in its band, and the fit reads 1.074 V/ns against the bench's 1.043")),
+    ("rise", 7, (700e-9, 750e-9)),
     ("fall", 0, (50e-9, 100e-9)),
 ])
 def test_slew_fit_agrees_with_the_bench(swept, edge, code, window):

@@ -16,8 +16,8 @@ class OutputStageParams:
     whose gate the pre-driver drives from DOUT alone. A leg's gate is PGa, PGb, PGc (and PG0) on
     the pull-up side and NGa, NGb, NGc (and NG0) on the pull-down side.
     """
-    pull_up: FingerArray = FingerArray(device="pfet_g5v0d10v5", w=4.0, l=0.5, weights=(2, 4, 8, 8), dummies=1)
-    pull_down: FingerArray = FingerArray(device="nfet_g5v0d10v5", w=1.75, l=0.5, weights=(2, 4, 8, 8), dummies=1)
+    pull_up: FingerArray = FingerArray(device="pfet_g5v0d10v5", w=4.0, l=0.5, weights=(1, 2, 4, 10), dummies=1)
+    pull_down: FingerArray = FingerArray(device="nfet_g5v0d10v5", w=1.75, l=0.5, weights=(1, 2, 4, 10), dummies=1)
     base: bool = True
 
     def __post_init__(self):
@@ -63,7 +63,6 @@ class OutputStageParams:
         return array.width([gate[2:] for gate in up].index(leg) + 1)
 
 
-# A starting point for the code study, which sets the legs: the base alone gives the plan's least
-# enabled widths (about 68 um up and 29 um down), all legs on its largest (157 and 65 um), and the
-# switched legs are binary, so the code is the drive order.
+# The legs of the code study (doc/code_study.md): 80 to 136 um up and 35 to 59.5 um down, with the
+# switched legs binary, so the code is the drive order.
 OUT_STAGE = OutputStageParams()

@@ -96,10 +96,10 @@ The driver's blocks are built in the order of the plan (*Slew-compensated output
 | `sensor_vt` | VT sensor: two PMOS followers of 60 x 10/2 with bulks at VDDIO, 1 uA a stage from BIASP2, reset to VDDIO by RSTB | schematic | as `sensor_p` |
 | `sensor_n` | N sensor: two NMOS followers of 16 x 8/1 in p-wells over deep n-well, 16 times BIASN1 a stage, reset to VSS by RST | schematic | as `sensor_p` |
 | `pre_driver` | leg enables from DOUT and the codes on 1.8 V logic, break-before-make read back from the leg gates, a level shifter held by ENABLE_H and a VDDIO inverter on every leg gate | schematic | `bbm_gap` (bench `code_sweep`), `power_up_current` (bench `power_up`) |
-| `out_stage` | pull-up legs P1a to P1c and a base leg of 5 V PMOS, pull-down legs N1a to N1c and a base leg of 5 V NMOS, at L = 0.5 um, each side one finger array | schematic | `code_order` (bench `code_sweep`, with `pre_driver`) |
+| `out_stage` | pull-up legs P1a to P1c and a base leg of 5 V PMOS, pull-down legs N1a to N1c and a base leg of 5 V NMOS, at L = 0.5 um, each side one finger array, at the code study's widths | schematic | `code_order` (bench `code_sweep`, with `pre_driver`), `distinct_class_codes` (bench `codes`, the code table against the stage's legs) |
 | `level_shift` | the level shifter alone, VDD to VDDIO, held at its idle output while ENABLE_H is low | schematic | none; run inside `pre_driver` |
 
-`doc/bias_ladder.md` describes the bias generator and the ladder, with their parameters, the figures of the sign-off run and the PTAT voltage against temperature (`python -m tumbleslew.driver.ptat_plot`). `doc/sense_study.md` describes the sensor chains and the sense study (`python -m tumbleslew.driver.sense_study`, outside CI), which measures every reading over the grid and with mismatch, chooses the ladder's taps and writes the class table `doc/sense_classes.csv` that the code study reads. `doc/output_stage.md` describes the output stage, the pre-driver and the level shifter, the code sweep that signoff runs at the five corners (`make code-plot` plots every code's slews) and the power-up bench.
+`doc/bias_ladder.md` describes the bias generator and the ladder, with their parameters, the figures of the sign-off run and the PTAT voltage against temperature (`python -m tumbleslew.driver.ptat_plot`). `doc/sense_study.md` describes the sensor chains and the sense study (`python -m tumbleslew.driver.sense_study`, outside CI), which measures every reading over the grid and with mismatch, chooses the ladder's taps and writes the class table `doc/sense_classes.csv` that the code study reads. `doc/output_stage.md` describes the output stage, the pre-driver and the level shifter, the code sweep that signoff runs at the five corners (`make code-plot` plots every code's slews) and the power-up bench. `doc/code_study.md` describes the code study (`make code-study`, outside CI), which sweeps every code over the grid, chooses the legs and writes the code table `doc/code_table.csv` that the decider will read, with the slew ratio that it reaches and the drift that it allows.
 
 ## History
 

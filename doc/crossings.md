@@ -67,15 +67,15 @@ The code sweep and the power-up bench ran once at the six crossings on the schem
 
     python -m tumbleslew.sim.crossings signoff/driver.toml code_sweep power_up --supply vddio --csv doc/crossings_output.csv -j 2
 
-In the driver's configuration the lock's slow and fast corners are named ss and ff, with the same resistor and parasitic pairing as the primitives' ss_hot and ff_cold. `doc/crossings_output.csv` (generated) holds the rows, and the slews and stress below come from each run's own log in `build/crossings/`. The run was made on 2026-12-21 in about a minute on 6 cores.
+In the driver's configuration the lock's slow and fast corners are named ss and ff, with the same resistor and parasitic pairing as the primitives' ss_hot and ff_cold. `doc/crossings_output.csv` (generated) holds the rows, and the slews and stress below come from each run's own log in `build/crossings/`. The run was made on 2026-12-21 at the code study's legs, in 40 s on 6 cores.
 
 | Crossing | Slowest and fastest slew (V/ns) | Longest delay | Least gap | 1.8 V stress | Power-up current |
 |---|---|---|---|---|---|
-| ss, -40 C, 2.97 V | 0.323 to 1.022 | 9.88 ns | 2.54 ns | 1.92 V | 0.0010 uA |
-| ff, 125 C, 2.97 V | 0.288 to 0.833 | 9.92 ns | 2.07 ns | 1.89 V | 0.029 uA |
-| sf, -40 C, 3.3 V | 0.408 to 1.385 | 8.10 ns | 2.00 ns | 1.91 V | 0.0013 uA |
-| sf, 125 C, 3.3 V | 0.310 to 0.987 | 10.07 ns | 2.16 ns | 1.91 V | 0.059 uA |
-| fs, -40 C, 3.3 V | 0.449 to 1.272 | 8.54 ns | 2.03 ns | 1.93 V | 0.0010 uA |
-| fs, 125 C, 3.3 V | 0.318 to 0.953 | 10.81 ns | 2.30 ns | 1.90 V | 0.0097 uA |
+| ss, -40 C, 2.97 V | 0.404 to 0.792 | 9.23 ns | 2.57 ns | 1.91 V | 0.00093 uA |
+| ff, 125 C, 2.97 V | 0.360 to 0.646 | 9.18 ns | 2.07 ns | 1.89 V | 0.029 uA |
+| sf, -40 C, 3.3 V | 0.511 to 1.073 | 7.59 ns | 2.02 ns | 1.93 V | 0.0013 uA |
+| sf, 125 C, 3.3 V | 0.387 to 0.765 | 9.32 ns | 2.16 ns | 1.91 V | 0.059 uA |
+| fs, -40 C, 3.3 V | 0.561 to 0.987 | 7.77 ns | 2.04 ns | 1.91 V | 0.00099 uA |
+| fs, 125 C, 3.3 V | 0.397 to 0.739 | 9.95 ns | 2.30 ns | 1.89 V | 0.0086 uA |
 
 Both rows of the code sweep (bbm_gap, at least 0.1 ns, and code_order) and the power-up row (1 uA) were met at every crossing. The slew spread over the codes is the code study's input, not a row here. The 1.8 V stress stays at 1.93 V or under, against the 1.98 V of the locked stress_1v8 row, which the slew bench will hold (`doc/output_stage.md` gives how the pre-driver was mended for it).

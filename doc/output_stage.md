@@ -8,21 +8,21 @@ The pad is driven by three switched pull-up legs (P1a to P1c) and three switched
 
 ## Output stage (`out_stage`)
 
-`OutputStageParams` in `tumbleslew/driver/output.py` holds two finger arrays of the library, one for each side, so the legs of a side share one centroid (the NMOS finger array is the same primitive on nfet_g5v0d10v5). Every finger is its own instance. The leg sizes are a starting point for the code study, which will set them. The base leg alone gives about the plan's least enabled width and all legs together its largest, and the switched legs are binary, so the code is also the drive order.
+`OutputStageParams` in `tumbleslew/driver/output.py` holds two finger arrays of the library, one for each side, so the legs of a side share one centroid (the NMOS finger array is the same primitive on nfet_g5v0d10v5). Every finger is its own instance. The leg sizes are the code study's (`doc/code_study.md`). The switched legs are binary, so the code is also the drive order. The code study started from binary legs of 16, 32 and 64 um beside a base of 64 um up (7, 14, 28 and 28 um down).
 
 | Parameter | Meaning | Default | Legal values |
 |---|---|---|---|
-| `pull_up` | finger array of the pull-up legs: a, b, c, then the base | pfet_g5v0d10v5, 4/0.5 fingers, weights 2, 4, 8, 8 | a PMOS `FingerArray` with one leg a gate |
-| `pull_down` | the same for the pull-down legs | nfet_g5v0d10v5, 1.75/0.5 fingers, weights 2, 4, 8, 8 | an NMOS `FingerArray` with one leg a gate |
+| `pull_up` | finger array of the pull-up legs: a, b, c, then the base | pfet_g5v0d10v5, 4/0.5 fingers, weights 1, 2, 4, 10 | a PMOS `FingerArray` with one leg a gate |
+| `pull_down` | the same for the pull-down legs | nfet_g5v0d10v5, 1.75/0.5 fingers, weights 1, 2, 4, 10 | an NMOS `FingerArray` with one leg a gate |
 | `base` | whether the arrays' last leg is an always-on base leg | true | true or false |
 
 | Leg | Pull-up width | Pull-down width |
 |---|---|---|
-| a | 16 um | 7 um |
-| b | 32 um | 14 um |
-| c | 64 um | 28 um |
-| base | 64 um | 28 um |
-| all | 176 um | 77 um |
+| a | 8 um | 3.5 um |
+| b | 16 um | 7 um |
+| c | 32 um | 14 um |
+| base | 80 um | 35 um |
+| all | 136 um | 59.5 um |
 
 | Port | Function |
 |---|---|
@@ -57,27 +57,27 @@ The inverters that shift the read-back down to VDD see the whole VDDIO swing on 
 
 ## Code sweep
 
-`benches/code_sweep.sp` drives the pre-driver and the stage into 20 pF. It sets code k (0 to 7) on both PCODE and NCODE from k x 100 ns, while the pad is low, and DOUT rises 10 ns later and falls at 60 ns, so every code gives one rise and one fall. DOUT and the code bits come from VDD-level sources behind 1 kOhm. For each code it prints the 20-80 % rise and fall slew, the 50 % delay from DOUT, and the break-before-make gap of each edge, taken from the last gate of one side off (a pull-up gate above VDDIO - 0.5 V, a pull-down gate under 0.5 V) to the first of the other side on. It then prints the slowest and fastest slew, the longest delay, the least gap (`bbm_gap_ns`, our row bbm_gap, at least 0.1 ns) and `code_order` (our row code_order, 1 when both edges get faster with every step of the code). Its post step runs our stress scan on the run's raw file and prints `stress_1v8_v` and `stress_5v_v`. Signoff runs it at the five corners, 27 C and 3.3 V, and the code study will run the same bench over the 45 points.
+`benches/code_sweep.sp` drives the pre-driver and the stage into 20 pF. It sets code k (0 to 7) on both PCODE and NCODE from k x 100 ns, while the pad is low, and DOUT rises 10 ns later and falls at 60 ns, so every code gives one rise and one fall. DOUT and the code bits come from VDD-level sources behind 1 kOhm. For each code it prints the 20-80 % rise and fall slew, the 50 % delay from DOUT, and the break-before-make gap of each edge, taken from the last gate of one side off (a pull-up gate above VDDIO - 0.5 V, a pull-down gate under 0.5 V) to the first of the other side on. It then prints the slowest and fastest slew, the longest delay, the least gap (`bbm_gap_ns`, our row bbm_gap, at least 0.1 ns) and `code_order` (our row code_order, 1 when both edges get faster with every step of the code). Its post step runs our stress scan on the run's raw file and prints `stress_1v8_v` and `stress_5v_v`. Signoff runs it at the five corners, 27 C and 3.3 V, and the code study runs the same bench over the whole grid.
 
 | Corner | Rise, code 0 to 7 | Fall, code 0 to 7 | Longest delay | Least gap | 1.8 V stress | 5 V stress |
 |---|---|---|---|---|---|---|
-| tt | 0.381 to 1.043 V/ns | 0.418 to 1.143 V/ns | 9.05 ns | 2.07 ns | 1.92 V | 4.04 V |
-| ss | 0.355 to 0.973 V/ns | 0.391 to 1.071 V/ns | 10.19 ns | 2.49 ns | 1.93 V | 4.08 V |
-| ff | 0.409 to 1.120 V/ns | 0.447 to 1.222 V/ns | 8.11 ns | 1.81 ns | 1.92 V | 4.03 V |
-| sf | 0.357 to 0.978 V/ns | 0.444 to 1.213 V/ns | 8.79 ns | 2.05 ns | 1.93 V | 4.30 V |
-| fs | 0.405 to 1.109 V/ns | 0.393 to 1.075 V/ns | 9.34 ns | 2.13 ns | 1.92 V | 4.22 V |
+| tt | 0.477 to 0.809 V/ns | 0.523 to 0.887 V/ns | 8.40 ns | 2.08 ns | 1.93 V | 3.89 V |
+| ss | 0.444 to 0.754 V/ns | 0.489 to 0.829 V/ns | 9.44 ns | 2.49 ns | 1.93 V | 3.90 V |
+| ff | 0.511 to 0.867 V/ns | 0.559 to 0.947 V/ns | 7.53 ns | 1.80 ns | 1.90 V | 3.84 V |
+| sf | 0.447 to 0.758 V/ns | 0.555 to 0.942 V/ns | 8.19 ns | 2.05 ns | 1.93 V | 4.09 V |
+| fs | 0.507 to 0.860 V/ns | 0.491 to 0.833 V/ns | 8.61 ns | 2.13 ns | 1.92 V | 4.09 V |
 
 ![code sweep](img/code_sweep.png)
 
-The plot and `doc/code_sweep.csv` (both generated) hold every code's slews, written by `make code-plot` (`python -m tumbleslew.driver.code_plot`), which runs the same `signoff sim` at the five corners. These are `signoff sim signoff/driver.toml code_sweep` on 2026-12-21, with both rows met at every corner. Every code is faster than the one below it on both edges. The slowest edge of each corner is the base leg alone, and at ss and sf it lies under 0.4 V/ns, which is the code study's to place. The longest delay is always a fall of a weak code, where the pad itself takes most of it, and it exceeds the 5 ns of the specification's delay row (a stretch row, held by the slew bench).
+The plot and `doc/code_sweep.csv` (both generated) hold every code's slews, written by `make code-plot` (`python -m tumbleslew.driver.code_plot`), which runs the same `signoff sim` at the five corners. These are `signoff sim signoff/driver.toml code_sweep` on 2026-12-21 at the code study's legs, with both rows met at every corner. Every code is faster than the one below it on both edges. The slowest edge of each corner is the base leg alone, and the table of the code study (`doc/code_study.md`) places the codes over the grid. The longest delay is always a fall of a weak code, where the pad itself takes most of it, and it exceeds the 5 ns of the specification's delay row (a stretch row, held by the slew bench).
 
-The stress scan finds at most 1.93 V on a 1.8 V device, under the 1.98 V of the specification's stress_1v8 row (held by the slew bench, not built yet). Before the gate capacitors on the read-back and on UP and DN it found 2.07 to 2.10 V, the first time on a NAND's inner node as DOUT fell. The 5 V figure, 4.3 V at most, is an inner node of the read-back NOR and stays under the 5.5 V rating. The delays grew by about 1 ns with the capacitors and are the code study's to weigh against the stretch row.
+The stress scan finds at most 1.93 V on a 1.8 V device, under the 1.98 V of the specification's stress_1v8 row (held by the slew bench, not built yet). Before the gate capacitors on the read-back and on UP and DN it found 2.07 to 2.10 V, the first time on a NAND's inner node as DOUT fell. The 5 V figure, 4.1 V at most, is an inner node of the read-back NOR and stays under the 5.5 V rating. The delays grew by about 1 ns with the capacitors. Every corner's longest delay stays over the 5 ns of the stretch row, and the code study chose the legs for slew alone.
 
-Two hand checks stand beside the bench. With every leg on at tt, 27 C and 3.3 V, 20 pF over the legs' current from the kit's cards, taken across the 20-80 % band, gives 1.025 V/ns for the rise against 1.043 V/ns simulated and 1.307 V/ns for the fall against 1.143 V/ns (`tests/test_output_stage.py`, which holds both within 25 %). The least-squares fit of our slew fit to the raw waveform agrees with the bench's printed slew of the code 0 and code 7 falls within 2 % in the same test. The rises do not: the pull-up legs leave saturation as the pad rises, so a rise bends in its band, and the fit reads 0.391 against 0.381 V/ns for code 0 and 1.074 against 1.043 V/ns for code 7 (2.6 and 3.0 %). Both stay in the test as listed misses. The bench's slew is the specification's 20-80 % definition, and the code study must allow for the few percent by which a line through the band differs from it on a rise.
+Two hand checks stand beside the bench. With every leg on at tt, 27 C and 3.3 V, 20 pF over the legs' current from the kit's cards, taken across the 20-80 % band, gives 0.792 V/ns for the rise against 0.809 V/ns simulated and 1.010 V/ns for the fall against 0.887 V/ns (`tests/test_output_stage.py`, which holds both within 25 %). The least-squares fit of our slew fit to the raw waveform agrees with the bench's printed slew within 2 % for the code 0 and code 7 edges of both directions in the same test (1.0 to 1.9 %). At the first legs of the code study, whose pull-up was wider, the rises did not (2.6 and 3.0 %), because the pull-up legs leave saturation as the pad rises and a rise bends in its band. The bench's slew is the specification's 20-80 % definition, and a line through the band can differ from it by a few percent.
 
 ## Power-up
 
-`benches/power_up.sp` holds ENABLE_H low throughout. VDDIO rises in 1 us with VDD at 0 V and is read 0.4 us later, then VDD rises to 1.8 V and falls back to 0 V while VDDIO stays, and VDDIO is read again 0.4 us after VDD is gone. DOUT and the code bits follow VDD, so every leg is asked on as VDD falls. It prints the larger reading as `vddio_ua` (row power_up_current, at most 1 uA, at the 45 points). In `signoff sim signoff/driver.toml power_up` on 2026-12-21 the current was 0.001 to 0.064 uA, the largest at sf, 125 C, 3.63 V, and the pad never rose above 18 mV, so no leg turned on. With ENABLE_H tied high instead (a scratch run at tt), the same ramp left the shifters to chance and the pad went to VDDIO, which is what the hold is for. Both reads come after the ramps, so a current that flowed only while VDDIO or VDD moved would be missed. For that the bench also prints the stage's own supply current over the whole run, `stage_peak_ua`, which is 1.1 to 6.5 uA over the 45 points (the charging of the legs' junctions as VDDIO rises), where a P and an N leg on together would draw milliamperes. No row holds it yet. The bench's post step runs our stress scan on its raw file as well: no 1.8 V device saw more than 1.804 V and no 5 V device more than 3.70 V at any of the 45 points.
+`benches/power_up.sp` holds ENABLE_H low throughout. VDDIO rises in 1 us with VDD at 0 V and is read 0.4 us later, then VDD rises to 1.8 V and falls back to 0 V while VDDIO stays, and VDDIO is read again 0.4 us after VDD is gone. DOUT and the code bits follow VDD, so every leg is asked on as VDD falls. It prints the larger reading as `vddio_ua` (row power_up_current, at most 1 uA, at the 45 points). In `signoff sim signoff/driver.toml power_up` on 2026-12-21, at the code study's legs, the current was 0.001 to 0.064 uA, the largest at sf, 125 C, 3.63 V, and the pad never rose above 15 mV, so no leg turned on. With ENABLE_H tied high instead (a scratch run at tt), the same ramp left the shifters to chance and the pad went to VDDIO, which is what the hold is for. Both reads come after the ramps, so a current that flowed only while VDDIO or VDD moved would be missed. For that the bench also prints the stage's own supply current over the whole run, `stage_peak_ua`, which is 0.9 to 5.1 uA over the 45 points (the charging of the legs' junctions as VDDIO rises), where a P and an N leg on together would draw milliamperes. No row holds it yet. The bench's post step runs our stress scan on its raw file as well: no 1.8 V device saw more than 1.804 V and no 5 V device more than 3.70 V at any of the 45 points.
 
 ## Level shifter (`level_shift`)
 
