@@ -9,7 +9,7 @@ import subprocess
 import sys
 from pathlib import Path
 
-from tumbleslew.sim import measure
+from tumbleslew.driver import code_study
 
 CORNERS = ("tt", "ss", "ff", "sf", "fs")
 CODES = range(8)
@@ -22,12 +22,11 @@ class PlotError(RuntimeError):
 
 def slews(log):
     """{(edge, code): slew in V/ns} from one run's log of the code sweep."""
-    names = [f"{edge}_slew_{code}" for edge in EDGES for code in CODES]
     try:
-        found = measure.figures(log, names)
-    except measure.MeasureError as error:
+        found = code_study.slews(log)
+    except code_study.StudyError as error:
         raise PlotError(str(error)) from None
-    return {(edge, code): found[f"{edge}_slew_{code}"] for edge in EDGES for code in CODES}
+    return {(edge, code): found[edge][code] for edge in EDGES for code in CODES}
 
 
 def plot(points, path):

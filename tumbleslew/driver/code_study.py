@@ -104,23 +104,18 @@ def read_sweep(out, corners=CORNERS, temps=TEMPS, supplies=SUPPLIES):
     """{(corner, temp, vddio): {edge: [slews]}} from a signoff sim folder, which must hold exactly the
     asked-for points."""
     runs = Path(out) / "spec" / BENCH
-    if not runs.is_dir():
-        raise StudyError(f"{runs} does not exist")
     found = {}
-    for folder in sorted(runs.iterdir()):
-        match = FOLDER.match(folder.name)
-        if match is None:
-            raise StudyError(f"{folder}: can't tell the corner and point of this run folder")
-        log = folder / "run.log"
-        if not log.is_file():
-            raise StudyError(f"{log} does not exist")
-        key = (match["corner"], float(match["temp"]), float(match["vddio"]))
-        if key in found:
-            raise StudyError(f"{folder}: a second run of {key}")
-        try:
-            found[key] = slews(log.read_text())
-        except StudyError as error:
-            raise StudyError(f"{log}: {error}") from None
+    try:
+        for match, folder, log in measure.runs(out, BENCH, FOLDER):
+            key = (match["corner"], float(match["temp"]), float(match["vddio"]))
+            if key in found:
+                raise StudyError(f"{folder}: a second run of {key}")
+            try:
+                found[key] = slews(log)
+            except StudyError as error:
+                raise StudyError(f"{folder / 'run.log'}: {error}") from None
+    except measure.MeasureError as error:
+        raise StudyError(str(error)) from None
     wanted = {(corner, float(temp), float(vddio)) for corner in corners for temp in temps for vddio in supplies}
     if set(found) != wanted:
         raise StudyError(f"{runs}: missing {sorted(wanted - set(found))[:4]}, not asked for "

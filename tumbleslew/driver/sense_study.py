@@ -113,18 +113,13 @@ def simulate(config, out, jobs, *, grid, bench=BENCH, corners=MISMATCH_CORNERS):
 
 def read_runs(out, bench=BENCH, figures_read=FIGURES):
     """Every run's figures under a signoff sim folder: the grid's runs as Points, and each corner's samples."""
-    runs = Path(out) / "spec" / bench
-    if not runs.is_dir():
-        raise StudyError(f"{runs} does not exist")
     grid, samples = [], {}
-    for folder in sorted(runs.iterdir()):
-        match = FOLDER.match(folder.name)
-        if match is None:
-            raise StudyError(f"{folder}: can't tell the corner and point of this run folder")
-        log = folder / "run.log"
-        if not log.is_file():
-            raise StudyError(f"{log} does not exist")
-        figures = measure.figures(log.read_text(), figures_read)
+    try:
+        found = list(measure.runs(out, bench, FOLDER))
+    except measure.MeasureError as error:
+        raise StudyError(str(error)) from None
+    for match, folder, log in found:
+        figures = measure.figures(log, figures_read)
         if match["sample"] is not None:
             samples.setdefault(match["corner"], []).append(figures)
         else:

@@ -1,6 +1,7 @@
 """Figures printed by a bench as `name = number` lines."""
 
 import re
+from pathlib import Path
 
 NUMBER = r"[+-]?(?:\d+\.?\d*|\.\d+)(?:[eE][+-]?\d+)?"
 
@@ -31,3 +32,19 @@ def figures(log, names):
 
 def figure(log, name):
     return figures(log, [name])[name]
+
+
+def runs(out, bench, pattern):
+    """(the folder name's match of pattern, folder, log text) of every run that `signoff sim --out out`
+    left for a bench; a folder that pattern can't read, or a run without its log, fails."""
+    found = Path(out) / "spec" / bench
+    if not found.is_dir():
+        raise MeasureError(f"{found} does not exist")
+    for folder in sorted(found.iterdir()):
+        match = pattern.match(folder.name)
+        if match is None:
+            raise MeasureError(f"{folder}: can't tell the corner and point of this run folder")
+        log = folder / "run.log"
+        if not log.is_file():
+            raise MeasureError(f"{log} does not exist")
+        yield match, folder, log.read_text()
