@@ -308,6 +308,54 @@ def interpolate(slews, weights):
     return found
 
 
+# the extremes of the table's own-code edges between the grid points in the study's run, simulated
+# again as a check of the interpolation
+CHECK_POINTS = (("ss", 80.0, 3.21), ("tt_rlow", -40.0, 3.54), ("ff", 100.0, 3.63))
+
+
+def check_between(folder, stage, fine, slews, fractions, jobs, reuse):
+    """Readings, classes and own-code slews at CHECK_POINTS as the study interpolates them, against the
+    sense study's operating-point bench and the code sweep simulated there."""
+    from tumbleslew.driver import sense_study
+
+    config = sense_study.write_config(folder / "sense")
+    by_key = {point.key: point for point in fine}
+    rows = []
+    for corner, temp, vddio in CHECK_POINTS:
+        key = (corner, temp, vddio)
+        if key not in by_key:
+            raise StudyError(f"{key} is not a point between the grid points")
+        out = folder / f"between_{corner}_{temp:g}_{vddio:g}"
+        sense = out / "sense"
+        if not (reuse and sense.is_dir()):
+            command = ["signoff", "sim", str(Path(config).relative_to(ROOT)), sense_study.BENCH, "--schematic",
+                       "--corner", corner, "--at", f"temp={temp:g}", "--at", f"vddio={vddio:g}", "--out", str(sense)]
+            done = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
+            if done.returncode != 0:
+                raise StudyError(f"{' '.join(command)} exited with {done.returncode}:\n"
+                                 + "\n".join((done.stdout + done.stderr).splitlines()[-8:]))
+        try:
+            logs = list(measure.runs(sense, sense_study.BENCH, FOLDER))
+            if len(logs) != 1:
+                raise StudyError(f"{sense} holds {len(logs)} runs, not one")
+            readings = measure.figures(logs[0][2], list(READINGS.values()))
+        except measure.MeasureError as error:
+            raise StudyError(str(error)) from None
+        simulated = classified(corner, temp, vddio, readings, fractions, errors=False)
+        swept = sweep_at(out, stage, jobs, reuse, corners=(corner,), temps=(temp,), supplies=(vddio,))[key]
+        guess = by_key[key]
+        row = {"point": f"{corner}, {temp:g} C, {vddio:g} V"}
+        for sensor in SENSORS:
+            name = READINGS[sensor]
+            row[f"{name} (mV)"] = f"{1000 * (guess.readings[name] - readings[name]):+.1f}"
+        row["classes, read between"] = str(guess.classes)
+        row["classes, simulated"] = str(simulated.classes)
+        for edge in EDGES:
+            row[f"{edge} (%)"] = max((100 * (slews[key][edge][code] / swept[edge][code] - 1) for code in CODES), key=abs)
+        rows.append(row)
+    return rows
+
+
 # Legs
 
 def code_widths(stage, side):
@@ -1157,6 +1205,14 @@ def main(argv=None):
              "fractions of VDDIO:\n\n"
              + markdown([{"tap": name, "now": f"{fractions[name]:.4f}", "moved": f"{moved[name]:.4f}"}
                          for name in fractions], ["tap", "now", "moved"]) + "\n")
+
+    rows = check_between(folder, chosen, fine, slews, fractions, args.jobs, args.reuse)
+    for row in rows:
+        for edge in EDGES:
+            row[f"{edge} (%)"] = f"{row[f'{edge} (%)']:+.2f}"
+    text += ("\n## Between the grid points against a simulation\n\n"
+             "Interpolated less simulated: each reading in mV, the classes, and the largest error of any code's "
+             "slew:\n\n" + markdown(rows, list(rows[0])) + "\n")
 
     point, code, share = p1b_point(points, exact, chosen, table)
     key = point.key

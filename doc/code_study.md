@@ -122,13 +122,14 @@ The sensitivities were compared once with a hand estimate: 20 pF over the all-le
 
 ## The P1b point
 
-The table enables P1b with the largest share of the pull-up width where Pcode is 2 (P1b and the base, 16 of 96 um, 16.7 %). Of the locked grid points with that code, fs at -40 C and 3.3 V has the slowest rise, 0.698 V/ns. A run of the sweep at that point on a copy with every P1b finger at half width (2 um) gives 0.639 V/ns, which is 0.915 times the prediction.
+The table enables P1b with the largest share of the pull-up width, and so of its current, since every finger is the same device, where Pcode is 2 (P1b and the base, 16 of 96 um, 16.7 %). Of the locked grid points with that code, fs at -40 C and 3.3 V has the slowest rise, 0.698 V/ns. A run of the sweep at that point on a copy with every P1b finger at half width (2 um) gives 0.639 V/ns, which is 0.915 times the prediction.
 
 So the fault row that the design review planned (R5, a minimum of 0.9 times the study's prediction at this point) would **not** catch a half-width P1b with these legs: the base leg carries 83 % of the width there, and halving P1b takes only 8.5 % off the slew. A minimum of 0.95 times the prediction would catch it with 3.4 % to spare, provided that the slew bench reproduces the code sweep's slew at that point within about 3 %. The row and the fault come with the top, and the design review's row R5 records this.
 
 ## Checks
 
 - `tests/test_code_study.py` runs the code sweep bench at tt, ss and ff at 27 C and 3.3 V, ss at 125 C and 2.97 V and ff at -40 C and 3.63 V, and holds each point's own-code rise and fall to the study's prediction in `doc/code_study.csv` within 3 %. It also holds the stage's legs to the ones that the table was made for, every grid point's codes to the table's, and the drift figures to the hand estimate.
+- The interpolation between the grid points was checked against a simulation at three of its points, the extremes of the table's own-code edges there (ss at 80 C and 3.21 V, tt with resistors low at -40 C and 3.54 V, ff at 100 C and 3.63 V). The sense study's operating-point bench and the code sweep were run at each, and the interpolated readings lie within 1.4 mV of the simulated ones (the PTAT voltage, 0.4 mV or less for the chains), every class is the same, and every code's slew lies within 0.46 % (`doc/code_study_tables.md`, "Between the grid points against a simulation").
 - `tests/test_code_study_units.py` tests the study's functions on small made-up inputs, including garbled and missing ones.
 - The table's `distinct_class_codes` row is signoff's (`codes` bench).
 
@@ -136,6 +137,6 @@ So the fault row that the design review planned (R5, a minimum of 0.9 times the 
 
 - The classes come from the sense study's schematic readings with its sensing budget. The comparators are not built, so their offset is the 8 mV design target.
 - The slews are the code sweep's, with the codes forced. The slew bench, with the decider's RTL and a whole calibration, will hold the same slews at the 45 points when the top exists, and its figures are to be compared with `doc/code_study.csv`.
-- Between the grid points the readings and slews are interpolated, not simulated. The readings are close to straight in temperature and supply (`doc/sense_study.md`), but a few mV of bow near a tap would move the class boundaries by a few kelvin.
+- Between the grid points the readings and slews are interpolated, not simulated, apart from the three points of the check above.
 - The legs were chosen for slew alone. The code sweep's longest delay, 7.5 to 9.4 ns at the five corners (`doc/output_stage.md`), stays over the 5 ns of the specification's delay row, a stretch row that the slew bench will hold.
 - No layout: the legs' wiring and the pad's own capacitance come with the output stage's layout.

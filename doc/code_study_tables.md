@@ -136,6 +136,16 @@ With the VT and T taps moved (P and N taps held), the table's window ratio would
 | t_upper | 0.3198 | 0.3198 |
 | t_lower | 0.2440 | 0.2540 |
 
+## Between the grid points against a simulation
+
+Interpolated less simulated: each reading in mV, the classes, and the largest error of any code's slew:
+
+| point | pout_v (mV) | nout_v (mV) | tvout_v (mV) | ptat_v (mV) | classes, read between | classes, simulated | rise (%) | fall (%) |
+|---|---|---|---|---|---|---|---|---|
+| ss, 80 C, 3.21 V | +0.4 | -0.2 | -0.4 | +0.9 | (-1, 0, 0, 1) | (-1, 0, 0, 1) | +0.30 | -0.40 |
+| tt_rlow, -40 C, 3.54 V | -0.0 | +0.0 | -0.4 | -0.0 | (1, 0, 1, -1) | (1, 0, 1, -1) | -0.35 | -0.25 |
+| ff, 100 C, 3.63 V | +0.4 | -0.2 | +0.2 | +1.4 | (-1, 1, -1, 0) | (-1, 1, -1, 0) | +0.46 | -0.16 |
+
 ## The P1b point
 
 | corner | temp | vddio | Pcode | P1b share | rise (V/ns) | 0.9 x rise (V/ns) | P1b at half width (V/ns) |
