@@ -757,3 +757,26 @@ def test_solve_widens_the_window_to_keep_drive_order():
     assert table[SLOW][0] > table[TYPICAL][0] > table[FAST][0]
     assert table[SLOW][1] > table[TYPICAL][1] > table[FAST][1]
     assert window[1] / window[0] > 1.0
+
+
+# check_between reads what a last run left
+
+def test_check_between_refuses_a_grid_point(tmp_path):
+    with pytest.raises(StudyError, match="not a point between"):
+        code_study.check_between(tmp_path, OUT_STAGE, [], {}, {}, 1, True)
+
+
+@pytest.mark.parametrize("lines, message", [
+    (["pout_v = 1.9", "nout_v = 1.5", "tvout_v = 2.4"], "ptat_v is not in the log"),
+    (None, "holds 2 runs"),
+])
+def test_check_between_fails_on_a_bad_sense_run(tmp_path, monkeypatch, lines, message):
+    monkeypatch.setattr(code_study, "CHECK_POINTS", (("tt", 30.0, 3.3),))
+    monkeypatch.setattr(code_study, "ROOT", tmp_path)
+    between = point("tt", temp=30.0)
+    runs = tmp_path / "between_tt_30_3.3" / "sense" / "spec" / "sense_op"
+    for folder in ["tt_temp_30_vddio_3.3"] + (["tt_temp_30_vddio_3.30"] if lines is None else []):
+        (runs / folder).mkdir(parents=True)
+        (runs / folder / "run.log").write_text("\n".join(lines or ["pout_v = 1.9"]) + "\n")
+    with pytest.raises(StudyError, match=message):
+        code_study.check_between(tmp_path, OUT_STAGE, [between], {}, code_study.taps(SOURCE), 1, True)
