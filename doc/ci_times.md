@@ -26,8 +26,8 @@ CI must finish within 60 minutes on a 2-core machine, which leaves about 80 CPU-
 | `sensors`, schematic bias generator and three sensor chains at the 45 points | 46 | 5.7 s | 4.4 | `chip`, 8 cores, 2026-12-21 | ngspice alone on signoff's deck at tt, one core (5.6 to 5.8 s; 3.2 s of it reads the 380 kit device instances) |
 | driver spec check, `bias`, `ladder` and `sensors` together | 138 | | 12.4 | `chip`, 2 cores, 2026-12-21 | `taskset -c 0,1 bash .ci/run` on a clean clone of a97af5d (372 s; the `sensors` runs took 218 s of it, 9.5 s a run with two at once) |
 | driver spec check with `code_sweep` and `power_up` as well | 188 | | 20.2 | `chip`, 2 cores, 2026-12-21 | `taskset -c 0,1 bash .ci/run` on a clean clone (607 s for the spec check) |
-| all tests | 494 | | 0.9 | `chip`, 2 cores, 2026-12-21 | `make test` in `.ci/run` (52 s for pytest) |
-| `.ci/run`, whole, wall time | 1 | 977 s | 32.6 | `chip`, 2 cores, 2026-12-21 | `taskset -c 0,1 bash .ci/run` on a clean clone of the commit with the code sweep and power-up benches, empty HOME (510 s before them) |
+| all tests, with the tests' own simulations of the rows above | 1091 | | 4.9 | `chip`, 2 cores, 2026-12-21 | `make test` in `.ci/run` (292 s for pytest, which runs on one core; 52 s before the code study's check) |
+| `.ci/run`, whole, wall time | 1 | 1146 s | 38.2 | `chip`, 2 cores, 2026-12-21 | `taskset -c 0,1 bash .ci/run` on a clean clone of the code study's commit, empty HOME (977 s before the code study, 510 s before the code sweep and power-up benches); the driver's spec check took 680 s of it |
 
 Two cores were had by pinning the run to cores 0 and 1 of an 8-core machine with `taskset`.
 
