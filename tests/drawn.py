@@ -5,6 +5,9 @@ from dataclasses import dataclass
 
 import klayout.db as db
 
+from tumbleslew import kit
+from tumbleslew.sim.ngspice import cards
+
 POLY, DIFF, MET1_LABEL, MET1_PIN = (66, 20), (65, 20), (68, 5), (68, 16)
 
 
@@ -30,20 +33,6 @@ def read(gds, cell):
     labels = {shape.text.string for layer in (MET1_LABEL, MET1_PIN)
               for shape in top.shapes(layout.layer(*layer)).each() if shape.is_text()}
     return Drawn(sizes, labels)
-
-
-def cards(text):
-    """SPICE cards with continuations joined and comments dropped."""
-    joined = []
-    for line in text.splitlines():
-        line = line.strip()
-        if not line or line.startswith("*"):
-            continue
-        if line.startswith("+"):
-            joined[-1] += " " + line[1:].strip()
-        else:
-            joined.append(line)
-    return joined
 
 
 def parse(text):
@@ -76,3 +65,10 @@ def both_backends(params, cell, folder):
         parsed[backend] = parse((folder / f"{backend}.spice").read_text())
     assert parsed["hdl21"] == parsed["jinja2"]
     return parsed["hdl21"]
+
+
+def finger(instances, device):
+    """w, l, nrd and nrs of a finger on PAD of the given device, as the netlist writes them."""
+    given = next(values for nodes, model, values in instances.values()
+                 if nodes[0] == "PAD" and model == kit.model(device))
+    return {key: given[key].strip("'") for key in ("w", "l", "nrd", "nrs")}

@@ -2,11 +2,13 @@ import csv
 import math
 from pathlib import Path
 
-import numpy
 import pytest
+
+import drawn
 
 from tumbleslew.driver import code_study, code_table
 from tumbleslew.driver.output import OUT_STAGE
+from tumbleslew.netlist import write_cell
 from tumbleslew.sim import handcalc, measure
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -50,23 +52,27 @@ def test_the_bench_gives_the_predicted_slews(point, code_sweep):
 # The drift figures against a hand estimate: 20 pF over the all-legs current from the kit's cards, taken
 # across the 20-80 % band, at the ends of each axis. It catches a factor of 2 or a wrong sign.
 
-def hand_slew(array, edge, vddio, temp):
-    section = handcalc.section_parameters("tt")
-    fingers = [device for device in OUT_STAGE.devices() if device.device == array.device and device.drain == "PAD"]
-    width = fingers[0].w
-    device = handcalc.transistor(array.device, {"w": width, "l": array.l, "nrd": 0.29 / width, "nrs": 0.29 / width},
-                                 section, "tt", temp)
-    pads = numpy.linspace(0.2 * vddio, 0.8 * vddio, 61)
-    swings = vddio - pads if edge == "rise" else pads
-    current = numpy.array([len(fingers) * handcalc.drain_current(device, vddio, value) for value in swings])
-    return 0.6 * vddio / numpy.trapezoid(20e-12 / current, pads) * 1e-9
+@pytest.fixture(scope="module")
+def fingers(tmp_path_factory):
+    path = tmp_path_factory.mktemp("drift") / "out_stage.spice"
+    write_cell(OUT_STAGE, path, "out_stage")
+    _, instances = drawn.parse(path.read_text())
+    return instances
 
 
-def test_drift_figures_against_the_cards():
+def hand_slew(instances, array, edge, vddio, temp):
+    device = handcalc.transistor(array.device, drawn.finger(instances, array.device),
+                                 handcalc.section_parameters("tt"), "tt", temp)
+    return handcalc.band_slew(device, 2 * sum(array.weights), vddio, edge, 20e-12)
+
+
+def test_drift_figures_against_the_cards(fingers):
     rows = list(csv.DictReader(line for line in SENSITIVITY.read_text().splitlines() if not line.startswith("#")))
     for edge, array in (("rise", OUT_STAGE.pull_up), ("fall", OUT_STAGE.pull_down)):
         study = next(row for row in rows if (row["corner"], row["edge"], row["code"]) == ("tt", edge, "7"))
-        per_v = 100 * math.log(hand_slew(array, edge, 3.63, 27) / hand_slew(array, edge, 2.97, 27)) / 0.66
-        per_k = 100 * math.log(hand_slew(array, edge, 3.3, 125) / hand_slew(array, edge, 3.3, -40)) / 165
+        def slew(vddio, temp):
+            return hand_slew(fingers, array, edge, vddio, temp)
+        per_v = 100 * math.log(slew(3.63, 27) / slew(2.97, 27)) / 0.66
+        per_k = 100 * math.log(slew(3.3, 125) / slew(3.3, -40)) / 165
         assert 0.67 < per_v / float(study["per_v"]) < 1.5, (edge, per_v, study["per_v"])
         assert 0.67 < per_k / float(study["per_k"]) < 1.5, (edge, per_k, study["per_k"])

@@ -1,11 +1,9 @@
 import dataclasses
 
-import numpy
 import pytest
 
 import drawn
 
-from tumbleslew import kit
 from tumbleslew.driver.output import OUT_STAGE, OutputStageParams
 from tumbleslew.params import FingerArray
 from tumbleslew.sim import handcalc, measure, slewfit
@@ -89,14 +87,7 @@ def test_all_legs_against_the_cards(swept):
     """Every leg on: 20 pF over the legs' current from the kit's cards, taken across the 20-80 % band."""
     figures, _, stage = swept
     section = handcalc.section_parameters("tt")
-    pads = numpy.linspace(0.2 * VDDIO, 0.8 * VDDIO, 61)
-    for edge, array, vds in (("rise", OUT_STAGE.pull_up, VDDIO - pads), ("fall", OUT_STAGE.pull_down, pads)):
-        # one leg finger's size and diffusion as the netlist writes them
-        given = next(values for nodes, model, values in stage.values()
-                     if nodes[0] == "PAD" and model == kit.model(array.device))
-        device = handcalc.transistor(array.device, {key: given[key].strip("'") for key in ("w", "l", "nrd", "nrs")},
-                                     section, "tt", 27)
-        fingers = 2 * sum(array.weights)
-        current = numpy.array([fingers * handcalc.drain_current(device, VDDIO, value) for value in vds])
-        estimate = 0.6 * VDDIO / numpy.trapezoid(LOAD / current, pads) * 1e-9
+    for edge, array in (("rise", OUT_STAGE.pull_up), ("fall", OUT_STAGE.pull_down)):
+        device = handcalc.transistor(array.device, drawn.finger(stage, array.device), section, "tt", 27)
+        estimate = handcalc.band_slew(device, 2 * sum(array.weights), VDDIO, edge, LOAD)
         assert figures[f"{edge}_slew_7"] == pytest.approx(estimate, rel=0.25)

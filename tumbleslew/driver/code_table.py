@@ -6,6 +6,8 @@ import re
 import sys
 from pathlib import Path
 
+from tumbleslew.sim import ngspice
+
 ROOT = Path(__file__).resolve().parents[2]
 DEFAULT = ROOT / "doc" / "code_table.csv"
 
@@ -96,17 +98,9 @@ def leg_widths(path, cell="out_stage"):
         text = Path(path).read_text()
     except OSError as error:
         raise TableError(f"{path}: {error.strerror or 'cannot be read'}") from None
-    lines = []
-    for line in text.splitlines():
-        if line.startswith("+") and lines:
-            lines[-1] += " " + line[1:]
-        else:
-            lines.append(line)
     inside, widths = False, {}
-    for line in lines:
+    for line in ngspice.cards(text):
         words = line.split()
-        if not words or words[0].startswith("*"):
-            continue
         head = words[0].lower()
         if head == ".subckt":
             inside = len(words) > 1 and words[1].lower() == cell.lower()

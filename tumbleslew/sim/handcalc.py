@@ -132,19 +132,8 @@ def model_cards(path, device):
     if body is None:
         raise CardError(f"{path} defines no subcircuit {name}")
 
-    # continuation lines joined
-    lines = []
-    for line in body.group(0).splitlines():
-        line = line.strip()
-        if not line or line.startswith("*"):
-            continue
-        if line.startswith("+") and lines:
-            lines[-1] += " " + line[1:]
-        else:
-            lines.append(line)
-
     cards = []
-    for line in lines:
+    for line in ngspice.cards(body.group(0)):
         words = line.split(maxsplit=3)
         if words[0].lower() != ".model":
             continue
@@ -245,20 +234,6 @@ def _assignments(text):
     return [(name.lower(), value.strip()) for name, value in zip(pieces[1::2], pieces[2::2])]
 
 
-def _cards(text):
-    """SPICE cards with continuations joined and comments dropped."""
-    cards = []
-    for line in text.splitlines():
-        line = re.split(r"[;$]", line, maxsplit=1)[0].strip()
-        if not line or line.startswith("*"):
-            continue
-        if line.startswith("+") and cards:
-            cards[-1] += " " + line[1:]
-        else:
-            cards.append(line)
-    return cards
-
-
 def section_parameters(section="tt", library=None):
     """Nominal values of the .param cards that a library section reads outside any subcircuit.
 
@@ -280,7 +255,7 @@ def section_parameters(section="tt", library=None):
             take(line)
         elif words[0].lower() == ".include":
             inside = False
-            for card in _cards(Path(words[1]).read_text(errors="replace")):
+            for card in ngspice.cards(Path(words[1]).read_text(errors="replace")):
                 head = card.split()[0].lower()
                 inside = (inside or head == ".subckt") and head != ".ends"
                 if not inside and head == ".param":
@@ -304,7 +279,7 @@ def subcircuit_values(path, device, given, names=TYPICAL):
         known[key] = float(text) if isinstance(text, (int, float)) else nominal(text, known)
     values = {key: known[key] for key in given}
 
-    for card in _cards(body.group(0)):
+    for card in ngspice.cards(body.group(0)):
         head = card.split()[0].lower()
         if head in (".subckt", ".param") or head.startswith("m"):
             for key, text in _assignments(card):
@@ -423,3 +398,12 @@ def drain_current(device, vgs, vds, vsb=0.0):
         return channel_current(device, vgs - drop, vds - 2 * drop, vsb + drop) - current
 
     return bisect(excess, 0.0, channel_current(device, vgs, vds, vsb))
+
+
+def band_slew(device, fingers, supply, edge, load, points=61):
+    """20-80 % slew in V/ns of a load driven through `fingers` parallel devices with their gates fully on:
+    the band's swing over the load's charge time, with the current taken at every pad voltage."""
+    pads = numpy.linspace(0.2 * supply, 0.8 * supply, points)
+    across = supply - pads if edge == "rise" else pads
+    current = numpy.array([fingers * drain_current(device, supply, value) for value in across])
+    return 0.6 * supply / numpy.trapezoid(load / current, pads) * 1e-9

@@ -34,6 +34,20 @@ def library():
     return kit.pdk_root() / "sky130A" / "libs.tech" / "combined" / "sky130.lib.spice"
 
 
+def cards(text):
+    """SPICE cards with continuations joined and comments dropped."""
+    found = []
+    for line in text.splitlines():
+        line = re.split(r"[;$]", line, maxsplit=1)[0].strip()
+        if not line or line.startswith("*"):
+            continue
+        if line.startswith("+") and found:
+            found[-1] += " " + line[1:].strip()
+        else:
+            found.append(line)
+    return found
+
+
 def section_cards(path, name):
     """The cards of a section of the kit's library, with whole paths.
 
