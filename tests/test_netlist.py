@@ -10,7 +10,8 @@ from tumbleslew.netlist.__main__ import main
 from tumbleslew.params import COMPARATOR_PAIR, RING2_PFET, RING_NFET, PairParams
 from tumbleslew.sim import measure, ngspice
 
-from drawn import parse
+from drawn import both_backends, parse
+from tumbleslew.cells import CELLS
 
 CASES = Path(__file__).parent / "cases"
 
@@ -104,3 +105,40 @@ def test_ngspice_reads_pair(tmp_path):
         assert 95e-6 < plus < 105e-6 and 95e-6 < minus < 105e-6, currents
         assert plus + minus == pytest.approx(200e-6, rel=1e-3)
     assert currents["i(vsenseph)"] == pytest.approx(currents["i(vsensepj)"], rel=1e-9)
+
+
+def expressions(values):
+    """Instance parameters whose value is not a plain number."""
+    found = []
+    for key, text in values.items():
+        try:
+            float(text.strip("'"))
+        except ValueError:
+            found.append(key)
+    return found
+
+
+@pytest.mark.parametrize("cell", sorted(CELLS))
+def test_instance_parameters_are_numbers(cell, tmp_path):
+    _, instances = both_backends(CELLS[cell].params, cell, tmp_path)
+    assert instances
+    for name, (_, model, values) in instances.items():
+        assert expressions(values) == [], name
+        if model in (kit.model("nfet_g5v0d10v5"), kit.model("pfet_g5v0d10v5")):
+            w = float(values["w"].strip("'"))
+            assert float(values["ad"].strip("'")) == pytest.approx(w * 0.29, rel=1e-9), name
+            assert float(values["pd"].strip("'")) == pytest.approx(2 * (w + 0.29), rel=1e-9), name
+            assert float(values["nrs"].strip("'")) == pytest.approx(0.29 / w, rel=1e-9), name
+
+
+def test_an_expression_is_caught():
+    values = {"w": "'4'", "ad": "'int((nf+1)/2) * w/nf * 0.29'", "nrd": "'0.29 / w'", "l": "0.5"}
+    assert expressions(values) == ["ad", "nrd"]
+
+
+def test_diffusion_of_a_narrow_and_a_wide_finger():
+    narrow, wide = kit.diffusion(0.42), kit.diffusion(4)
+    assert wide["ad"] == wide["as"] == pytest.approx(1.16)
+    assert wide["pd"] == wide["ps"] == pytest.approx(8.58)
+    assert narrow["nrd"] == narrow["nrs"] == pytest.approx(0.29 / 0.42)
+    assert narrow["ad"] < wide["ad"] and narrow["nrd"] > wide["nrd"]

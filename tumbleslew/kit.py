@@ -92,6 +92,25 @@ def resistor_model(name, w):
     return f"sky130_fd_pr__{name}_{w:.2f}".replace(".", "p")
 
 
+# The kit's netlists give a finger 0.29 um of diffusion on each side of its gate.
+DIFFUSION_LENGTH = 0.29
+
+
+def diffusion(w):
+    """Source and drain area, perimeter and squares of one finger of width w um, as numbers.
+
+    These are sky130-hdl21's default expressions for nf = 1, worked out here, because ngspice
+    would otherwise evaluate each expression for every instance as it reads the netlist.
+    """
+    def rounded(value):
+        return float(f"{value:.10g}")
+
+    area = rounded(w * DIFFUSION_LENGTH)
+    perimeter = rounded(2 * (w + DIFFUSION_LENGTH))
+    squares = rounded(DIFFUSION_LENGTH / w)
+    return {"ad": area, "as": area, "pd": perimeter, "ps": perimeter, "nrd": squares, "nrs": squares}
+
+
 def pdk_root():
     root = os.environ.get("PDK_ROOT")
     if not root or not Path(root, "sky130A").is_dir():

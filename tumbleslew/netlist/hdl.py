@@ -49,7 +49,9 @@ def module(params, cell):
                        name=device.name)
             continue
         primitive = getattr(sky130_hdl21.primitives, kit.netlisted(device.device).hdl21)
-        result.add(primitive(w=device.w, l=device.l)(d=net(device.drain), g=net(device.gate),
+        diffusion = kit.diffusion(device.w)
+        diffusion["As"] = diffusion.pop("as")
+        result.add(primitive(w=device.w, l=device.l, **diffusion)(d=net(device.drain), g=net(device.gate),
                                                      s=net(device.source), b=net(device.bulk)),
                    name=device.name)
     return result

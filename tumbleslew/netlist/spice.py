@@ -22,14 +22,15 @@ def number(value):
 
 
 def text(params, cell):
-    # The template's parameter line copies the defaults that sky130-hdl21 7.0.0
-    # writes on every MOS instance, so both backends give the same netlist.
+    # The template's parameter line follows what the Hdl21 backend writes on every MOS instance,
+    # so both backends give the same netlist.
     return _ENVIRONMENT.get_template("cell.spice.j2").render(
         cell=cell,
         ports=params.ports,
         devices=params.devices(),
         model=kit.model,
         resistor_model=kit.resistor_model,
+        diffusion=kit.diffusion,
         number=number,
     )
 

@@ -15,7 +15,8 @@ x{{ device.name }}
 x{{ device.name }}
 + {{ device.drain }} {{ device.gate }} {{ device.source }} {{ device.bulk }} 
 + {{ model(device.device) }}
-+ w='{{ number(device.w) }}' l='{{ number(device.l) }}' nf='1' ad='int((nf+1)/2) * w/nf * 0.29' As='int((nf+2)/2) * w/nf * 0.29' pd='2*int((nf+1)/2) * (w/nf + 0.29)' ps='2*int((nf+2)/2) * (w/nf + 0.29)' nrd='0.29 / w' nrs='0.29 / w' sa='0' sb='0' sd='0' mult='1' m='1' 
+{% set diffusion = diffusion(device.w) %}
++ w='{{ number(device.w) }}' l='{{ number(device.l) }}' nf='1' ad='{{ number(diffusion.ad) }}' As='{{ number(diffusion.as) }}' pd='{{ number(diffusion.pd) }}' ps='{{ number(diffusion.ps) }}' nrd='{{ number(diffusion.nrd) }}' nrs='{{ number(diffusion.nrs) }}' sa='0' sb='0' sd='0' mult='1' m='1' 
 {% endif %}
 {% endfor %}
 
