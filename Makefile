@@ -36,8 +36,9 @@ build/gds/%.gds: $(VENV)/installed $(SOURCES)
 ring-check: $(RING_CELLS:%=build/gds/%.gds)
 	$(PYTHON) -m tumbleslew.layout.ringcheck $^
 
+# one worker a core; the tests that share the code sweep at tt run on one worker, so it runs once
 test: all ring-check
-	$(PYTHON) -m pytest -q tests
+	$(PYTHON) -m pytest -q -n $(shell nproc) --dist loadgroup tests
 
 signoff: all ring-check
 	signoff run signoff/primitives.toml
@@ -59,7 +60,7 @@ pictures: $(LAYOUTS)
 # blocks with each process against the resistor corners that the lock does not pair it with
 crossings: all
 	$(PYTHON) -m tumbleslew.sim.crossings signoff/primitives.toml pair_mc mirror legs follower --csv doc/crossings.csv -j 4
-	$(PYTHON) -m tumbleslew.sim.crossings signoff/driver.toml bias ladder sensors --resistors --supply vddio \
+	$(PYTHON) -m tumbleslew.sim.crossings signoff/driver.toml bias_sensors ladder --resistors --supply vddio \
 		--csv doc/crossings_driver.csv -j 2
 	$(PYTHON) -m tumbleslew.sim.crossings signoff/driver.toml code_sweep power_up --supply vddio \
 		--csv doc/crossings_output.csv -j 2

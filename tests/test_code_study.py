@@ -39,7 +39,13 @@ def test_every_point_takes_the_codes_of_its_classes():
 
 # The study's slews at these points are what the slew rows and the P1b fault are later held to, so the
 # code sweep at the committed legs must still give them.
-@pytest.mark.parametrize("point", code_study.DESIGN_POINTS, ids=lambda point: f"{point[0]}_{point[1]:g}_{point[2]:g}")
+# The tt point's sweep is the one that tests/test_output_stage.py reads, so both run on one worker.
+def design_point(point):
+    marks = [pytest.mark.xdist_group("code_sweep_tt")] if point == ("tt", 27.0, 3.3) else []
+    return pytest.param(point, marks=marks, id=f"{point[0]}_{point[1]:g}_{point[2]:g}")
+
+
+@pytest.mark.parametrize("point", [design_point(point) for point in code_study.DESIGN_POINTS])
 def test_the_bench_gives_the_predicted_slews(point, code_sweep):
     row = study_points()[point]
     log, _, _ = code_sweep(*point)

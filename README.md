@@ -7,7 +7,7 @@ A library of analog layout primitives for the SKY130 PDK, and the slew-compensat
 On a fresh machine, from the repository's root:
 
     make signoff    # sets up .venv, builds every netlist and layout into build/, and signs off the library and the driver's blocks
-    make test       # sets up .venv, builds every view, and runs the tests
+    make test       # sets up .venv, builds every view, and runs the tests, one pytest-xdist worker a core
 
 `make signoff` runs our guard ring check (`make ring-check`), then `signoff run signoff/primitives.toml` and `signoff run signoff/driver.toml`. The project needs these tools on PATH, as the `chip` machine has them: `signoff` (the sign-off command), `magic` 8.3, `netgen`, `ngspice` 45, and `python3` 3.11 with `venv`. `PDK_ROOT` must hold sky130A. A configuration is signed off only when the last line that `signoff` prints is `SIGNOFF PASS`. `SIGNOFF OPEN` means that what failed is all listed in `signoff/pending`, with the reason for each row. The driver's configuration stays open until the driver is built, and CI fails only on `SIGNOFF FAIL` or `SIGNOFF ERROR`.
 
@@ -90,9 +90,9 @@ The driver's blocks are built in the order of the plan (*Slew-compensated output
 
 | Cell | Block | Views | Rows of our own |
 |---|---|---|---|
-| `bias_gen` | self-biased PTAT current reference with start-up and power-down: the chains' bias currents and the PTAT voltage (0.906 V at 27 C) | schematic | `bias_start`, `ptat_low`, `ptat_high`, `sensing_idle_bias` (bench `bias`) |
+| `bias_gen` | self-biased PTAT current reference with start-up and power-down: the chains' bias currents and the PTAT voltage (0.906 V at 27 C) | schematic | `bias_start`, `ptat_low`, `ptat_high`, `sensing_idle_bias` (bench `bias_sensors`) |
 | `ref_ladder` | 200 kOhm res_high_po string with a PMOS power-down switch and eight taps at fractions of VDDIO | schematic | `ladder_tap_error`, `sensing_idle_ladder` (bench `ladder`) |
-| `sensor_p` | P sensor: two PMOS followers of 16 x 4/2 in their own n-wells, 1 uA a stage from BIASP1, reset to VDDIO by RSTB | schematic | `sensor_headroom`, `sensor_settling`, `sensing_idle_chains` (bench `sensors`, with the bias generator and all three chains) |
+| `sensor_p` | P sensor: two PMOS followers of 16 x 4/2 in their own n-wells, 1 uA a stage from BIASP1, reset to VDDIO by RSTB | schematic | `sensor_headroom`, `sensor_settling`, `sensing_idle_chains` (bench `bias_sensors`, with the bias generator and all three chains) |
 | `sensor_vt` | VT sensor: two PMOS followers of 60 x 10/2 with bulks at VDDIO, 1 uA a stage from BIASP2, reset to VDDIO by RSTB | schematic | as `sensor_p` |
 | `sensor_n` | N sensor: two NMOS followers of 16 x 8/1 in p-wells over deep n-well, 16 times BIASN1 a stage, reset to VSS by RST | schematic | as `sensor_p` |
 | `pre_driver` | leg enables from DOUT and the codes on 1.8 V logic, break-before-make read back from the leg gates, a level shifter held by ENABLE_H and a VDDIO inverter on every leg gate | schematic | `bbm_gap` (bench `code_sweep`), `power_up_current` (bench `power_up`) |
