@@ -11,7 +11,6 @@ from tumbleslew.netlist import write_cell
 from tumbleslew.sim import handcalc, measure, ngspice
 
 ROOT = Path(__file__).resolve().parents[1]
-BENCH = ROOT / "benches" / "bias.sp"
 CASES = Path(__file__).parent / "cases"
 
 
@@ -119,36 +118,6 @@ def test_ptat_matches_hand_calculation(typical, tmp_path):
 
 def test_core_gate_in_the_planned_range(typical):
     assert 0.35 < typical["ng_v"] < 0.9
-
-
-@pytest.mark.parametrize("fast, slow, enable, least", [
-    (0.90, 0.95, 1.00, 0.90),
-    (1.00, 0.95, 0.90, 0.90),
-    (0.95, 0.90, 1.00, 0.90),
-    (1.00, 0.90, 0.95, 0.90),
-    (1.10, 1.20, 1.05, 1.05),
-])
-def test_bench_takes_the_least_start(fast, slow, enable, least, tmp_path):
-    head = (f".temp 27\n.param vdd=1.8 vddio=3.3 f_fast={fast} f_slow={slow} f_enable={enable}\n"
-            f".include {CASES / 'bias_fake.sp'}\n")
-    log = ngspice.run(ngspice.deck(BENCH.read_text(), head), tmp_path / "run")
-    figures = measure.figures(log, ["start_ratio", "fast_ramp_ratio", "slow_ramp_ratio", "fast_enable_ratio",
-                                    "bias_ua", "idle_na"])
-    assert figures["start_ratio"] == pytest.approx(least, rel=1e-3)
-    assert figures["fast_ramp_ratio"] == pytest.approx(fast, rel=1e-3)
-    assert figures["slow_ramp_ratio"] == pytest.approx(slow, rel=1e-3)
-    assert figures["bias_ua"] == pytest.approx(4.0, rel=1e-3)
-    assert figures["idle_na"] > 3000
-
-
-def test_bench_without_settled_current_fails(tmp_path):
-    head = ".temp 27\n.param vdd=1.8 vddio=3.3 f_fast=1 f_slow=1 f_enable=1\n"
-    stand_in = (CASES / "bias_fake.sp").read_text().replace("i = 4u*(", "i = 0*(")
-    (tmp_path / "dead.sp").write_text(stand_in)
-    with pytest.raises((ngspice.SimulationError, measure.MeasureError)):
-        log = ngspice.run(ngspice.deck(BENCH.read_text(), head + f".include {tmp_path / 'dead.sp'}\n"),
-                          tmp_path / "run")
-        measure.figure(log, "start_ratio")
 
 
 @pytest.mark.parametrize("slope", [1.0, 2.2])

@@ -1,5 +1,4 @@
 import dataclasses
-import re
 from pathlib import Path
 
 import pytest
@@ -13,9 +12,8 @@ from tumbleslew.netlist import write_cell
 from tumbleslew.sim import handcalc, measure, ngspice
 
 ROOT = Path(__file__).resolve().parents[1]
-BENCH = ROOT / "benches" / "sensors.sp"
+BENCH = ROOT / "benches" / "bias_sensors.sp"
 CASES = Path(__file__).parent / "cases"
-STAND_IN = CASES / "sensors_fake.sp"
 SENSORS = {"sensor_p": SENSOR_P, "sensor_vt": SENSOR_VT, "sensor_n": SENSOR_N}
 VDDIO = 3.3
 
@@ -130,9 +128,7 @@ def typical(tmp_path_factory):
     head = ngspice.header(cells, "tt", temp=27, vdd=1.8, params={"vddio": VDDIO})
 
     bench = ngspice.run(ngspice.deck(BENCH.read_text(), head), folder / "bench")
-    currents = ngspice.run(ngspice.deck((CASES / "sensors_currents.sp").read_text(), head), folder / "currents")
-    return {**measure.figures(bench, ["pout_v", "nout_v"]),
-            **measure.figures(currents, ["p_bias_ua", "n_bias_ua"])}
+    return measure.figures(bench, ["pout_v", "nout_v", "biasp_ua", "bias_ua"])
 
 
 def stage_voltage(params, bias_ua):
@@ -149,85 +145,10 @@ def stage_voltage(params, bias_ua):
 # the threshold is most of each stage, so the check shows a lost stage, a wrong bin or a bulk off its
 # source far better than a wrong current.
 @pytest.mark.parametrize("params, output, current", [
-    (SENSOR_P, "pout_v", "p_bias_ua"),
-    (SENSOR_N, "nout_v", "n_bias_ua"),
+    (SENSOR_P, "pout_v", "biasp_ua"),
+    (SENSOR_N, "nout_v", "bias_ua"),
 ], ids=["p", "n"])
 def test_output_matches_hand_calculation(typical, params, output, current):
     drop = params.chain.stages * stage_voltage(params, typical[current])
     estimate = drop if params.chain.polarity == "p" else VDDIO - drop
     assert typical[output] == pytest.approx(estimate, rel=0.10)
-
-
-LEVELS = {"p_level": 1.9, "n_level": 1.6, "vt_level": 2.4, "ptat_level": 0.9}
-MOVES = {"p_move": 0, "n_move": 0, "vt_move": 0, "ptat_move": 0}
-IDLES = {"p_idle": 1.5, "vt_idle": 2.5, "n_idle": 4}
-FIGURES = ["idle_na", "pout_v", "nout_v", "tvout_v", "ptat_v", "margin_v", "settle_mv"]
-
-
-def run_stand_in(folder, text=None, **changes):
-    values = {**LEVELS, **MOVES, **IDLES, **changes}
-    stand_in = folder / "stand_in.sp"
-    stand_in.write_text(STAND_IN.read_text() if text is None else text)
-    head = (".temp 27\n.param vdd=1.8 vddio=3.3 " + " ".join(f"{name}={value}" for name, value in values.items())
-            + f"\n.include {stand_in}\n")
-    log = ngspice.run(ngspice.deck(BENCH.read_text(), head), folder / "run")
-    return measure.figures(log, FIGURES)
-
-
-@pytest.mark.parametrize("p, n, vt, least", [
-    (3.0, 1.6, 2.4, 0.3),
-    (0.4, 1.6, 2.4, 0.4),
-    (1.9, 0.5, 2.4, 0.5),
-    (1.9, 2.7, 2.4, 0.6),
-    (1.9, 1.6, 3.05, 0.25),
-    (1.9, 1.6, 0.35, 0.35),
-    (3.0, 1.6, 2.999, 0.3),
-    (2.999, 1.6, 3.0, 0.3),
-    (1.9, 0.351, 0.35, 0.35),
-    (1.9, 0.35, 0.351, 0.35),
-], ids=["p_top", "p_bottom", "n_bottom", "n_top", "vt_top", "vt_bottom",
-        "p_then_vt", "vt_then_p", "vt_then_n", "n_then_vt"])
-def test_margin_is_the_least_rail_distance(tmp_path, p, n, vt, least):
-    found = run_stand_in(tmp_path, p_level=p, n_level=n, vt_level=vt)
-    assert (found["pout_v"], found["nout_v"], found["tvout_v"]) == pytest.approx((p, n, vt), abs=1e-9)
-    assert found["margin_v"] == pytest.approx(least, abs=1e-9)
-
-
-@pytest.mark.parametrize("moves, largest", [
-    ((1.5, 0.2, 0.3, 0.4), 1.5),
-    ((0.2, 1.5, 0.3, 0.4), 1.5),
-    ((0.2, 0.3, 1.5, 0.4), 1.5),
-    ((0.2, 0.3, 0.4, 1.5), 1.5),
-    ((1.0, 0.9, 0, 0), 1.0),
-    ((0.9, 1.0, 0, 0), 1.0),
-    ((0, 0, 1.1, 1.0), 1.1),
-    ((0, 0, 1.0, 1.1), 1.1),
-    ((-2.0, 1.0, 0, 0), 2.0),
-    ((0.5, 0, 0, -0.8), 0.8),
-])
-def test_settling_is_the_largest_move(tmp_path, moves, largest):
-    found = run_stand_in(tmp_path, **dict(zip(MOVES, moves)))
-    assert found["settle_mv"] == pytest.approx(largest, abs=1e-6)
-
-
-def test_idle_reads_the_chains_only(tmp_path):
-    assert run_stand_in(tmp_path)["idle_na"] == pytest.approx(sum(IDLES.values()), rel=1e-6)
-
-
-@pytest.mark.parametrize("change", [
-    lambda text: text.replace("sensor_n vddio vss bias rst out", "sensor_n vddio vss bias out"),
-    lambda text: re.sub(r"^\.subckt bias_gen .*?^\.ends\n", "", text, flags=re.MULTILINE | re.DOTALL),
-    lambda text: text.replace("{p_level}", "sqrt(-1)"),
-], ids=["ports", "no_bias", "nan"])
-def test_broken_stand_in_fails(tmp_path, change):
-    with pytest.raises((ngspice.SimulationError, measure.MeasureError)):
-        run_stand_in(tmp_path, change(STAND_IN.read_text()))
-
-
-# ngspice falls back to a transient op when a node floats, warns and leaves it at 0 V, so the run
-# passes. A dead output still cannot pass, because its 0 V is the margin.
-def test_floating_output_reads_no_margin(tmp_path):
-    text = re.sub(r"^bout .*\{n_level\}.*\n", "", STAND_IN.read_text(), flags=re.MULTILINE)
-    found = run_stand_in(tmp_path, text)
-    assert found["nout_v"] == pytest.approx(0, abs=1e-6)
-    assert found["margin_v"] == pytest.approx(0, abs=1e-6)

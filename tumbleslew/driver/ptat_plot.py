@@ -71,7 +71,7 @@ def main(argv=None):
 
     def run(point):
         curve, temp = point
-        rows = crossings.run_point(config, "bias", curve, temp, SUPPLY, args.folder, supply="vddio")
+        rows = crossings.run_point(config, "bias_sensors", curve, temp, SUPPLY, args.folder, supply="vddio")
         return {"corner": curve, "temp": temp, "vddio": SUPPLY, "ptat_v": figure(rows[0]["printed"], "ptat_v")}
 
     args.folder.mkdir(parents=True, exist_ok=True)

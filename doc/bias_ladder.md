@@ -103,18 +103,20 @@ The switch is ten 10/0.5 fingers of pfet_g5v0d10v5, with its bulk on VDDIO. Its 
 
 `signoff/driver.toml` holds both cells with their schematics and no layout, and two benches of ours, each run by signoff at the five corners and at the 45 points of temperature and VDDIO.
 
-- `benches/bias.sp` has two instances. One's VDDIO ramps from 0 in 100 ns and the other's in 100 us, both with PD low. Both are powered down from 105 to 110 us and enabled again. Each start is read 2 us after it against the value at 130 us, and `start_ratio` is the least of the four. It prints `ptat_v`, `bias_ua` (BIASN1), `biasp_ua`, `idle_na` (the cell's VDDIO current from an operating point with PD at VDDIO), and the ratios 0.5 and 1 us after the enable.
+- `benches/bias_sensors.sp` runs the bias generator with the three sensor chains on its outputs, as the calibration uses them (the chains' side is described in `doc/sense_study.md`). ngspice reads the cells once and runs three transients, each from its own operating point. The first starts from the idle state, with VDDIO up, PD high and the resets released, enables the bias at 1 ns and reads the chains. The second starts from VDDIO at 0, ramps it up in 100 us with PD low, powers the bias down from 105 to 110 us and enables it again. The third ramps VDDIO up from 0 in 100 ns. The slow ramp's start and the enable's are read 2 us after them against the value at 130 us, and the fast ramp's against the value at 20 us. `start_ratio` is the least of the three. The bench prints `ptat_v`, `bias_ua` (BIASN1) and `biasp_ua` at 130 us, `bias_idle_na` (the cell's VDDIO current from the idle operating point) and the ratios 0.5 and 1 us after the enable.
 - `benches/ladder.sp` prints each tap's error against its fraction of VDDIO with the switch on, `tap_error_mv` (the largest magnitude, with its sign), and `idle_na` with the switch off.
 
-A run of `bias` takes 7.5 s and one of `ladder` 0.5 s (ngspice alone at tt on `chip`, 2026-12-21). In `.ci/run` on 2 cores the driver's spec check, 92 runs of the two, took 211 s (`doc/ci_times.md`).
+The bias bench and the sensors bench used to be two decks, which read the bias generator twice at every point, and the bias deck held two instances so that both ramps could start from 0 V. The one deck changes its sources between the transients with ngspice's `alter`, so each start still has its own operating point. The second and third transients run at reltol 1e-3, in about half the time that they took at 1e-4, and every start's ratio reads within 2e-5 of a run with 25 ns and 5 ns steps (ss, 125 C, 2.97 V, on `chip`, 2026-12-21). The first transient keeps reltol 1e-4 and steps of at most 5 ns, because with 250 ns steps it reads the PTAT voltage's settling ten times too small (0.14 against 1.43 mV at the same point).
+
+At the lock's 45 points and the idle points the one deck reproduces the two decks' figures: every start ratio within 7e-7, every reading within 1 uV, the settling moves within 1 uV, the chains' idle current within 0.001 % and the bias generator's within 1.5 % (0.198 against 0.196 nA at tt), which now comes through the chains' references and the 2 kOhm PD source rather than held nodes. `tests/test_bias_sensors.py` holds both runs' `values.csv` (`tests/cases/bias_sensors/`) to 1 mV, 0.05 % and 10 % at tt and at the two points where each row is tightest. The run times are in `doc/ci_times.md`.
 
 | Row | Figure | Limit | Where |
 |---|---|---|---|
-| `bias_start` | bias.start_ratio | at least 0.95 | 45 points |
-| `ptat_low` | bias.ptat_v | at least 0.55 V | 45 points |
-| `ptat_high` | bias.ptat_v | at most 1.30 V, the PMOS-input comparator's upper input limit at sf, -40 C and 2.97 V | 45 points |
+| `bias_start` | bias_sensors.start_ratio | at least 0.95 | 45 points |
+| `ptat_low` | bias_sensors.ptat_v | at least 0.55 V | 45 points |
+| `ptat_high` | bias_sensors.ptat_v | at most 1.30 V, the PMOS-input comparator's upper input limit at sf, -40 C and 2.97 V | 45 points |
 | `ladder_tap_error` | ladder.tap_error_mv | within +/- 2 mV | 45 points |
-| `sensing_idle_bias` | bias.idle_na | at most 20 nA | tt, 27 C |
+| `sensing_idle_bias` | bias_sensors.bias_idle_na | at most 20 nA | tt, 27 C |
 | `sensing_idle_ladder` | ladder.idle_na | at most 20 nA | tt, 27 C |
 
 ## Figures
@@ -143,11 +145,11 @@ Over the 45 points BIASN1 runs from 2.79 uA (ss, -40 C, 2.97 V) to 5.68 uA (ff, 
 
 ![PTAT voltage against temperature](img/ptat_temperature.png)
 
-The plot was made by `python -m tumbleslew.driver.ptat_plot --csv doc/ptat_temperature.csv --png doc/img/ptat_temperature.png` (generated, through `signoff sim` of the bias bench at 3.3 V, every 15 C from -40 to 125 C). The five corners and tt at both resistor corners lie within 5 mV of each other at every temperature, because the PTAT voltage depends on n, kT/q and ratios only.
+The plot was made by `python -m tumbleslew.driver.ptat_plot --csv doc/ptat_temperature.csv --png doc/img/ptat_temperature.png` (generated, through `signoff sim` of the bias bench at 3.3 V, before it became part of `bias_sensors`, every 15 C from -40 to 125 C). The five corners and tt at both resistor corners lie within 5 mV of each other at every temperature, because the PTAT voltage depends on n, kT/q and ratios only.
 
 ### Mismatch
 
-`signoff sim signoff/driver.toml bias --schematic --samples 40 --corner tt` (2026-12-21) gave, at tt, 27 C and 3.3 V:
+`signoff sim signoff/driver.toml bias --schematic --samples 40 --corner tt` (2026-12-21, the bias bench before it became part of `bias_sensors`) gave, at tt, 27 C and 3.3 V:
 
 | Figure | Mean | Sigma | 3 sigma |
 |---|---|---|---|

@@ -31,9 +31,9 @@ The follower chain is closest to VDDIO at ss, -40 C and 2.97 V, with 0.41 V of h
 
 The driver's lock runs the bias generator, the reference ladder and the sensor chains at every temperature (-40, 27, 125 C) and VDDIO (2.97, 3.3, 3.63 V) of the grid at each of its five corners, so ss at -40 C and 2.97 V, ff at 125 C and 2.97 V and sf and fs at both temperature extremes are already in `signoff run signoff/driver.toml`. The lock pairs ss with high resistance and ff with low and leaves tt, sf and fs at the nominal resistor. A resistor corner moves the bias current and the switch's share of the ladder by itself, so the three benches also ran with tt, sf and fs at both resistor corners, ss with low and ff with high resistance, at the same 9 points each:
 
-    python -m tumbleslew.sim.crossings signoff/driver.toml bias ladder sensors --resistors --supply vddio --csv doc/crossings_driver.csv -j 2
+    python -m tumbleslew.sim.crossings signoff/driver.toml bias_sensors ladder --resistors --supply vddio --csv doc/crossings_driver.csv -j 2
 
-(the second line of `make crossings`). The tool writes a configuration under `build/crossings/` that includes `signoff/driver.toml` and adds each pairing as a corner named like tt_rhigh, copied from its process's corner of the lock with res and cap changed, and runs `signoff sim` on the schematics. `doc/crossings_driver.csv` (generated) holds every figure. The run below was made on 2026-12-21, with the bias generator's new start-up and the sense study's taps, in 11.6 minutes on 2 cores.
+(the second line of `make crossings`). The tool writes a configuration under `build/crossings/` that includes `signoff/driver.toml` and adds each pairing as a corner named like tt_rhigh, copied from its process's corner of the lock with res and cap changed, and runs `signoff sim` on the schematics. `doc/crossings_driver.csv` (generated) holds every figure. The run below was made on 2026-12-21, with the bias generator's new start-up and the sense study's taps, in 11.6 minutes on 2 cores. It ran the bias and sensors benches as two decks, before they became `bias_sensors`; the one deck gives the same figures at the lock's 45 points (`tests/test_bias_sensors.py`), and the crossings were not run again with it.
 
 | Pairing | start_ratio, least | PTAT voltage (V) | BIASN1 (uA) | After an enable, 1 us | Ladder tap error (mV) | Powered-down current (nA) |
 |---|---|---|---|---|---|---|

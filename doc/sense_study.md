@@ -27,14 +27,14 @@ The resets pull every stage to the rail that the follower pulls away from, so th
 
 ## The sensors bench
 
-`benches/sensors.sp` runs the bias generator with all three chains, as the calibration uses them. The sources of the bench play the control up-shifters, which are not built yet: each control is a VDDIO-level source behind 2 kOhm with 1 ns edges. The operating point is the idle state, with the bias powered down and the resets released, and the chains' own VDDIO current there is `idle_na`. The transient enables the bias in the first ns, pulses the resets from 1 to 50 ns and reads the outputs at the compare instant, 800 ns, and at 3 us. Each output, and the PTAT node, carries 150 fF for the comparator that reads it.
+The chains are read by the first transient of `benches/bias_sensors.sp`, which runs the bias generator with all three chains, as the calibration uses them (its other two transients are the bias generator's start-ups, `doc/bias_ladder.md`). The sources of the bench play the control up-shifters, which are not built yet: each control is a VDDIO-level source behind 2 kOhm with 1 ns edges. The operating point is the idle state, with the bias powered down and the resets released, and the chains' own VDDIO current there is `chains_idle_na`. The transient enables the bias in the first ns, pulses the resets from 1 to 50 ns and reads the outputs at the compare instant, 800 ns, and at 3 us. Each output, and the PTAT node, carries 150 fF for the comparator that reads it. Until the bias and the chains became one deck this was `benches/sensors.sp`, and the figures below are from that deck. The one deck reproduces them (`tests/test_bias_sensors.py`).
 
 | Figure | Meaning | Row of our own | Limit |
 |---|---|---|---|
-| `pout_v`, `nout_v`, `tvout_v`, `ptat_v` | readings at 800 ns | | |
+| `pout_v`, `nout_v`, `tvout_v`, `ptat_compare` | readings at 800 ns | | |
 | `margin_v` | least distance of pout, nout or TVout to either rail at 800 ns | `sensor_headroom` | at least 0.3 V at the 45 points |
 | `settle_mv` | largest move of pout, nout, TVout or the PTAT voltage from 800 ns to 3 us | `sensor_settling` | at most 2 mV at the 45 points |
-| `idle_na` | the chains' VDDIO current, bias powered down, resets released | `sensing_idle_chains` | at most 20 nA at tt, 27 C |
+| `chains_idle_na` | the chains' VDDIO current, bias powered down, resets released | `sensing_idle_chains` | at most 20 nA at tt, 27 C |
 
 `signoff run signoff/driver.toml --only spec` on the schematics (2026-12-21, with the bench's 5 ns steps) met all three rows:
 
