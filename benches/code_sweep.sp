@@ -104,7 +104,9 @@ while k < 8
   let code_order = code_order*(rise_slew_$&k gt rise_slew_$&before)*(fall_slew_$&k gt fall_slew_$&before)
   let k = k + 1
 end
-print slew_slowest slew_fastest delay_ns bbm_gap_ns code_order
+* P1b's share of the pull-up drive: code 2 is P1b with the base leg, code 0 the base leg alone
+let p1b_share = rise_slew_2/rise_slew_0
+print slew_slowest slew_fastest delay_ns bbm_gap_ns code_order p1b_share
 .endc
 
 .end

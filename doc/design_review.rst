@@ -101,18 +101,27 @@ fails, the fix we took and the test or run that covers it.
        0.50 to 0.54 V/ns with P1b halved. A 0.4 V/ns limit would catch it
        only with the design aimed near 0.45 V/ns.
      - high
-     - The fault is held by a row of our own at the grid point where P1b
-       carries the largest share, with a minimum of 0.9 times the study's
-       predicted slew. The faulty copy's measured slew is recorded in this
-       row.
+     - The fault is held by our row p1b_share, the rise slew with P1b and
+       the base leg on over the base leg alone, codes forced, at tt, 27 C,
+       3.3 V, with a minimum of 1.15, halfway between the drawn legs (1.20)
+       and P1b at half width (1.10). The faulty copy's measured slews are
+       recorded in this row.
      - The code study placed the point (``doc/code_study.md``, "The P1b
        point", 2026-12-21): P1b carries its largest share, 16.7 % of the
        pull-up width, at Pcode 2, and fs at -40 C and 3.3 V is the locked
        point with that code and the slowest rise, 0.698 V/ns. A sweep at
        that point with P1b at half width gives 0.639 V/ns (0.915 times),
        so a row at 0.9 times would not catch the fault with these legs;
-       0.95 times would, with 3.4 % to spare. The ``[[fault]]``
-       p1b_half_width and its row come with the top.
+       0.95 times would, with 3.4 % to spare, but would leave the good
+       design only 5 % for extraction at a point that is unsure in its VT
+       class. The row was therefore moved to P1b's share (finding B5 of the
+       review). At tt, 27 C and 3.3 V the code sweep gives 0.4767 V/ns at
+       code 0 and 0.5719 V/ns at code 2 with the drawn legs (1.1997), and
+       0.4768 and 0.5234 V/ns with every P1b finger at 2 um (1.0977),
+       2026-12-21 (``doc/output_stage.md``, "P1b's share"). The
+       ``[[fault]]`` p1b_half_width in ``signoff/driver.toml`` is caught by
+       p1b_share/schematic in signoff's faults check. The layout-only fault
+       comes with the stage's layout.
    * - R6
      - CI cannot finish in 60 minutes on 2 cores
      - 200 code-yield calibrations at about 45 s, 45 slew runs and 400 ramp
@@ -402,7 +411,7 @@ Planted faults
 --------------
 
 The faults of the plan's fault table are planted as ``[[fault]]`` entries
-with the part they test. The first one is in place.
+with the part they test. The first two are in place.
 
 .. list-table::
    :header-rows: 1
@@ -419,8 +428,16 @@ with the part they test. The first one is in place.
      - Entry ``ring_gap`` in ``signoff/primitives.toml``, caught in
        signoff's faults check. The check names each open stretch of
        ``ring_nfet`` and ``ring2_pfet``.
-   * - P1b at half width, P1b drawn at half width, comparator inputs
-       swapped, VREFN net opened
-     - With the output stage, the comparators and the ladder.
-     - Rows of our own, lvs, pcode_miss and ncode_miss.
+   * - P1b at half width
+     - ``tests/faults/p1b_half_width.patch`` halves every P1b finger
+       (4 to 2 um) in ``tumbleslew/driver/output.py``, and the netlists are
+       rebuilt. The stage has only its schematic so far.
+     - Our row p1b_share, at least 1.15 at tt, 27 C, 3.3 V.
+     - Entry ``p1b_half_width`` in ``signoff/driver.toml``, caught in
+       signoff's faults check by p1b_share/schematic at 1.098 (1.200
+       without the fault).
+   * - P1b drawn at half width, comparator inputs swapped, VREFN net
+       opened
+     - With the stage's layout, the comparators and the ladder.
+     - lvs, pcode_miss and ncode_miss.
      - Not built yet; listed in ``signoff/pending``.

@@ -15,7 +15,7 @@ CODES = range(8)
 NOMINAL = {"up_0": 8, "up_a": 2, "up_b": 4, "up_c": 8, "down_0": 8, "down_a": 2, "down_b": 4, "down_c": 8,
            "delay_rise": 2, "delay_fall": 2, "gap_rise": 0.5, "gap_fall": 0.5}
 EDGES = [f"{edge}_{kind}_{code}" for code in CODES for edge in ("rise", "fall") for kind in ("slew", "delay", "gap")]
-SUMMARY = ["slew_slowest", "slew_fastest", "delay_ns", "bbm_gap_ns", "code_order"]
+SUMMARY = ["slew_slowest", "slew_fastest", "delay_ns", "bbm_gap_ns", "code_order", "p1b_share"]
 
 
 def run_bench(folder, text=None, **changes):
@@ -66,6 +66,13 @@ def test_nominal_stand_in(tmp_path):
     assert found["delay_ns"] == pytest.approx(6.125, abs=0.005)
     assert found["bbm_gap_ns"] == pytest.approx(0.5, abs=0.002)
     assert found["code_order"] == 1
+    assert found["p1b_share"] == pytest.approx(1.5, rel=0.02)
+
+
+# P1b at half its current, 2 mA beside the base's 8 mA; the pull-down's leg b does not count
+def test_p1b_share_of_a_weak_p1b(tmp_path):
+    found = run_bench(tmp_path, up_b=2, down_b=1)
+    assert found["p1b_share"] == pytest.approx(1.25, rel=0.02)
 
 
 # slowest on the rise and fastest on the fall, then the other way round

@@ -1,15 +1,21 @@
 import dataclasses
+from pathlib import Path
 
 import pytest
 
 import drawn
 
+from tumbleslew.driver import code_table
 from tumbleslew.driver.output import OUT_STAGE, OutputStageParams
 from tumbleslew.params import FingerArray
 from tumbleslew.sim import handcalc, measure, slewfit
 
+CASES = Path(__file__).parent / "cases"
 VDDIO = 3.3
 LOAD = 20e-12
+
+# the code sweep at tt that these tests read is shared with tests/test_code_study.py on one worker
+pytestmark = pytest.mark.xdist_group("code_sweep_tt")
 
 NO_BASE = OutputStageParams(
     pull_up=FingerArray(device="pfet_g5v0d10v5", w=4.5, l=0.5, weights=(4, 8, 12), dummies=1),
@@ -66,7 +72,7 @@ def test_every_leg_drives_the_pad(params, gates, tmp_path):
 @pytest.fixture(scope="module")
 def swept(code_sweep):
     log, raw, folder = code_sweep("tt", 27.0, VDDIO)
-    names = [f"{edge}_slew_{code}" for edge in ("rise", "fall") for code in range(8)]
+    names = [f"{edge}_slew_{code}" for edge in ("rise", "fall") for code in range(8)] + ["p1b_share"]
     _, stage = drawn.parse((folder / "out_stage.spice").read_text())
     return measure.figures(log, names), raw, stage
 
@@ -91,3 +97,36 @@ def test_all_legs_against_the_cards(swept):
         device = handcalc.transistor(array.device, drawn.finger(stage, array.device), section, "tt", 27)
         estimate = handcalc.band_slew(device, 2 * sum(array.weights), VDDIO, edge, LOAD)
         assert figures[f"{edge}_slew_7"] == pytest.approx(estimate, rel=0.25)
+
+
+def p1b_share(netlist):
+    """(W_b + W_0) / W_0 of the pull-up legs in a netlist of the stage."""
+    widths = code_table.leg_widths(netlist)
+    missing = [gate for gate in ("PGb", "PG0") if gate not in widths]
+    if missing:
+        raise code_table.TableError(f"{netlist}: no pull-up leg on {' or '.join(missing)}")
+    return (widths["PGb"] + widths["PG0"]) / widths["PG0"]
+
+
+def test_p1b_share_against_the_leg_widths(swept, code_sweep):
+    """Every finger is the same device, so code 2 over code 0 is the ratio of their pull-up widths.
+
+    The tolerance is a fifth of the step from the drawn legs (1.20) to P1b at half width (1.10).
+    """
+    figures, _, _ = swept
+    _, _, folder = code_sweep("tt", 27.0, VDDIO)
+    hand = p1b_share(folder / "out_stage.spice")
+    assert hand == pytest.approx((OUT_STAGE.width("up", "b") + OUT_STAGE.width("up", "0")) / OUT_STAGE.width("up", "0"))
+    simulated = figures["rise_slew_2"] / figures["rise_slew_0"]
+    assert figures["p1b_share"] == pytest.approx(simulated, rel=1e-6)
+    assert simulated == pytest.approx(hand, abs=0.02)
+
+
+def test_p1b_share_of_a_netlist():
+    assert p1b_share(CASES / "code_table" / "stage_binary.spice") == pytest.approx(1.5)
+
+
+@pytest.mark.parametrize("name, gate", [("stage_no_pgb", "PGb"), ("stage_no_pg0", "PG0")])
+def test_p1b_share_needs_both_legs(name, gate):
+    with pytest.raises(code_table.TableError, match=f"no pull-up leg on {gate}$"):
+        p1b_share(CASES / f"{name}.spice")

@@ -1,0 +1,31 @@
+* Test case for tests/test_output_stage.py: no pull-up leg on PG0
+.subckt out_stage VDDIO VSS PAD PGa PGb PGc PG0 NGa NGb NGc NG0
+x0
++ PAD PGa VDDIO VDDIO
++ sky130_fd_pr__pfet_g5v0d10v5
++ w='4' l='0.5' mult='2' m='1'
+x1
++ PAD PGb VDDIO VDDIO
++ sky130_fd_pr__pfet_g5v0d10v5
++ w='8' l='0.5' mult='2' m='1'
+x2
++ PAD PGc VDDIO VDDIO
++ sky130_fd_pr__pfet_g5v0d10v5
++ w='16' l='0.5' mult='2' m='1'
+x3
++ PAD NGa VSS VSS
++ sky130_fd_pr__nfet_g5v0d10v5
++ w='2' l='0.5' mult='2' m='1'
+x4
++ PAD NGb VSS VSS
++ sky130_fd_pr__nfet_g5v0d10v5
++ w='4' l='0.5' mult='2' m='1'
+x5
++ PAD NGc VSS VSS
++ sky130_fd_pr__nfet_g5v0d10v5
++ w='8' l='0.5' mult='2' m='1'
+x6
++ PAD NG0 VSS VSS
++ sky130_fd_pr__nfet_g5v0d10v5
++ w='20' l='0.5' mult='2' m='1'
+.ends

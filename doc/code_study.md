@@ -124,7 +124,7 @@ The sensitivities were compared once with a hand estimate: 20 pF over the all-le
 
 The table enables P1b with the largest share of the pull-up width, and so of its current, since every finger is the same device, where Pcode is 2 (P1b and the base, 16 of 96 um, 16.7 %). Of the locked grid points with that code, fs at -40 C and 3.3 V has the slowest rise, 0.698 V/ns. A run of the sweep at that point on a copy with every P1b finger at half width (2 um) gives 0.639 V/ns, which is 0.915 times the prediction.
 
-So the fault row that the design review planned (R5, a minimum of 0.9 times the study's prediction at this point) would **not** catch a half-width P1b with these legs: the base leg carries 83 % of the width there, and halving P1b takes only 8.5 % off the slew. A minimum of 0.95 times the prediction would catch it with 3.4 % to spare, provided that the slew bench reproduces the code sweep's slew at that point within about 3 %. The row and the fault come with the top, and the design review's row R5 records this.
+So the fault row that the design review planned (R5, a minimum of 0.9 times the study's prediction at this point) would **not** catch a half-width P1b with these legs: the base leg carries 83 % of the width there, and halving P1b takes only 8.5 % off the slew. A minimum of 0.95 times the prediction would catch it with 3.4 % to spare, provided that the slew bench reproduces the code sweep's slew at that point within about 3 %. We did not take either row, because 0.95 times leaves the good design only 5 % for extraction and the point is unsure in its VT class. The fault is held instead by our row `p1b_share` on the code sweep, the rise slew of code 2 over code 0 at tt, 27 C and 3.3 V, which is 1.200 with the drawn legs and 1.098 with P1b at half width, against a minimum of 1.15 (`doc/output_stage.md`, "P1b's share"). The design review's row R5 records this. The study keeps its own half-width stage for the figures above.
 
 ## Checks
 

@@ -1,6 +1,6 @@
 # Output stage, pre-driver and level shifter
 
-The pad is driven by three switched pull-up legs (P1a to P1c) and three switched pull-down legs (N1a to N1c), beside an always-on base leg of each polarity, all of 5 V devices at L = 0.5 um (*Slew-compensated output driver and layout primitives*, section "Output stage, pre-driver and level shifters"). The pre-driver makes each leg's enable from DOUT and its code bit on VDD, with break-before-make over all legs together, and a level shifter and a VDDIO inverter drive each leg's gate over the whole VDDIO. The stage, the pre-driver and the shifter exist as schematics. Signoff runs two benches on them, `code_sweep` at the five corners (27 C, 3.3 V) and `power_up` at the 45 points, with three rows of our own.
+The pad is driven by three switched pull-up legs (P1a to P1c) and three switched pull-down legs (N1a to N1c), beside an always-on base leg of each polarity, all of 5 V devices at L = 0.5 um (*Slew-compensated output driver and layout primitives*, section "Output stage, pre-driver and level shifters"). The pre-driver makes each leg's enable from DOUT and its code bit on VDD, with break-before-make over all legs together, and a level shifter and a VDDIO inverter drive each leg's gate over the whole VDDIO. The stage, the pre-driver and the shifter exist as schematics. Signoff runs two benches on them, `code_sweep` at the five corners (27 C, 3.3 V) and `power_up` at the 45 points, with four rows of our own.
 
     python -m tumbleslew.netlist out_stage build/netlist/out_stage.spice
     python -m tumbleslew.netlist pre_driver build/netlist/pre_driver.spice
@@ -57,7 +57,7 @@ The inverters that shift the read-back down to VDD see the whole VDDIO swing on 
 
 ## Code sweep
 
-`benches/code_sweep.sp` drives the pre-driver and the stage into 20 pF. It sets code k (0 to 7) on both PCODE and NCODE from k x 100 ns, while the pad is low, and DOUT rises 10 ns later and falls at 60 ns, so every code gives one rise and one fall. DOUT and the code bits come from VDD-level sources behind 1 kOhm. For each code it prints the 20-80 % rise and fall slew, the 50 % delay from DOUT, and the break-before-make gap of each edge, taken from the last gate of one side off (a pull-up gate above VDDIO - 0.5 V, a pull-down gate under 0.5 V) to the first of the other side on. It then prints the slowest and fastest slew, the longest delay, the least gap (`bbm_gap_ns`, our row bbm_gap, at least 0.1 ns) and `code_order` (our row code_order, 1 when both edges get faster with every step of the code). Its post step runs our stress scan on the run's raw file and prints `stress_1v8_v` and `stress_5v_v`. Signoff runs it at the five corners, 27 C and 3.3 V, and the code study runs the same bench over the whole grid.
+`benches/code_sweep.sp` drives the pre-driver and the stage into 20 pF. It sets code k (0 to 7) on both PCODE and NCODE from k x 100 ns, while the pad is low, and DOUT rises 10 ns later and falls at 60 ns, so every code gives one rise and one fall. DOUT and the code bits come from VDD-level sources behind 1 kOhm. For each code it prints the 20-80 % rise and fall slew, the 50 % delay from DOUT, and the break-before-make gap of each edge, taken from the last gate of one side off (a pull-up gate above VDDIO - 0.5 V, a pull-down gate under 0.5 V) to the first of the other side on. It then prints the slowest and fastest slew, the longest delay, the least gap (`bbm_gap_ns`, our row bbm_gap, at least 0.1 ns) and `code_order` (our row code_order, 1 when both edges get faster with every step of the code), and last `p1b_share`, described below. Its post step runs our stress scan on the run's raw file and prints `stress_1v8_v` and `stress_5v_v`. Signoff runs it at the five corners, 27 C and 3.3 V, and the code study runs the same bench over the whole grid.
 
 | Corner | Rise, code 0 to 7 | Fall, code 0 to 7 | Longest delay | Least gap | 1.8 V stress | 5 V stress |
 |---|---|---|---|---|---|---|
@@ -74,6 +74,21 @@ The plot and `doc/code_sweep.csv` (both generated) hold every code's slews, writ
 The stress scan finds at most 1.93 V on a 1.8 V device, under the 1.98 V of the specification's stress_1v8 row (held by the slew bench, not built yet). Before the gate capacitors on the read-back and on UP and DN it found 2.07 to 2.10 V, the first time on a NAND's inner node as DOUT fell. The 5 V figure, 4.1 V at most, is an inner node of the read-back NOR and stays under the 5.5 V rating. The delays grew by about 1 ns with the capacitors. Every corner's longest delay stays over the 5 ns of the stretch row, and the code study chose the legs for slew alone.
 
 Two hand checks stand beside the bench. With every leg on at tt, 27 C and 3.3 V, 20 pF over the legs' current from the kit's cards, taken across the 20-80 % band, gives 0.792 V/ns for the rise against 0.809 V/ns simulated and 1.010 V/ns for the fall against 0.887 V/ns (`tests/test_output_stage.py`, which holds both within 25 %). The least-squares fit of our slew fit to the raw waveform agrees with the bench's printed slew within 2 % for the code 0 and code 7 edges of both directions in the same test (1.0 to 1.9 %). At the first legs of the code study, whose pull-up was wider, the rises did not (2.6 and 3.0 %), because the pull-up legs leave saturation as the pad rises and a rise bends in its band. The bench's slew is the specification's 20-80 % definition, and a line through the band can differ from it by a few percent.
+
+## P1b's share
+
+The specification plants a fault that halves P1b in both views. At the code study's legs no row on the slew of one grid point can see it (`doc/code_study.md`, "The P1b point"), so the code sweep also prints `p1b_share`, the rise slew of code 2 (P1b with the base leg) over that of code 0 (the base leg alone). Both codes are forced, so sensing cannot change the figure, and extraction slows both edges alike, so its slowing cancels in the ratio. Our row p1b_share holds it to at least 1.15 at tt, 27 C and 3.3 V, halfway between the drawn legs and P1b at half width.
+
+| Pull-up legs | rise_slew_0 | rise_slew_2 | p1b_share |
+|---|---|---|---|
+| drawn, P1b 16 um beside the base's 80 um | 0.4767 V/ns | 0.5719 V/ns | 1.1997 |
+| every P1b finger at 2 um, P1b 8 um | 0.4768 V/ns | 0.5234 V/ns | 1.0977 |
+
+Both are `taskset -c 2-3 signoff sim signoff/driver.toml code_sweep --corner tt` on `chip`, 2026-12-21, the second on a copy of the project with `tests/faults/p1b_half_width.patch` applied and the netlists rebuilt. One run took 25 s. With P1b at half width, codes 1 and 2 drive within 0.2 % of each other, so code_order fails as well, but by a tie that extraction could turn either way.
+
+The fault is planted as `p1b_half_width` in `signoff/driver.toml`. Its patch halves every P1b finger in the stage's generator, `make netlists` rebuilds the schematics, and signoff's faults check must see p1b_share/schematic fail. While the stage has only its schematic, the patch reaches the netlist alone. The fault that draws P1b at half width in the layout only, for lvs to catch, comes with the stage's layout.
+
+Every pull-up finger is the same 4/0.5 device, so the share is expected to be the ratio of the widths, (16 + 80) / 80 = 1.20, or 88 / 80 = 1.10 at half width. `tests/test_output_stage.py` reads the widths of the PGb and PG0 legs from the netlist of its tt sweep and holds the simulated share within 0.02 of their ratio, a fifth of the step to the half-width value. It gives 1.1997 against 1.200. On the faulty copy the sweep gave 1.0977 against 1.100. That is a little further off, and there codes 1 and 2, each 8 um beside the base, differ by 0.2 %, so the 2 um fingers carry slightly less current for their width than the 4 um ones. The width reader fails on a netlist that lacks either leg.
 
 ## Power-up
 
