@@ -16,6 +16,7 @@ from tumbleslew.driver.output import OUT_STAGE
 
 ROOT = Path(__file__).resolve().parents[1]
 SOURCE = ROOT / "doc" / "sense_classes.csv"
+TABLES = ROOT / "doc" / "sense_study_tables.md"
 
 TYPICAL = (0, 0, 0, 0)
 SLOW = (1, -1, 0, 0)
@@ -104,6 +105,49 @@ def test_reading_near_its_tap_is_unsure(tmp_path, table, offset, expected):
     found = next(item for item in points if item.key == ("tt", 27.0, 3.3))
     assert found.classes[0] == 1
     assert {classes[0] for classes in found.possible} == expected
+
+
+@pytest.mark.parametrize("tap, inside, expected", [("t_lower", 0.03, {-1, 0}), ("t_upper", -0.03, {0, 1}),
+                                                   ("t_lower", 0.045, {0}), ("t_upper", -0.045, {0})],
+                         ids=["lower_30mV", "upper_30mV", "lower_45mV", "upper_45mV"])
+def test_temperature_reading_near_its_tap_is_unsure(tap, inside, expected):
+    fractions = code_study.taps(SOURCE)
+    typical = next(item for item in code_study.read_classes(SOURCE) if item.key == ("tt", 27.0, 3.3))
+    readings = {**typical.readings, "ptat_v": fractions[tap] * 3.3 + inside}
+    found = code_study.classified("tt", 27.0, 3.3, readings, fractions)
+    assert found.classes[3] == 0
+    assert {classes[3] for classes in found.possible} == expected
+
+
+# sensing terms against the sense study's budget tables
+
+def markdown_rows(heading):
+    lines = TABLES.read_text().splitlines()
+    assert heading in lines, f"{TABLES.name} has no table {heading!r}"
+    body = itertools.takewhile(lambda line: line.startswith("|"), lines[lines.index(heading) + 2:])
+    header, _, *rows = [[cell.strip() for cell in line.strip("|").split("|")] for line in body]
+    return [dict(zip(header, row, strict=True)) for row in rows]
+
+
+def test_sensing_terms_follow_the_budget_tables():
+    budget = markdown_rows("## Budget at 3 sigma (mV) at each corner with samples, worst of the two taps")
+    readings = markdown_rows("## Readings at 27 C, 3.3 V")
+    sampled = {row["corner"] for row in readings if row["sigma pout_v (mV)"]}
+    assert sampled
+    assert sorted((row["corner"], row["reading"]) for row in budget) == sorted(itertools.product(sampled, "pn"))
+
+    comparator = {float(row["comparator_mv"]) for row in budget}
+    assert len(comparator) == 1
+    expected = {sensor: max(float(row["whole_mv"]) for row in budget if row["reading"] == sensor) for sensor in "pn"}
+
+    # The VT and T taps sit on the same ladder, so they take the largest ladder term of the P and N taps.
+    ladder = max(float(row["ladder_mv"]) for row in budget)
+    for sensor, reading in (("vt", "tvout_v"), ("t", "ptat_v")):
+        spread = max(float(row[f"sigma {reading} (mV)"]) for row in readings if row["corner"] in sampled)
+        expected[sensor] = math.hypot(*comparator, 3 * spread, ladder)
+
+    found = {sensor: 1000 * value for sensor, value in code_study.SENSING_3SIGMA.items()}
+    assert found == pytest.approx(expected, abs=0.5)
 
 
 def test_missing_table_fails(tmp_path):
@@ -447,6 +491,22 @@ def test_order_classes_reports_the_side_it_cant_order(side):
     fitting = {key: [3] if key[1] == side else [2, 3, 4] for key in chosen}
     assert code_study.order_classes(chosen, fitting) == [side]
     assert [chosen[classes, side] for classes in (SLOW, TYPICAL, FAST)] == [3, 3, 3]
+
+
+def test_order_classes_breaks_a_tie_of_typical_and_fast():
+    chosen = class_codes((5, 3, 3), (6, 4, 2))
+    fitting = {key: [1, 2, 3, 4, 5, 6] for key in chosen}
+    assert code_study.order_classes(chosen, fitting) == []
+    slow, typical, fast = (chosen[classes, "rise"] for classes in (SLOW, TYPICAL, FAST))
+    assert slow > typical > fast
+
+
+def test_order_classes_reports_a_tie_it_cant_break():
+    chosen = class_codes((5, 3, 3), (6, 4, 2))
+    fitting = {key: [1, 2, 3, 4, 5, 6] for key in chosen}
+    fitting[TYPICAL, "rise"] = [1, 2, 3]
+    fitting[FAST, "rise"] = [3]
+    assert code_study.order_classes(chosen, fitting) == ["rise"]
 
 
 def test_order_classes_reports_a_side_without_fast():

@@ -99,7 +99,7 @@ def run_with(table, netlist):
                           capture_output=True, text=True, cwd=ROOT, env={**os.environ, "PYTHONPATH": str(ROOT)})
 
 
-@pytest.mark.parametrize("name", ["stage_binary", "stage_metres"])
+@pytest.mark.parametrize("name", ["stage_binary", "stage_metres", "stage_bare_subckt"])
 def test_leg_widths_from_the_netlist(name):
     widths = code_table.leg_widths(CASES / f"{name}.spice")
     assert widths == pytest.approx({"PGa": 8, "PGb": 16, "PGc": 32, "PG0": 32, "NGa": 4, "NGb": 8, "NGc": 16, "NG0": 16})

@@ -1,4 +1,5 @@
 import random
+import re
 from pathlib import Path
 
 import pytest
@@ -136,7 +137,24 @@ def test_net_missing_from_raw_fails(runs, tmp_path):
 ], ids=["no_cell", "quote", "orphan_continuation", "stray_ends", "open_subckt", "nested", "digit", "m_element",
         "unknown_cell", "unrated_mos", "three_nets", "port_count"])
 def test_bad_netlist_fails(tmp_path, text, message):
-    deck = tmp_path / "deck.sp"
-    deck.write_text(f"bad netlist\n{text}")
-    with pytest.raises(stress.StressError, match=message):
+    assert re.search(message, netlist_error(tmp_path, f"bad netlist\n{text}").partition(": ")[2])
+
+
+# A continued card is named by its first line, and a stray continuation by its own.
+@pytest.mark.parametrize("text, line", [
+    ("xa a b c d sky130_fd_pr__nfet_01v8 w=1 l=0.15\nxb a b\n+ nosuch\n", 3),
+    (".control\n.endc\n+ a b\n", 4),
+], ids=["continued_card", "continuation_after_control"])
+def test_netlist_error_names_its_line(tmp_path, text, line):
+    assert netlist_error(tmp_path, f"bad netlist\n{text}").startswith(f"deck.sp:{line}: ")
+
+
+def netlist_error(folder, text):
+    """The scan's error on a deck, with the folder taken off its path."""
+    deck = folder / "deck.sp"
+    deck.write_text(text)
+    with pytest.raises(stress.StressError) as caught:
         stress.devices([deck])
+    error = str(caught.value)
+    assert error.startswith(f"{deck}:")
+    return error.removeprefix(f"{folder}/")
