@@ -133,7 +133,12 @@ fails, the fix we took and the test or run that covers it.
        with alterparam and the P1b fault runs at one point, all within a
        CPU-minute budget.
      - The CI time table in *CI times* and the measured wall time of
-       ``.ci/run`` on a 2-core machine.
+       ``.ci/run`` on a 2-core machine. On a clean clone of c469aac,
+       pinned to two cores with an empty HOME, ``.ci/run`` took 923 s, of
+       which about 317 s were set-up. The measured lines and the planned
+       budgets of the lines not built yet sum to 87.8 CPU-minutes against
+       90, with the bias and sensors line 2.3 over its own budget
+       (``doc/ci_times.md``, 2026-12-21).
    * - R7
      - VDDIO before VDD turns P and N legs on together
      - With VDD at 0 and VDDIO at 3.3 V (tt, 27 C) or 3.63 V (ff, -40 C),
