@@ -67,9 +67,11 @@ def test_command_line_refuses_a_bad_setting(tmp_path, capsys):
 
 def test_every_cell_listed():
     assert set(CELLS) == {"pair_cmp", "ring_nfet", "ring2_pfet", "mirror_bias", "legs_pfet", "follower_p",
-                          "bias_gen", "ref_ladder", "sensor_p", "sensor_vt", "sensor_n", "level_shift", "out_stage", "pre_driver"}
+                          "bias_gen", "ref_ladder", "sensor_p", "sensor_vt", "sensor_n", "level_shift", "out_stage", "pre_driver",
+                          "ctrl_shift", "tap_gate"}
     assert [name for name, cell in CELLS.items() if cell.build is None] == [
-        "bias_gen", "ref_ladder", "sensor_p", "sensor_vt", "sensor_n", "level_shift", "out_stage", "pre_driver"]
+        "bias_gen", "ref_ladder", "sensor_p", "sensor_vt", "sensor_n", "level_shift", "out_stage", "pre_driver",
+        "ctrl_shift", "tap_gate"]
 
 
 def test_schematic_cell_has_no_layout(tmp_path, capsys):

@@ -6,6 +6,7 @@ from dataclasses import dataclass
 from typing import Any, Callable
 
 from tumbleslew.driver.bias import BIAS_GEN
+from tumbleslew.driver.control import CTRL_SHIFT, TAP_GATE
 from tumbleslew.driver.ladder import REF_LADDER
 from tumbleslew.driver.output import OUT_STAGE
 from tumbleslew.driver.predriver import PRE_DRIVER
@@ -37,6 +38,8 @@ CELLS = {
     "level_shift": Cell(LEVEL_SHIFT, None),
     "out_stage": Cell(OUT_STAGE, None),
     "pre_driver": Cell(PRE_DRIVER, None),
+    "ctrl_shift": Cell(CTRL_SHIFT, None),
+    "tap_gate": Cell(TAP_GATE, None),
 }
 
 CELL_NAME = re.compile(r"[A-Za-z][A-Za-z0-9_]*")
