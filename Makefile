@@ -7,7 +7,7 @@ export PYTHONPATH := $(CURDIR)
 
 CELLS := pair_cmp ring_nfet ring2_pfet mirror_bias legs_pfet follower_p
 # driver blocks drawn so far, as schematics only
-DRIVER_CELLS := bias_gen ref_ladder sensor_p sensor_vt sensor_n level_shift out_stage pre_driver ctrl_shift tap_gate
+DRIVER_CELLS := bias_gen ref_ladder sensor_p sensor_vt sensor_n level_shift out_stage pre_driver ctrl_shift tap_gate cmp_n cmp_p
 RING_CELLS := ring_nfet ring2_pfet
 NETLISTS := $(CELLS:%=build/netlist/%.spice) $(DRIVER_CELLS:%=build/netlist/%.spice)
 LAYOUTS := $(CELLS:%=build/gds/%.gds)

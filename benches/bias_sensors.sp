@@ -26,7 +26,7 @@ vbp1 biasp1 bias_p 0
 vbp2 biasp2 bias_vt 0
 vbn1 biasn1 bias_n 0
 
-xbias vddio_bias 0 pd ptat biasp1 biasp2 biasn1 bias_gen
+xbias vddio_bias 0 pd ptat biasp1 biasp2 biasp3 biasp4 biasn1 biasn2 biasn3 bias_gen
 xp vddio_chains 0 bias_p rstb pout sensor_p
 xvt vddio_chains 0 bias_vt rstb tvout sensor_vt
 xn vddio_chains 0 bias_n rst nout sensor_n

@@ -9,7 +9,7 @@ vpd pd 0 0
 vrstb rstb 0 {vddio}
 vrst rst 0 0
 
-xbias vddio_bias 0 pd ptat biasp1 biasp2 biasn1 bias_gen
+xbias vddio_bias 0 pd ptat biasp1 biasp2 biasp3 biasp4 biasn1 biasn2 biasn3 bias_gen
 vip biasp1 bias_p 0
 vivt biasp2 bias_vt 0
 vin bias_n biasn1 0

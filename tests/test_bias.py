@@ -51,7 +51,8 @@ def test_bad_parameter_is_named(fields, parameter):
 
 
 def test_ports_follow_the_outputs():
-    assert BIAS_GEN.ports == ("VDDIO", "VSS", "PD", "PTAT", "BIASP1", "BIASP2", "BIASN1")
+    assert BIAS_GEN.ports == ("VDDIO", "VSS", "PD", "PTAT", "BIASP1", "BIASP2", "BIASP3", "BIASP4",
+                              "BIASN1", "BIASN2", "BIASN3")
     assert BiasParams(sinks=(1,), sources=(2, 4)).ports == (
         "VDDIO", "VSS", "PD", "PTAT", "BIASP1", "BIASN1", "BIASN2")
 
@@ -74,7 +75,7 @@ def test_every_finger_and_unit_is_its_own_instance(netlist):
     unit = kit.resistor_model("res_high_po", BIAS_GEN.res_w)
     resistors = [(name, nodes) for name, (nodes, model, _) in instances.items() if model == unit]
     assert sum(name.startswith("xr1") for name, _ in resistors) == BIAS_GEN.r1_units * BIAS_GEN.r1_parallel
-    assert sum(name.startswith("xr2") for name, _ in resistors) == BIAS_GEN.r2_units
+    assert sum(name.startswith("xr2") for name, _ in resistors) == BIAS_GEN.r2_units * BIAS_GEN.r2_parallel
     assert all(nodes[2] == "VSS" for _, nodes in resistors)
 
 
@@ -82,17 +83,18 @@ def test_feet_keep_the_resistor_ratio(netlist):
     _, instances = drawn.parse(netlist.read_text())
     strings = [nodes for nodes, _, _ in instances.values() if nodes[1] in ("R1F", "R2F")]
     assert sum(nodes[1] == "R1F" for nodes in strings) == BIAS_GEN.r1_parallel
-    assert sum(nodes[1] == "R2F" for nodes in strings) == 1
+    assert sum(nodes[1] == "R2F" for nodes in strings) == BIAS_GEN.r2_parallel
     footing = [nodes for nodes, _, _ in instances.values() if nodes[1] == "PDB" and nodes[0] in ("R1F", "R2F")]
     assert sum(nodes[0] == "R1F" for nodes in footing) == BIAS_GEN.r2_over_r1 * BIAS_GEN.foot_fingers
     assert sum(nodes[0] == "R2F" for nodes in footing) == BIAS_GEN.foot_fingers
 
 
 def test_copy_ratios():
-    assert BIAS_GEN.ptat_copy() == 1.0
-    assert BIAS_GEN.source_ratios() == (0.5,)
-    assert BIAS_GEN.sink_ratios() == (0.125, 0.125)
-    assert BIAS_GEN.r2_over_r1 == 8
+    assert BIAS_GEN.ptat_copy() == 4.0
+    assert BIAS_GEN.source_ratios() == (0.5, 0.25, 0.25)
+    assert BIAS_GEN.sink_ratios() == (0.125, 0.125, 0.25, 0.25)
+    assert BIAS_GEN.r2_over_r1 == 2
+    assert BIAS_GEN.r2_over_r1 * BIAS_GEN.ptat_copy() == 8
 
 
 # The loop sets n (kT/q) ln(K) across R1, and R2 carries a copy of the same current, so the PTAT
@@ -113,7 +115,7 @@ def test_ptat_matches_hand_calculation(typical, tmp_path):
 
     estimate = BIAS_GEN.ptat_estimate(slope, handcalc.thermal_voltage(27))
     assert typical["ptat_v"] == pytest.approx(estimate, rel=0.10)
-    assert typical["nr_v"] == pytest.approx(estimate / BIAS_GEN.r2_over_r1, rel=0.10)
+    assert typical["nr_v"] == pytest.approx(estimate / (BIAS_GEN.r2_over_r1 * BIAS_GEN.ptat_copy()), rel=0.10)
 
 
 def test_core_gate_in_the_planned_range(typical):

@@ -68,10 +68,10 @@ def test_command_line_refuses_a_bad_setting(tmp_path, capsys):
 def test_every_cell_listed():
     assert set(CELLS) == {"pair_cmp", "ring_nfet", "ring2_pfet", "mirror_bias", "legs_pfet", "follower_p",
                           "bias_gen", "ref_ladder", "sensor_p", "sensor_vt", "sensor_n", "level_shift", "out_stage", "pre_driver",
-                          "ctrl_shift", "tap_gate"}
+                          "ctrl_shift", "tap_gate", "cmp_n", "cmp_p"}
     assert [name for name, cell in CELLS.items() if cell.build is None] == [
         "bias_gen", "ref_ladder", "sensor_p", "sensor_vt", "sensor_n", "level_shift", "out_stage", "pre_driver",
-        "ctrl_shift", "tap_gate"]
+        "ctrl_shift", "tap_gate", "cmp_n", "cmp_p"]
 
 
 def test_schematic_cell_has_no_layout(tmp_path, capsys):
@@ -84,7 +84,7 @@ def test_driver_variant_from_the_command_line(tmp_path):
     netlist_main(["bias_gen", str(tmp_path / "bias_k4.spice"), "--name", "bias_k4", "--set", "ratio=4",
                   "--set", "sinks=1,2,3"])
     subckt, instances = drawn.parse((tmp_path / "bias_k4.spice").read_text())
-    assert subckt[1] == "bias_k4" and subckt[-4:] == ["BIASP1", "BIASP2", "BIASP3", "BIASN1"]
+    assert subckt[1] == "bias_k4" and subckt[-6:] == ["BIASP1", "BIASP2", "BIASP3", "BIASN1", "BIASN2", "BIASN3"]
     assert sum(nodes[:2] == ("PG", "NG") for nodes, _, _ in instances.values()) == 16
 
 

@@ -7,6 +7,7 @@ from typing import Any, Callable
 
 from tumbleslew.driver.bias import BIAS_GEN
 from tumbleslew.driver.control import CTRL_SHIFT, TAP_GATE
+from tumbleslew.driver.comparators import CMP_N, CMP_P
 from tumbleslew.driver.ladder import REF_LADDER
 from tumbleslew.driver.output import OUT_STAGE
 from tumbleslew.driver.predriver import PRE_DRIVER
@@ -40,6 +41,8 @@ CELLS = {
     "pre_driver": Cell(PRE_DRIVER, None),
     "ctrl_shift": Cell(CTRL_SHIFT, None),
     "tap_gate": Cell(TAP_GATE, None),
+    "cmp_n": Cell(CMP_N, None),
+    "cmp_p": Cell(CMP_P, None),
 }
 
 CELL_NAME = re.compile(r"[A-Za-z][A-Za-z0-9_]*")

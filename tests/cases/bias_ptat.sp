@@ -5,8 +5,12 @@ vpd pd 0 0
 vp1 biasp1 0 {vddio-1.2}
 vp2 biasp2 0 {vddio-1.2}
 vn1 biasn1 0 1.0
+vp3 biasp3 0 {vddio-1.2}
+vp4 biasp4 0 {vddio-1.2}
+vn2 biasn2 0 1.0
+vn3 biasn3 0 1.0
 
-xdut vddio 0 pd ptat biasp1 biasp2 biasn1 bias_gen
+xdut vddio 0 pd ptat biasp1 biasp2 biasp3 biasp4 biasn1 biasn2 biasn3 bias_gen
 
 .option reltol=1e-4 abstol=1e-14 method=gear
 

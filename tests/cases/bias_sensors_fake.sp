@@ -3,12 +3,16 @@
 * from 111.5 us to 113 us of each transient. Each output, and the PTAT node, sits at its level and
 * moves by its move in mV at 2 us. bias_gen draws bias_idle nA from its VDDIO and each chain its own
 * idle current in nA; the bias current itself comes from VSS, so no supply sees it.
-.subckt bias_gen vddio vss pd ptat biasp1 biasp2 biasn1
+.subckt bias_gen vddio vss pd ptat biasp1 biasp2 biasp3 biasp4 biasn1 biasn2 biasn3
 bn vss biasn1 i = 4u*(1 + ({f_fast}-1)*u(3u-time) + ({f_slow}-1)*u(time-101u)*u(103u-time) + ({f_enable}-1)*u(time-111.5u)*u(113u-time))
 bptat ptat vss v = {ptat_level} + {ptat_move}*1e-3*u(time-2u)
 iidle vddio vss {bias_idle*1e-9}
 rp1 biasp1 vss 1meg
 rp2 biasp2 vss 1meg
+rp3 biasp3 vss 1meg
+rp4 biasp4 vss 1meg
+rn2 biasn2 vss 1meg
+rn3 biasn3 vss 1meg
 rpd pd vss 1meg
 .ends
 
