@@ -1,11 +1,11 @@
 comparator: the four comparators as used, on the chains, the bias generator and the ladder, through a select step
 
-* The transient starts from the operating point with the bias and ladder on, the resets released,
+* Each transient starts from the operating point with the bias and ladder on, the resets released,
 * the upper taps selected and the clock low. The comparators compare against their upper taps
 * from 5 ns, the selects step to the lower taps as that clock falls at 30 ns, and after the settle
-* cycle they compare against the lower taps from 105 ns. A zero-volt source in series with each reading is
-* set, before the transient, so that the comparator's input lies 2 mV above its lower tap; the
-* sensor node itself stays at its own value and carries its own impedance.
+* cycle they compare against the lower taps from 105 ns. A source in series with each reading sets
+* the comparator's input 2 mV above a tap, while the sensor node stays at its own value with its
+* own impedance.
 vvddio vddio 0 {vddio}
 vcmp vddio_cmp 0 {vddio}
 vvdd vdd 0 {vdd}
@@ -72,6 +72,10 @@ let lower_p = v(p_lower)
 let lower_vt = v(vt_lower)
 let lower_t = v(t_lower)
 let lower_n = v(n_lower)
+let upper_p = v(p_upper)
+let upper_vt = v(vt_upper)
+let upper_t = v(t_upper)
+let upper_n = v(n_upper)
 set settled_p = "$&settled_p"
 set settled_vt = "$&settled_vt"
 set settled_t = "$&settled_t"
@@ -80,23 +84,24 @@ set lower_p = "$&lower_p"
 set lower_vt = "$&lower_vt"
 set lower_t = "$&lower_t"
 set lower_n = "$&lower_n"
-let shift = settled_p - lower_p - 2m
-alter vop dc = $&shift
-let shift = settled_vt - lower_vt - 2m
-alter vovt dc = $&shift
-let shift = settled_t - lower_t - 2m
-alter vot dc = $&shift
-let shift = settled_n - lower_n - 2m
-alter von dc = $&shift
 
-tran 0.2n 130n 0 1n
+* 1. the decision time, at the first compare with each input 2 mV above its upper tap
+let shift = settled_p - upper_p - 2m
+alter vop dc = $&shift
+let shift = settled_vt - upper_vt - 2m
+alter vovt dc = $&shift
+let shift = settled_t - upper_t - 2m
+alter vot dc = $&shift
+let shift = settled_n - upper_n - 2m
+alter von dc = $&shift
+tran 0.2n 40n 0 1n
 let half_io = v(vddio)[0]/2
 let half_core = v(vdd)[0]/2
-meas tran compare when v(clk)=half_io rise=2
-meas tran decided_p when v(out_p)=half_core rise=1 from=100n
-meas tran decided_vt when v(out_vt)=half_core rise=1 from=100n
-meas tran decided_t when v(out_t)=half_core rise=1 from=100n
-meas tran decided_n when v(out_n)=half_core rise=1 from=100n
+meas tran compare when v(clk)=half_io rise=1
+meas tran decided_p when v(out_p)=half_core rise=1
+meas tran decided_vt when v(out_vt)=half_core rise=1
+meas tran decided_t when v(out_t)=half_core rise=1
+meas tran decided_n when v(out_n)=half_core rise=1
 let resolve_ns = 1e9*(decided_p - compare)
 let next = 1e9*(decided_vt - compare)
 let resolve_ns = (next gt resolve_ns)*next + (next le resolve_ns)*resolve_ns
@@ -104,8 +109,29 @@ let next = 1e9*(decided_t - compare)
 let resolve_ns = (next gt resolve_ns)*next + (next le resolve_ns)*resolve_ns
 let next = 1e9*(decided_n - compare)
 let resolve_ns = (next gt resolve_ns)*next + (next le resolve_ns)*resolve_ns
+set resolve_ns = "$&resolve_ns"
+meas tran first_peak_p max v(out_p)
+meas tran first_peak_vt max v(out_vt)
+meas tran first_peak_t max v(out_t)
+meas tran first_peak_n max v(out_n)
+let out_peak_v = first_peak_p
+let out_peak_v = (first_peak_vt gt out_peak_v)*first_peak_vt + (first_peak_vt le out_peak_v)*out_peak_v
+let out_peak_v = (first_peak_t gt out_peak_v)*first_peak_t + (first_peak_t le out_peak_v)*out_peak_v
+let out_peak_v = (first_peak_n gt out_peak_v)*first_peak_n + (first_peak_n le out_peak_v)*out_peak_v
+set first_peak = "$&out_peak_v"
 
-* what the first compare and the select step leave on each input at the second compare
+* 2. what the first compare and the select step leave on each input at the second compare, with
+* each input 2 mV above its lower tap, where the second decision is the close one
+let shift = $settled_p - $lower_p - 2m
+alter vop dc = $&shift
+let shift = $settled_vt - $lower_vt - 2m
+alter vovt dc = $&shift
+let shift = $settled_t - $lower_t - 2m
+alter vot dc = $&shift
+let shift = $settled_n - $lower_n - 2m
+alter von dc = $&shift
+tran 0.2n 140n 0 1n
+let half_io = v(vddio)[0]/2
 meas tran at_p find v(pout) when v(clk)=half_io rise=2
 meas tran at_vt find v(tvout) when v(clk)=half_io rise=2
 meas tran at_t find v(ptat) when v(clk)=half_io rise=2
@@ -138,7 +164,7 @@ let kickback_mv = (next gt kickback_mv)*next + (next le kickback_mv)*kickback_mv
 let next = abs(step_n_mv)
 let kickback_mv = (next gt kickback_mv)*next + (next le kickback_mv)*kickback_mv
 
-* the logic's inputs stay within VDD
+* the logic's inputs, in both transients, against VDD
 meas tran out_peak_p max v(out_p)
 meas tran out_peak_vt max v(out_vt)
 meas tran out_peak_t max v(out_t)
@@ -147,7 +173,9 @@ let out_peak_v = out_peak_p
 let out_peak_v = (out_peak_vt gt out_peak_v)*out_peak_vt + (out_peak_vt le out_peak_v)*out_peak_v
 let out_peak_v = (out_peak_t gt out_peak_v)*out_peak_t + (out_peak_t le out_peak_v)*out_peak_v
 let out_peak_v = (out_peak_n gt out_peak_v)*out_peak_n + (out_peak_n le out_peak_v)*out_peak_v
+let out_peak_v = ($first_peak gt out_peak_v)*$first_peak + ($first_peak le out_peak_v)*out_peak_v
 
+let resolve_ns = $resolve_ns
 print resolve_ns kickback_mv out_peak_v
 print kick_p_mv kick_vt_mv kick_t_mv kick_n_mv step_p_mv step_vt_mv step_t_mv step_n_mv
 .endc

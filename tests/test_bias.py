@@ -75,7 +75,7 @@ def test_every_finger_and_unit_is_its_own_instance(netlist):
     unit = kit.resistor_model("res_high_po", BIAS_GEN.res_w)
     resistors = [(name, nodes) for name, (nodes, model, _) in instances.items() if model == unit]
     assert sum(name.startswith("xr1") for name, _ in resistors) == BIAS_GEN.r1_units * BIAS_GEN.r1_parallel
-    assert sum(name.startswith("xr2") for name, _ in resistors) == BIAS_GEN.r2_units * BIAS_GEN.r2_parallel
+    assert sum(name.startswith("xr2") for name, _ in resistors) == BIAS_GEN.r2_units
     assert all(nodes[2] == "VSS" for _, nodes in resistors)
 
 
@@ -83,18 +83,17 @@ def test_feet_keep_the_resistor_ratio(netlist):
     _, instances = drawn.parse(netlist.read_text())
     strings = [nodes for nodes, _, _ in instances.values() if nodes[1] in ("R1F", "R2F")]
     assert sum(nodes[1] == "R1F" for nodes in strings) == BIAS_GEN.r1_parallel
-    assert sum(nodes[1] == "R2F" for nodes in strings) == BIAS_GEN.r2_parallel
+    assert sum(nodes[1] == "R2F" for nodes in strings) == 1
     footing = [nodes for nodes, _, _ in instances.values() if nodes[1] == "PDB" and nodes[0] in ("R1F", "R2F")]
     assert sum(nodes[0] == "R1F" for nodes in footing) == BIAS_GEN.r2_over_r1 * BIAS_GEN.foot_fingers
     assert sum(nodes[0] == "R2F" for nodes in footing) == BIAS_GEN.foot_fingers
 
 
 def test_copy_ratios():
-    assert BIAS_GEN.ptat_copy() == 4.0
+    assert BIAS_GEN.ptat_copy() == 1.0
     assert BIAS_GEN.source_ratios() == (0.5, 0.25, 0.25)
     assert BIAS_GEN.sink_ratios() == (0.125, 0.125, 0.25, 0.25)
-    assert BIAS_GEN.r2_over_r1 == 2
-    assert BIAS_GEN.r2_over_r1 * BIAS_GEN.ptat_copy() == 8
+    assert BIAS_GEN.r2_over_r1 == 8
 
 
 # The loop sets n (kT/q) ln(K) across R1, and R2 carries a copy of the same current, so the PTAT

@@ -31,7 +31,7 @@ class BiasParams:
     (`sources[k]`), the NMOS sink mirror behind the PMOS-side outputs BIASP<k> (`sink_feed` into
     `sink_reference` fingers, each output `sinks[k]` fingers) and the start-up detector
     (`detector_fingers`). R1 is `r1_parallel` strings of `r1_units` res_high_po units, and R2 one
-    R2 `r2_parallel` strings of `r2_units` of the same unit.
+    string of `r2_units` of the same unit.
 
     The start-up holds its detector node Y low from a power-down or a supply ramp. While Y is low a
     PMOS injects current into NG. Y rises, and the injector turns off, once the detector copy
@@ -54,7 +54,6 @@ class BiasParams:
     r1_units: int = 1
     r1_parallel: int = 2
     r2_units: int = 4
-    r2_parallel: int = 1
     ptat_fingers: int = 8
     detector_fingers: int = 2
     sink_feed: int = 2
@@ -92,7 +91,7 @@ class BiasParams:
             _length(name, getattr(self, name), chosen.l_min)
         _count("core_fingers", self.core_fingers, 1)
         _count("ratio", self.ratio, 2)
-        for name in ("r1_units", "r1_parallel", "r2_units", "r2_parallel", "ptat_fingers", "detector_fingers", "sink_feed",
+        for name in ("r1_units", "r1_parallel", "r2_units", "ptat_fingers", "detector_fingers", "sink_feed",
                      "sink_reference", "hold_fingers", "foot_fingers"):
             _count(name, getattr(self, name), 1)
         if not self.r2_over_r1.is_integer():
@@ -128,7 +127,7 @@ class BiasParams:
 
     @property
     def r2_over_r1(self):
-        return self.r2_units * self.r1_parallel / (self.r1_units * self.r2_parallel)
+        return self.r2_units * self.r1_parallel / self.r1_units
 
     def ptat_estimate(self, slope, thermal):
         """n (kT/q) ln(ratio) R2/R1 times the copy ratio, in V, for a slope factor n and kT/q in V."""
@@ -163,8 +162,7 @@ class BiasParams:
             found += self._copy(f"bn{output}", count, f"BIASN{output}")
         found += self._copy("sk", self.sink_feed, "ND")
         found += self._copy("dt", self.detector_fingers, "Y")
-        for branch in range(self.r2_parallel):
-            found += self._string(f"r2b{branch}", self.r2_units, "PTAT", "R2F")
+        found += self._string("r2", self.r2_units, "PTAT", "R2F")
 
         # sink mirror behind the PMOS-side outputs
         for index in range(self.sink_reference):
@@ -237,11 +235,4 @@ class BiasParams:
 # Outputs: BIASP1 and BIASP2 to the P and VT chains, BIASN1 to the N chain, 2 uA each into the
 # tails of the NMOS-input comparators (BIASN2 for P, BIASN3 for VT) and of the PMOS-input ones
 # (BIASP3 for N, BIASP4 for the PTAT voltage).
-#
-# The PTAT node carries the temperature comparator's input. A select step of that comparator's
-# taps moves its pair's tail by up to 250 mV, which reaches the PTAT node through the pair's gate
-# and must be gone by the next compare, so R2 is a quarter of the resistance of a single string
-# of four units (two strings of two) and carries four times the loop current, which leaves the
-# PTAT voltage as it was. R2's feet grow with its current, so that they keep their share of it.
-BIAS_GEN = BiasParams(sources=(4, 2, 2), sinks=(1, 1, 2, 2), r2_units=2, r2_parallel=2, ptat_fingers=32,
-                      foot_fingers=4)
+BIAS_GEN = BiasParams(sources=(4, 2, 2), sinks=(1, 1, 2, 2))

@@ -44,14 +44,14 @@ class ComparatorParams:
     cross_w: float = 2.0
     cross_l: float = 1.0
     reset_w: float = 0.42
-    reset_l: float = 0.5
+    reset_l: float = 4.0
     clock_w: float = 2.0
     clock_l: float = 0.5
-    down_wn: float = 1.0
-    down_wp: float = 2.0
+    down_wn: float = 0.42
+    down_wp: float = 0.84
     down_l: float = 0.5
-    buffer_wp: float = 2.0
-    buffer_lp: float = 0.5
+    buffer_wp: float = 0.42
+    buffer_lp: float = 4.0
     buffer_wn: float = 0.42
     buffer_ln: float = 1.0
 
@@ -142,21 +142,23 @@ class ComparatorParams:
                 Instance(f"lri{side}", other, inner, clock, load_rail, load_rail, self.reset_w, self.reset_l),
             ]
 
-        # Down to VDD. An NMOS latch's outputs fall from VDDIO and resolve before they reach the
-        # inverters' threshold on VDD, so OB's inverter gives OUT and OA's is its twin. A PMOS latch's
-        # outputs rise together through that threshold before they resolve, and a load on OUT then
-        # moved the offset by 2 mV, so each output first drives an inverter on VDDIO whose
-        # threshold lies above that common rise.
+        # Down to VDD, through an inverter on each latch output so that both see the same load. A
+        # fast rise at the input of an inverter on VDD couples its output above VDD, to 2.1 V at tt
+        # with a strong driver, so every rise there is slow: the NMOS latch's outputs, which
+        # drive their inverters directly because they resolve before they fall to the
+        # inverters' threshold, rise through long reset devices, and the PMOS latch's outputs,
+        # which rise together through that threshold before they resolve, first drive inverters
+        # on VDDIO with long PMOS devices.
         if self.polarity == "n":
-            for side, gate, out in (("a", "OA", "OUTA"), ("b", "OB", "OUT")):
-                found += [Instance(f"dn{side}p", PMOS, out, gate, "VDD", "VDD", self.down_wp, self.down_l),
-                          Instance(f"dn{side}n", NMOS, out, gate, "VSS", "VSS", self.down_wn, self.down_l)]
+            drivers = (("a", "OA", "OUTA"), ("b", "OB", "OUT"))
         else:
             for side, gate, out in (("a", "OA", "QA"), ("b", "OB", "QB")):
                 found += [Instance(f"bf{side}p", PMOS, out, gate, "VDDIO", "VDDIO", self.buffer_wp, self.buffer_lp),
                           Instance(f"bf{side}n", NMOS, out, gate, "VSS", "VSS", self.buffer_wn, self.buffer_ln)]
-            found += [Instance("dnp", PMOS, "OUT", "QA", "VDD", "VDD", self.down_wp, self.down_l),
-                      Instance("dnn", NMOS, "OUT", "QA", "VSS", "VSS", self.down_wn, self.down_l)]
+            drivers = (("a", "QA", "OUT"), ("b", "QB", "OUTB"))
+        for side, gate, out in drivers:
+            found += [Instance(f"dn{side}p", PMOS, out, gate, "VDD", "VDD", self.down_wp, self.down_l),
+                      Instance(f"dn{side}n", NMOS, out, gate, "VSS", "VSS", self.down_wn, self.down_l)]
         return found
 
 
@@ -165,4 +167,4 @@ class ComparatorParams:
 # P, VT and temperature readings were still 4.7, 7.2 and 18 mV off at the next compare.
 CMP_N = ComparatorParams(polarity="n", pair=PairParams(device=NMOS, w=5.0, l=2.0, fingers=4, rows=2, dummies=1))
 CMP_P = ComparatorParams(polarity="p", pair=PairParams(device=PMOS, w=12.0, l=2.0, fingers=4, rows=2, dummies=1),
-                         load_units=4, filter_l=1.5, tail_w=40.0, tail_l=2.0, reference_w=4.0)
+                         load_units=4, filter_l=1.5, tail_w=40.0, tail_l=2.0, reference_w=4.0, buffer_lp=8.0)
