@@ -329,14 +329,20 @@ found while sizing the comparators, and the comparators wait on it.
        24 ns after the step was 43 mV, so the design review's 1 mV within
        50 ns does not hold with this ladder.
      - high
-     - Not decided. A ladder of the same segments at the kit width
-       2.85 um and 50 kOhm (40 switch fingers) keeps the area, 3627 um2
-       against 3663 um2, and leaves 0.53 mV 25 ns after the step in the
-       same case. The other way is a sequencer that gives the lower-tap
-       compare more than one cycle. Either changes the sense study's
-       ladder or the plan's calibration sequence.
-     - ``tests/test_tap_step.py``: the 25 ns figure is a listed miss
-       (``xfail``), and the same case on the 50 kOhm ladder passes.
+     - The ladder is 50 kOhm of 2.85 um units (``REF_LADDER``), each
+       segment within 2.1 % of its earlier area (3705 um2 against
+       3663 um2), with a power-down switch of 16 fingers of 50/0.5
+       (8.9 Ohm). In the same case it leaves 0.53 mV 25 ns after the
+       step and 0.013 mV after 50 ns. The sequencer still gives one
+       settle cycle after every select step, because the case holds the
+       pair alone (*Design review of the architecture plan*, row B3).
+       The ladder term of the sense study's budget is 2.5 mV (P) and
+       2.4 mV (N) at 3 sigma on the new ladder (``doc/bias_ladder.md``).
+     - ``tests/test_tap_step.py``: ``test_tap_settles_for_the_next_compare``
+       on ``REF_LADDER`` (0.53 mV against 1 mV at the next compare).
+       Rows ladder_tap_error, ladder_switch and sensing_idle_ladder of
+       ``signoff/driver.toml`` hold the new ladder. Once the comparators
+       exist, the ``comparator`` bench's kickback and settling figure.
 
 Cases from the second review
 ----------------------------

@@ -204,15 +204,17 @@ class LadderParams:
         return found
 
 
-# Every unit is 1.41 um wide, because a second width would move with the poly CD corners against
-# the first. Each segment's units are near 10 kOhm so that the heads, which have no temperature
-# coefficient, are about the same share of every segment. The kit leaves the body's voltage
-# coefficient out of the model, so no simulation shows it. The switch's 72 ohm includes some 9 ohm
-# of source and drain diffusion from the nrd and nrs that the netlist gives each finger.
+# Every unit is 2.85 um wide, because a second width would move with the poly CD corners against
+# the first. 50 kOhm lets a tap recover within a cycle after a comparator's select step, and the wider
+# units keep each segment's area, so the mismatch, of the 200 kOhm string. The heads, which have no
+# temperature coefficient, are a larger share at this width, so each segment's units are near 4 kOhm
+# to give the heads about the same share everywhere. The kit leaves the body's voltage coefficient out
+# of the model, so no simulation shows it. The switch's 8.9 ohm includes some 1.1 ohm of source and drain
+# diffusion from the nrd and nrs that the netlist gives each finger.
 REF_LADDER = LadderParams(
-    device="res_high_po", w=1.41, total=200e3, least_area=220.0,
+    device="res_high_po", w=2.85, total=50e3, least_area=220.0,
     taps=(("vt_upper", 0.7670), ("vt_lower", 0.7257), ("p_upper", 0.5898), ("p_lower", 0.5677),
           ("n_upper", 0.4868), ("n_lower", 0.4707), ("t_upper", 0.3198), ("t_lower", 0.2440)),
-    segments=((5, 1), (2, 3), (6, 2), (1, 3), (4, 2), (1, 4), (6, 2), (4, 2), (5, 1)),
-    switch_device="pfet_g5v0d10v5", switch_w=10.0, switch_l=0.5, switch_fingers=10, switch_resistance=72.0,
+    segments=((3, 1), (2, 3), (3, 2), (1, 3), (2, 2), (1, 4), (4, 2), (2, 2), (3, 1)),
+    switch_device="pfet_g5v0d10v5", switch_w=50.0, switch_l=0.5, switch_fingers=16, switch_resistance=8.9,
 )

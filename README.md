@@ -91,7 +91,7 @@ The driver's blocks are built in the order of the plan (*Slew-compensated output
 | Cell | Block | Views | Rows of our own |
 |---|---|---|---|
 | `bias_gen` | self-biased PTAT current reference with start-up and power-down: the chains' bias currents and the PTAT voltage (0.906 V at 27 C) | schematic | `bias_start`, `ptat_low`, `ptat_high`, `sensing_idle_bias` (bench `bias_sensors`) |
-| `ref_ladder` | 200 kOhm res_high_po string with a PMOS power-down switch and eight taps at fractions of VDDIO | schematic | `ladder_tap_error`, `sensing_idle_ladder` (bench `ladder`) |
+| `ref_ladder` | 50 kOhm res_high_po string with a PMOS power-down switch and eight taps at fractions of VDDIO | schematic | `ladder_tap_error`, `ladder_switch`, `sensing_idle_ladder` (bench `ladder`) |
 | `sensor_p` | P sensor: two PMOS followers of 16 x 4/2 in their own n-wells, 1 uA a stage from BIASP1, reset to VDDIO by RSTB | schematic | `sensor_headroom`, `sensor_settling`, `sensing_idle_chains` (bench `bias_sensors`, with the bias generator and all three chains) |
 | `sensor_vt` | VT sensor: two PMOS followers of 60 x 10/2 with bulks at VDDIO, 1 uA a stage from BIASP2, reset to VDDIO by RSTB | schematic | as `sensor_p` |
 | `sensor_n` | N sensor: two NMOS followers of 16 x 8/1 in p-wells over deep n-well, 16 times BIASN1 a stage, reset to VSS by RST | schematic | as `sensor_p` |

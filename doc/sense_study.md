@@ -113,7 +113,7 @@ A comparator reads low below its lower tap, high above its upper tap and middle 
 
 A second pass of the study with these taps in the ladder chose the same fractions.
 
-These fractions are now the ladder's (`REF_LADDER` in `tumbleslew/driver/ladder.py` and `benches/ladder.sp`), with the segments chosen again so that every segment keeps at least 220 um2. The ladder's resistor area grew from 3143 to 3663 um2.
+These fractions are now the ladder's (`REF_LADDER` in `tumbleslew/driver/ladder.py` and `benches/ladder.sp`), with the segments chosen again so that every segment keeps at least 220 um2. The ladder's resistor area grew from 3143 to 3663 um2 (3705 um2 since it became 50 kOhm, `doc/bias_ladder.md`).
 
 ### Budget
 
@@ -124,12 +124,14 @@ The plan's budget, with every term measured at the drawn sizes at tt, 27 C and 3
 | Comparator offset, design target | 8.0 mV | 8.0 mV |
 | Chain mismatch | 6.8 mV | 5.7 mV |
 | Bias current mismatch | 5.6 mV | 4.6 mV |
-| Ladder mismatch | 1.9 mV | 2.1 mV |
-| Root sum of squares | 12.1 mV | 11.0 mV |
+| Ladder mismatch | 2.5 mV | 2.4 mV |
+| Root sum of squares | 12.2 mV | 11.1 mV |
 | Half gap to fit in, the lesser of two | 36.5 mV | 25.5 mV |
 | Resistor corner of a tt die, systematic | 16.7 mV | 20.3 mV |
 
-The bias term is the part of a reading's spread that follows the logarithm of its chain's own bias current over the samples, and the chain term is what is left. The ladder term is the spread of the tap. The same terms at the other six corners with samples differ from these by under 0.4 mV (`doc/sense_study_tables.md`). Against the plan's starting budget the chain and bias terms are larger (6.8 and 5.6 mV on pout, where the plan had 4.5 mV for the chain and no bias term), and the ladder's is smaller (about 2 mV against 6.8 mV), and the half gaps are wider (36.5 and 25.5 mV against 31 and 17 mV), because the wide P followers run in weak inversion, where the bias current's resistor spread moves a reading less. The whole budget fits inside the half gaps with room for the resistor term of a tt die.
+The bias term is the part of a reading's spread that follows the logarithm of its chain's own bias current over the samples, and the chain term is what is left. The ladder term is the spread of the tap. The same terms at the other six corners with samples differ from these by under 0.4 mV (`doc/sense_study_tables.md`). Against the plan's starting budget the chain and bias terms are larger (6.8 and 5.6 mV on pout, where the plan had 4.5 mV for the chain and no bias term), and the ladder's is smaller (2.5 mV against 6.8 mV), and the half gaps are wider (36.5 and 25.5 mV against 31 and 17 mV), because the wide P followers run in weak inversion, where the bias current's resistor spread moves a reading less. The whole budget fits inside the half gaps with room for the resistor term of a tt die.
+
+The ladder's row is not from the study's own run. The study measured 1.9 and 2.1 mV over its 40 samples on the 200 kOhm ladder. After the ladder became 50 kOhm of 2.85 um units we ran the ladder alone with `signoff sim signoff/driver.toml ladder --corner tt --samples 1000 -j 2` (2026-12-21), which gave 2.5 and 2.4 mV, against 2.4 and 2.3 mV for the 200 kOhm ladder on the same bench and seeds (`doc/bias_ladder.md`, "Mismatch"). So the 40 samples had read the term low, and the new width moves it by about 3 %. The root sums above use the new term. The generated tables in `doc/sense_study_tables.md` and the code study's budget still hold the study's own run.
 
 The split was checked with a second simulation: 40 samples at tt with ideal bias currents (`benches/sense_op_ideal.sp`, run by the study) leave only the chains' own devices to move the readings.
 
