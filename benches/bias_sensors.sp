@@ -31,11 +31,24 @@ xp vddio_chains 0 bias_p rstb pout sensor_p
 xvt vddio_chains 0 bias_vt rstb tvout sensor_vt
 xn vddio_chains 0 bias_n rst nout sensor_n
 
-* Each output, and the PTAT node, carries the input of the comparator that reads it.
-cpout pout 0 150f
-ctvout tvout 0 150f
-cnout nout 0 150f
-cptat ptat 0 150f
+* Each reading carries its comparator's input at its operating point, 85 fF on the NMOS-input
+* comparators and 142 fF on the PMOS-input ones (doc/comparators.md), and each comparator's tail
+* bias output drives that comparator's own mirror: its diode and the gate of its tail, whose
+* drain sits at its running voltage. tests/test_bias_sensors.py holds these to the comparators.
+cpout pout 0 85f
+ctvout tvout 0 85f
+cnout nout 0 142f
+cptat ptat 0 142f
+xrefp biasn2 biasn2 0 0 sky130_fd_pr__nfet_g5v0d10v5 w=4 l=4 nf=1 mult=1 m=1
+xtailp tail_n biasn2 0 0 sky130_fd_pr__nfet_g5v0d10v5 w=40 l=4 nf=1 mult=1 m=1
+xrefvt biasn3 biasn3 0 0 sky130_fd_pr__nfet_g5v0d10v5 w=4 l=4 nf=1 mult=1 m=1
+xtailvt tail_n biasn3 0 0 sky130_fd_pr__nfet_g5v0d10v5 w=40 l=4 nf=1 mult=1 m=1
+xrefn biasp3 biasp3 vddio_chains vddio_chains sky130_fd_pr__pfet_g5v0d10v5 w=4 l=2 nf=1 mult=1 m=1
+xtailn tail_p biasp3 vddio_chains vddio_chains sky130_fd_pr__pfet_g5v0d10v5 w=40 l=2 nf=1 mult=1 m=1
+xreft biasp4 biasp4 vddio_chains vddio_chains sky130_fd_pr__pfet_g5v0d10v5 w=4 l=2 nf=1 mult=1 m=1
+xtailt tail_p biasp4 vddio_chains vddio_chains sky130_fd_pr__pfet_g5v0d10v5 w=40 l=2 nf=1 mult=1 m=1
+vtailn tail_n 0 0.8
+vtailp vddio_chains tail_p 0.7
 
 * Trapezoidal steps at the default tolerance left a slow numerical drift of 3 % in the output
 * currents while every node stood still, so the runs use gear at reltol 1e-4.

@@ -210,3 +210,56 @@ def test_bad_values_file_fails(tmp_path, text):
 def test_missing_values_file_fails(tmp_path):
     with pytest.raises(FileNotFoundError):
         read_values(tmp_path / "values.csv")
+
+
+# The bench's stand-ins for the comparators (their input capacitance and their tail mirrors)
+# against the comparators themselves, at tt, 27 C, 3.3 V.
+
+COMPARATORS = Path(__file__).parent / "cases" / "bias_sensors_comparators.sp"
+CELLS = ["bias_gen", "sensor_p", "sensor_vt", "sensor_n", "cmp_n", "cmp_p"]
+LOADS = re.compile(r"^cpout pout 0 .*?^vtailp .*?\n", re.MULTILINE | re.DOTALL)
+
+# figure: largest difference, stand-ins against the comparators
+CLOSE = {"margin_v": 0.001, "settle_mv": 0.2, "start_ratio": 0.001, "ptat_v": 1e-4, "bias_ua": 1e-4,
+         "pout_v": 1e-4, "nout_v": 1e-4, "tvout_v": 1e-4}
+
+
+def with_comparators(text):
+    """The bench with the comparators in place of their stand-ins; fails unless the stand-ins are found."""
+    found = LOADS.findall(text)
+    assert len(found) == 1, "the bench's block of comparator stand-ins is not where the test expects it"
+    return LOADS.sub(lambda _: COMPARATORS.read_text(), text)
+
+
+def run_built(folder, bench):
+    from tumbleslew.netlist import write_cell
+    from tumbleslew.cells import CELLS as LIBRARY
+    netlists = []
+    for cell in CELLS:
+        path = folder / f"{cell}.spice"
+        write_cell(LIBRARY[cell].params, path, cell)
+        netlists.append(path.read_text())
+    cells = folder / "cells.spice"
+    cells.write_text("".join(netlists))
+    head = ngspice.header(cells, "tt", temp=27, vdd=1.8, params={"vddio": 3.3})
+    return measure.figures(ngspice.run(ngspice.deck(bench, head), folder / "run"), list(CLOSE))
+
+
+@pytest.fixture(scope="module")
+def both(tmp_path_factory):
+    text = BENCH.read_text()
+    return (run_built(tmp_path_factory.mktemp("stand_ins"), text),
+            run_built(tmp_path_factory.mktemp("comparators"), with_comparators(text)))
+
+
+@pytest.mark.parametrize("figure", sorted(CLOSE))
+def test_stand_ins_load_the_bias_as_the_comparators_do(both, figure):
+    stand_ins, comparators = both
+    assert stand_ins[figure] == pytest.approx(comparators[figure], abs=CLOSE[figure])
+
+
+def test_comparators_replace_only_their_stand_ins():
+    text = with_comparators(BENCH.read_text())
+    assert "cmp_n" in text and "xtailp" not in text and "cpout" not in text
+    with pytest.raises(AssertionError):
+        with_comparators(BENCH.read_text().replace("vtailp", "vtail_p"))

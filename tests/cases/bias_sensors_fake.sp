@@ -33,3 +33,11 @@ bout out vss v = {n_level} + {n_move}*1e-3*u(time-2u)
 iidle vddio vss {n_idle*1e-9}
 rbias bias vss 100k
 .ends
+
+* the comparators' tail mirrors are kit devices in the bench; here they are only their gates
+.subckt sky130_fd_pr__nfet_g5v0d10v5 d g s b w=1 l=1 nf=1 mult=1
+cgate g s 1f
+.ends
+.subckt sky130_fd_pr__pfet_g5v0d10v5 d g s b w=1 l=1 nf=1 mult=1
+cgate g s 1f
+.ends
