@@ -64,6 +64,8 @@ crossings: all
 		--csv doc/crossings_driver.csv -j 2
 	$(PYTHON) -m tumbleslew.sim.crossings signoff/driver.toml code_sweep power_up --supply vddio \
 		--csv doc/crossings_output.csv -j 2
+	$(PYTHON) -m tumbleslew.sim.crossings signoff/driver.toml comparator --resistors --supply vddio \
+		--csv doc/crossings_comparators.csv -j 2
 
 # The sense study over the grid and with mismatch, outside CI: taps, class table, budget and plot
 sense-study: netlists

@@ -85,8 +85,8 @@ set hi_vt = 0.05
 set lo_t = -0.05
 set hi_t = 0.05
 
-* Decisions 0 and 1 are the bracket's ends, which must both resolve and in the expected sense;
-* the rest bisect it.
+* Decisions 0 and 1 are the bracket's ends, which must both resolve and in the expected sense, or the run
+* stops with an error and no figure; the rest bisect the bracket.
 set step = 0
 repeat 11
   if $step eq 0
@@ -124,14 +124,16 @@ repeat 11
 
   if $step eq 0
     if (d_p gt -$&half_vddio) or (d_vt gt -$&half_vddio) or (d_t gt -$&half_vddio)
-      echo Error: a comparator did not decide low, resolved, at -50 mV
+      echo Error: a comparator did not resolve low at -50 mV
       print d_p d_vt d_t
+      quit
     end
   end
   if $step eq 1
     if (d_p lt $&half_vddio) or (d_vt lt $&half_vddio) or (d_t lt $&half_vddio)
-      echo Error: a comparator did not decide high, resolved, at +50 mV
+      echo Error: a comparator did not resolve high at +50 mV
       print d_p d_vt d_t
+      quit
     end
   end
   if $step gt 1

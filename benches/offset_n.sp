@@ -53,8 +53,8 @@ cclk clk 0 15f
 set lo_n = -0.05
 set hi_n = 0.05
 
-* Decisions 0 and 1 are the bracket's ends, which must both resolve and in the expected sense;
-* the rest bisect it.
+* Decisions 0 and 1 are the bracket's ends, which must both resolve and in the expected sense, or the run
+* stops with an error and no figure; the rest bisect the bracket.
 set step = 0
 repeat 11
   if $step eq 0
@@ -76,14 +76,16 @@ repeat 11
 
   if $step eq 0
     if d_n gt -$&half_vddio
-      echo Error: the comparator did not decide low, resolved, at -50 mV
+      echo Error: the comparator did not resolve low at -50 mV
       print d_n
+      quit
     end
   end
   if $step eq 1
     if d_n lt $&half_vddio
-      echo Error: the comparator did not decide high, resolved, at +50 mV
+      echo Error: the comparator did not resolve high at +50 mV
       print d_n
+      quit
     end
   end
   if $step gt 1

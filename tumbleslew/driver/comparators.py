@@ -14,16 +14,18 @@ class ComparatorParams:
     """A continuous-time preamplifier ahead of a clocked StrongARM latch, all on VDDIO, and an inverter on VDD.
 
     The preamplifier is the pair primitive with a resistor load on each drain (`load_units` res_high_po
-    units in series) and a current-mirror tail, `tail_fingers` fingers of tail_w against a diode of
-    `reference_fingers` fingers of reference_w, which takes its current at BIAS from the bias generator. With the bias powered down BIAS
-    carries no current and the tail is off. An NMOS comparator (polarity n) has an NMOS pair with its
+    units in series), a gate capacitor on each drain, and a current-mirror tail, `tail_fingers`
+    fingers of tail_w against a diode of `reference_fingers` fingers of reference_w, which takes
+    its current at BIAS from the bias generator. With the bias powered down BIAS carries no current
+    and the tail is off. An NMOS comparator (polarity n) has an NMOS pair with its
     loads to VDDIO and a latch that evaluates into its NMOS tail. A PMOS comparator is its mirror
     image, with the pair's bulk on its tail, loads to VSS, and a 5 V inverter on VDDIO that makes the
     latch's active-low clock. In both, CLK high evaluates and CLK low resets the latch.
 
-    OUT is a 5 V inverter on VDD driven by one latch output, with a twin on the other output so that
-    both see the same load. While CLK is high, OUT is high when INP is above INN. While CLK is low,
-    OUT is low in an NMOS comparator and high in a PMOS one.
+    OUT is a 5 V inverter on VDD, driven from one latch output directly in an NMOS comparator and
+    through an inverter on VDDIO in a PMOS one, with a twin on the other side so that both outputs
+    see the same load. While CLK is high, OUT is high when INP is above INN; while CLK is low it is
+    low.
     """
     polarity: str = "n"
     pair: PairParams = PairParams()
@@ -44,7 +46,7 @@ class ComparatorParams:
     cross_w: float = 2.0
     cross_l: float = 1.0
     reset_w: float = 0.42
-    reset_l: float = 4.0
+    reset_l: float = 8.0
     clock_w: float = 2.0
     clock_l: float = 0.5
     down_wn: float = 0.42
@@ -167,4 +169,4 @@ class ComparatorParams:
 # P, VT and temperature readings were still 4.7, 7.2 and 18 mV off at the next compare.
 CMP_N = ComparatorParams(polarity="n", pair=PairParams(device=NMOS, w=5.0, l=2.0, fingers=4, rows=2, dummies=1))
 CMP_P = ComparatorParams(polarity="p", pair=PairParams(device=PMOS, w=12.0, l=2.0, fingers=4, rows=2, dummies=1),
-                         load_units=4, filter_l=1.5, tail_w=40.0, tail_l=2.0, reference_w=4.0, buffer_lp=8.0)
+                         load_units=4, filter_l=1.5, tail_w=40.0, tail_l=2.0, reference_w=4.0, buffer_lp=16.0)
