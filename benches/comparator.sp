@@ -120,8 +120,8 @@ let out_peak_v = (first_peak_t gt out_peak_v)*first_peak_t + (first_peak_t le ou
 let out_peak_v = (first_peak_n gt out_peak_v)*first_peak_n + (first_peak_n le out_peak_v)*out_peak_v
 set first_peak = "$&out_peak_v"
 
-* 2. what the first compare and the select step leave on each input at the second compare, with
-* each input 2 mV above its lower tap, where the second decision is the close one
+* 2. what the first compare and the select step leave on each input at the second compare, as its
+* clock starts to rise, with each input 2 mV above its lower tap, where that decision is the close one
 let shift = $settled_p - $lower_p - 2m
 alter vop dc = $&shift
 let shift = $settled_vt - $lower_vt - 2m
@@ -131,15 +131,15 @@ alter vot dc = $&shift
 let shift = $settled_n - $lower_n - 2m
 alter von dc = $&shift
 tran 0.2n 140n 0 1n
-let half_io = v(vddio)[0]/2
-meas tran at_p find v(pout) when v(clk)=half_io rise=2
-meas tran at_vt find v(tvout) when v(clk)=half_io rise=2
-meas tran at_t find v(ptat) when v(clk)=half_io rise=2
-meas tran at_n find v(nout) when v(clk)=half_io rise=2
-meas tran tap_p find v(inn_p) when v(clk)=half_io rise=2
-meas tran tap_vt find v(inn_vt) when v(clk)=half_io rise=2
-meas tran tap_t find v(inn_t) when v(clk)=half_io rise=2
-meas tran tap_n find v(inn_n) when v(clk)=half_io rise=2
+let tenth_io = v(vddio)[0]/10
+meas tran at_p find v(pout) when v(clk)=tenth_io rise=2
+meas tran at_vt find v(tvout) when v(clk)=tenth_io rise=2
+meas tran at_t find v(ptat) when v(clk)=tenth_io rise=2
+meas tran at_n find v(nout) when v(clk)=tenth_io rise=2
+meas tran tap_p find v(inn_p) when v(clk)=tenth_io rise=2
+meas tran tap_vt find v(inn_vt) when v(clk)=tenth_io rise=2
+meas tran tap_t find v(inn_t) when v(clk)=tenth_io rise=2
+meas tran tap_n find v(inn_n) when v(clk)=tenth_io rise=2
 let kick_p_mv = 1000*(at_p - $settled_p)
 let kick_vt_mv = 1000*(at_vt - $settled_vt)
 let kick_t_mv = 1000*(at_t - $settled_t)

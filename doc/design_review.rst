@@ -44,8 +44,16 @@ fails, the fix we took and the test or run that covers it.
      - Every control that reaches a VDDIO gate (enables, sensor reset,
        comparator clock, tap selects) passes through an up-shifter of the
        leg shifter's design.
-     - Covered when the control shifters are built, by the static bench, a
-       shifter run at fs, -40 C, 3.63 V and the stress scan.
+     - Partly covered. ``ctrl_shift`` (``doc/comparators.md``, "Control
+       up-shifter") drives the comparators' clock and the tap selects in
+       the ``offset``, ``offset_n`` and ``comparator`` benches, and
+       ``tests/test_control.py`` holds its run at fs, -40 C, 3.63 V
+       (pull-down 3.51 times the cross PMOS, every edge under 2 ns) and
+       its idle output with ENABLE_H low (0.031 nA at most). The
+       ``comparator`` bench reads the comparators' VDDIO current with the
+       clock stopped and the bias off (row sensing_idle_comparators,
+       0.46 nA at tt). The static bench, which holds the whole driver's
+       current after a calibration, is not built yet.
    * - R3
      - Poly-resistor corners shrink the class margins
      - At ss with high resistance and ff with low (27 C, 3.3 V) the bias is
@@ -183,8 +191,9 @@ fails, the fix we took and the test or run that covers it.
        was held to no limit.
      - medium
      - Lock row comparator_offset_n on bench offset_n.
-     - Covered when the N comparator is built, by the offset_n bench at 40
-       samples and five corners.
+     - The ``offset_n`` bench at 40 samples and five corners (row
+       comparator_offset_n on the schematic, ``doc/comparators.md``,
+       "Offset").
    * - P1
      - The kit's sf and fs corner names are swapped
      - The library header calls sf slow N and fast P, yet at 27 C, 3.3 V sf
@@ -269,7 +278,9 @@ plan before the sense study").
      - The temperature comparator was moved to the offset_n row.
      - medium
      - It stays in bench offset whatever its input type.
-     - Covered when the comparators and the offset benches are built.
+     - ``benches/offset.sp`` bisects the P, VT and temperature comparators
+       in every sample, the temperature one a ``cmp_p``, and prints each
+       one's offset beside offset_mv (``doc/comparators.md``, "Offset").
    * - S4
      - The VT chain's length was not given (2400/8 settles too slowly).
      - medium
@@ -307,16 +318,25 @@ found while sizing the comparators, and the comparators wait on it.
      - A continuous-time preamplifier ahead of the latch, and offset
        benches that drive each comparator through its real source
        impedances with the select stepping and the clock running.
-     - Not built yet; listed in signoff/pending as
-       ``driver:spec:comparator_offset`` and
-       ``driver:spec:comparator_offset_n``.
+     - ``cmp_n`` and ``cmp_p`` have a preamplifier with a 20 uA tail from
+       the bias generator. The offset benches drive each comparator through
+       stand-ins of its source impedances with its tap gate and the clock
+       running; ``tests/test_standin.py`` holds their offsets to the
+       as-used deck's in five samples, and the ``comparator`` bench holds
+       the disturbance at the next compare (row comparator_kickback,
+       ``doc/comparators.md``, "Kickback and the select step").
    * - C2
      - The offset bisection never checks its bracket, so a comparator that
        never flips reports the bracket's end.
      - medium
      - Decide both bracket ends first and fail the run unless both are
        resolved and in the expected sense.
-     - Not built yet, with the offset benches.
+     - ``benches/offset.sp`` and ``benches/offset_n.sp`` decide both ends
+       at -50 and +50 mV and stop with an error and no figure unless both
+       resolve in the expected sense. ``tests/test_offset_bench.py`` runs
+       them on stand-in comparators that never flip and that read
+       backwards, and the comparator-swap fault (``cmp_swap``) must fail
+       spec:comparator_offset.
    * - C3
      - The ladder's taps settle too slowly for a compare one 20 MHz cycle
        after a select step. At tt, 27 C, 3.3 V the comparator pair's
@@ -341,8 +361,68 @@ found while sizing the comparators, and the comparators wait on it.
      - ``tests/test_tap_step.py``: ``test_tap_settles_for_the_next_compare``
        on ``REF_LADDER`` (0.53 mV against 1 mV at the next compare).
        Rows ladder_tap_error, ladder_switch and sensing_idle_ladder of
-       ``signoff/driver.toml`` hold the new ladder. Once the comparators
-       exist, the ``comparator`` bench's kickback and settling figure.
+       ``signoff/driver.toml`` hold the new ladder. With the comparators on
+       the string, the ``comparator`` bench reads each tap at the compare
+       after the select step (within 1.9 mV of its settled value at every
+       point, row comparator_kickback).
+
+Bench and budget review
+-----------------------
+
+B1 to B5 are from *Design review of the architecture plan* (section
+"Review of the bench and budget change").
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - Row
+     - Fault
+     - Severity
+     - Fix
+     - Covered by
+   * - B1
+     - The new simulation table does not close.
+     - high
+     - Every budget a run measured two at once on two cores, numbers in
+       the instance parameters, a line for the stand-in test.
+     - ``doc/ci_times.md``, which holds each bench's measured time a run.
+       With the comparators the table does not close (see there).
+   * - B2
+     - The stand-in against as-used test compares different mismatch
+       draws.
+     - high
+     - Comparators and tap gates first and in the same order in both decks;
+       each preamplifier's offset at its operating point shown equal first;
+       each comparator compared on its own.
+     - ``tests/test_standin.py`` (``doc/comparators.md``, "Comparators as
+       used").
+   * - B3
+     - One cycle after a select step is not shown to settle with the
+       comparators on the string.
+     - medium
+     - One settle cycle after every select step.
+     - The ``comparator`` bench steps all four selects at one edge and
+       reads every sensor and tap node at the next compare (row
+       comparator_kickback). The taps settle; the PTAT node does not
+       (``doc/comparators.md``, "Kickback and the select step"), and the
+       row is listed in ``signoff/pending``.
+   * - B4
+     - No bench sees a start-up or settling error smaller than the 27 C
+       margins, and the sensors bench runs without the comparators' tails.
+     - medium
+     - The closed loop holds each reading at every compare; the sensors
+       bench carries the comparators' inputs and tails.
+     - ``benches/bias_sensors.sp`` carries each comparator's input
+       capacitance and its tail mirror on the bias outputs, and
+       ``tests/test_bias_sensors.py`` holds them to the comparators
+       themselves at tt. The closed loop bench is not built yet.
+   * - B5
+     - The P1b fault row at 0.9 times a grid point's slew cannot catch the
+       fault.
+     - medium
+     - Row p1b_share.
+     - Fault ``p1b_half_width`` against p1b_share (see "Planted faults").
 
 Cases from the second review
 ----------------------------

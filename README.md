@@ -20,7 +20,7 @@ Netlists are written through Hdl21 and sky130-hdl21. Where Hdl21 can't be instal
 | `tumbleslew/layout` | Magic Tcl writing, rows of fingers from Magic's own generators, guard rings, the ring check, the primitives' layouts |
 | `tumbleslew/netlist` | Hdl21 generators and the jinja2 fallback |
 | `tumbleslew/sim` | ngspice runner, log reading, offset statistics, hand calculations from the kit's model cards, the crossing runs, the slew fit and the stress scan |
-| `tumbleslew/driver` | the driver's blocks (bias generator, reference ladder, sensor chains, level shifter, output stage) and their studies |
+| `tumbleslew/driver` | the driver's blocks (bias generator, reference ladder, sensor chains, comparators, control up-shifter and tap gate, level shifter, output stage) and their studies |
 | `tumbleslew/cells.py` | the cells, each with its parameter set and layout builder (none yet for the driver's blocks) |
 | `benches` | ngspice decks |
 | `signoff` | primitives.toml, driver.toml, the locked limits, and the open items in `pending` |
@@ -98,8 +98,12 @@ The driver's blocks are built in the order of the plan (*Slew-compensated output
 | `pre_driver` | leg enables from DOUT and the codes on 1.8 V logic, break-before-make read back from the leg gates, a level shifter held by ENABLE_H and a VDDIO inverter on every leg gate | schematic | `bbm_gap` (bench `code_sweep`), `power_up_current` (bench `power_up`) |
 | `out_stage` | pull-up legs P1a to P1c and a base leg of 5 V PMOS, pull-down legs N1a to N1c and a base leg of 5 V NMOS, at L = 0.5 um, each side one finger array, at the code study's widths | schematic | `code_order` (bench `code_sweep`, with `pre_driver`), `distinct_class_codes` (bench `codes`, the code table against the stage's legs) |
 | `level_shift` | the level shifter alone, VDD to VDDIO, held at its idle output while ENABLE_H is low | schematic | none; run inside `pre_driver` |
+| `cmp_n` | P and VT comparators: a preamplifier on an NMOS pair of 4 x 5/2 a side with resistor loads and a 20 uA tail from the bias generator, a StrongARM latch on VDDIO and an inverter on VDD | schematic | locked comparator_offset (bench `offset`), `comparator_resolve`, `comparator_kickback`, `sensing_idle_comparators` (bench `comparator`, with every sensing block) |
+| `cmp_p` | N and temperature comparators, the mirror image of `cmp_n` on a PMOS pair of 4 x 12/2 a side | schematic | locked comparator_offset and comparator_offset_n (benches `offset`, `offset_n`), and as `cmp_n` |
+| `ctrl_shift` | control up-shifter, VDD to VDDIO with both outputs, forced to its idle output while ENABLE_H is low | schematic | none; drives the clock and the selects in the comparator benches |
+| `tap_gate` | two 5 V transmission gates that give a comparator its upper or lower tap | schematic | none; in the comparator benches |
 
-`doc/bias_ladder.md` describes the bias generator and the ladder, with their parameters, the figures of the sign-off run and the PTAT voltage against temperature (`python -m tumbleslew.driver.ptat_plot`). `doc/sense_study.md` describes the sensor chains and the sense study (`python -m tumbleslew.driver.sense_study`, outside CI), which measures every reading over the grid and with mismatch, chooses the ladder's taps and writes the class table `doc/sense_classes.csv` that the code study reads. `doc/output_stage.md` describes the output stage, the pre-driver and the level shifter, the code sweep that signoff runs at the five corners (`make code-plot` plots every code's slews) and the power-up bench. `doc/code_study.md` describes the code study (`make code-study`, outside CI), which sweeps every code over the grid, chooses the legs and writes the code table `doc/code_table.csv` that the decider will read, with the slew ratio that it reaches and the drift that it allows.
+`doc/bias_ladder.md` describes the bias generator and the ladder, with their parameters, the figures of the sign-off run and the PTAT voltage against temperature (`python -m tumbleslew.driver.ptat_plot`). `doc/sense_study.md` describes the sensor chains and the sense study (`python -m tumbleslew.driver.sense_study`, outside CI), which measures every reading over the grid and with mismatch, chooses the ladder's taps and writes the class table `doc/sense_classes.csv` that the code study reads. `doc/output_stage.md` describes the output stage, the pre-driver and the level shifter, the code sweep that signoff runs at the five corners (`make code-plot` plots every code's slews) and the power-up bench. `doc/comparators.md` describes the comparators, the control up-shifter and the tap gate, with the offset benches, their stand-ins and the comparators as used. `doc/code_study.md` describes the code study (`make code-study`, outside CI), which sweeps every code over the grid, chooses the legs and writes the code table `doc/code_table.csv` that the decider will read, with the slew ratio that it reaches and the drift that it allows.
 
 ## History
 

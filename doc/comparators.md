@@ -1,9 +1,109 @@
 # Comparators
 
-Four clocked comparators hold the sensor readings against the ladder's taps (*Slew-compensated output driver and layout primitives*, section "References and comparators"). Every control that reaches a gate on VDDIO comes from the core on VDD and passes through a control up-shifter, and each comparator's tap comes through a tap gate. Both cells exist as schematics only. `tests/test_control.py` holds the figures below, and its 32 tests passed on 2026-12-21 with `.venv/bin/python -m pytest -q -n 2 tests/test_control.py` (17 s on two cores).
+Four clocked comparators hold the sensor readings against the ladder's taps (*Slew-compensated output driver and layout primitives*, section "References and comparators"). `cmp_n` has an NMOS input pair and reads pout (P comparator) and TVout (VT comparator). `cmp_p` has a PMOS input pair and reads nout (N comparator) and the PTAT voltage (temperature comparator). Every control that reaches a gate on VDDIO comes from the core on VDD through a control up-shifter, and each comparator's tap comes through a tap gate. All four cells exist as schematics only.
 
+    python -m tumbleslew.netlist cmp_n build/netlist/cmp_n.spice
+    python -m tumbleslew.netlist cmp_p build/netlist/cmp_p.spice
     python -m tumbleslew.netlist ctrl_shift build/netlist/ctrl_shift.spice
     python -m tumbleslew.netlist tap_gate build/netlist/tap_gate.spice
+
+## Comparator
+
+`ComparatorParams` in `tumbleslew/driver/comparators.py` builds both polarities. A continuous-time preamplifier on the pair primitive drives a clocked StrongARM latch, both on VDDIO, and an inverter on VDD shifts the decision down for the logic.
+
+The preamplifier's loads are res_high_po units of 0.69/57 um (27.4 kOhm each at tt), two in series on each drain of `cmp_n` and four on each drain of `cmp_p`. Its tail is a current mirror that takes 2 uA at BIAS from the bias generator (BIASN2 and BIASN3 for the NMOS-input comparators, BIASP3 and BIASP4 for the PMOS-input ones) and runs at ten times that, 20 uA. With the bias powered down BIAS carries no current, so the preamplifier is off with it. At tt each side drops about 0.55 V across its load in `cmp_n` and 1.1 V in `cmp_p`, and the gain is 7.2 and 10.7. The NMOS comparator's loads are limited by headroom, because the VT taps sit at 0.77 of VDDIO and the pair's drains must stay a threshold above its gates less the threshold.
+
+The latch evaluates while CLK is high and resets while it is low. In `cmp_n` its outputs OA and OB reset to VDDIO and OB falls when INP is above INN. `cmp_p` is the mirror image, with an inverter on VDDIO that makes its active-low clock, outputs that reset to VSS, and its pair's bulk on its tail. In both, OUT is high while CLK is high when INP is above INN, and low while CLK is low.
+
+Three things set the sizes beyond the offset:
+
+- When the clock rises, the latch's tail node falls by about 2 V and pulls the preamplifier's outputs down through the latch's input gates. Through the pair's drain overlap that kicks the tap side, whose capacitance is far lower than the sensor side's, and without more capacitance on the preamplifier's outputs the VT comparator's offset at tt moved by 4.0 mV (and the N comparator's by 3.6 mV) with no mismatch at all. A 5 V gate capacitor on each output (10/3 in `cmp_n`, 10/1.5 in `cmp_p`) brings every comparator's offset without mismatch to 0.1 mV, the bisection's half step.
+- The preamplifier's outputs must recover from the upper compare before the lower one. The temperature comparator's taps are 250 mV apart, so its preamplifier saturates, and with a 10 uA tail and 0.35 um loads it was still 34 mV (about 4 mV at its input) from its final value at the second compare and decided wrong at 2 mV of overdrive. The 20 uA tail with loads of half the resistance keeps the gain and halves the outputs' time constant.
+- A select step moves the pair's tail, and the tail reaches the sensor through the pair's gate. The pairs are therefore as small as the offset allows: 40 um2 a side in `cmp_n` and 96 um2 in `cmp_p`. At 80 and 160 um2 the P, VT and temperature readings were 4.7, 7.2 and 18 mV off at the next compare (see "Kickback and the select step").
+
+The inverter on VDD is the node where a 1.8 V device comes closest to its limit. A fast rise at its input couples its output above VDD through the gate-drain overlap, to 2.1 V at tt with a 2/0.5 PMOS driving it. Every rise there is therefore slow: the NMOS latch's outputs, which drive their inverters directly because they resolve before they fall to those inverters' threshold, rise through 0.42/8 reset devices, and the PMOS latch's outputs, which rise together through that threshold before they resolve, first drive inverters on VDDIO with 0.42/16 PMOS devices. Each latch output drives the same load, because with OUT's load on one side only the PMOS comparator's offset moved by 2 mV.
+
+| Port | Function |
+|---|---|
+| VDD, VDDIO, VSS | supplies |
+| INP | the reading: pout, TVout, nout or the PTAT voltage |
+| INN | the tap, from the tap gate |
+| CLK | high to evaluate, low to reset, VDDIO levels from a control up-shifter |
+| BIAS | the tail's 2 uA from the bias generator, into the comparator |
+| OUT | the decision at VDD levels, high when INP is above INN, valid while CLK is high |
+
+| Parameter | Meaning | cmp_n | cmp_p |
+|---|---|---|---|
+| `pair` | the input pair, `PairParams` | nfet 4 x 5/2 a side, 2 rows, 1 dummy | pfet 4 x 12/2 a side, 2 rows, 1 dummy |
+| `load_w`, `load_l`, `load_units` | each drain's res_high_po units | 0.69/57, 2 | 0.69/57, 4 |
+| `filter_w`, `filter_l`, `filter_fingers` | the gate capacitor on each drain | 10/3, 1 | 10/1.5, 1 |
+| `tail_w`, `tail_l`, `tail_fingers` | the tail | 40/4, 1 | 40/2, 1 |
+| `reference_w`, `reference_fingers` | the tail's diode on BIAS, at `tail_l` | 4, 1 | 4, 1 |
+| `input_w`, `input_l` | the latch's input pair | 4/1 | 4/1 |
+| `cross_w`, `cross_l` | the latch's cross-coupled pairs | 2/1 | 2/1 |
+| `reset_w`, `reset_l` | the latch's four reset devices | 0.42/8 | 0.42/8 |
+| `clock_w`, `clock_l` | the latch's clocked tail (and the clock inverter of `cmp_p`, its NMOS at half width) | 2/0.5 | 2/0.5 |
+| `buffer_wp`, `buffer_lp`, `buffer_wn`, `buffer_ln` | the inverters on VDDIO of `cmp_p` | unused | 0.42/16, 0.42/1 |
+| `down_wn`, `down_wp`, `down_l` | the inverters on VDD | 0.42 and 0.84/0.5 | 0.42 and 0.84/0.5 |
+
+`cmp_n` has 35 devices and `cmp_p` 45, every finger and resistor unit its own instance. The gate area of the four comparators' pairs is 272 um2 a side.
+
+## Offset
+
+The offset benches drive each comparator through stand-ins for the source impedances that it sees in use, with its tap gate and with the clock through its up-shifter (*Slew-compensated output driver and layout primitives*, section "References and comparators"). `benches/offset.sp` holds the P, VT and temperature comparators and `benches/offset_n.sp` the N comparator. Each decision is one 20 MHz cycle: the operating point is the reset phase, the clock rises at 1 ns and the latch outputs are read at 25 ns. The first two decisions are the bracket's ends at -50 and +50 mV, and unless both resolve (OA and OB more than VDDIO/2 apart) and in the expected sense the deck prints an error and stops with no figure. Nine steps of bisection follow, so the offset is read to 0.2 mV. Each comparator is bisected at the common mode of its own taps, and offset_mv is the value of largest magnitude with its sign.
+
+The stand-ins come from small-signal runs at tt, 27 C and 3.3 V (`tests/cases/standin_zout.sp` on the bias generator and the chains, 2026-12-21). The sensor side is a resistor and a capacitor to VSS, the tap side the ladder's resistance at the tap, from `REF_LADDER`, into the tap gate. `tests/test_standins.py` holds every value to its run within 2 % (1 % for the taps).
+
+| Input | Resistance | Capacitance |
+|---|---|---|
+| pout | 54.0 kOhm | 69.7 fF |
+| TVout | 35.1 kOhm | 481 fF |
+| nout | 1.0 kOhm | 138 fF |
+| PTAT voltage | 115.7 kOhm | 15.9 fF |
+| VT taps, upper and lower | 8.94 and 9.95 kOhm | |
+| P taps | 12.10 and 12.27 kOhm | |
+| N taps | 12.49 and 12.46 kOhm | |
+| temperature taps | 10.88 and 9.22 kOhm | |
+
+Each tail takes an ideal 2 uA, the bias generator's output at tt. The bias generator itself is left out to keep the deck at 140 instances. Its current moves the preamplifier's gain, and with it only the latch's share of the offset.
+
+OFFSET_TABLE
+
+## Kickback and the select step
+
+`benches/comparator.sp` runs the four comparators as they are used, on the bias generator, the three chains, the ladder and the tap gates, with the clock and the selects through their up-shifters. Each input carries a zero-volt source in series, set before each transient so that the comparator's input sits 2 mV above a tap while the sensor node keeps its own value and impedance. The deck runs twice from its operating point:
+
+1. With every input 2 mV above its upper tap, one compare. The decision time (resolve_ns) runs from the clock's rise at VDDIO/2 to OUT at VDD/2, the slowest of the four.
+2. With every input 2 mV above its lower tap, a compare against the upper taps from 5 ns, all four selects stepping to the lower taps as that clock falls at 30 ns, one settle cycle, and the compare against the lower taps from 105 ns. kickback_mv is the largest distance of any sensor node or tap node (the tap gate's output) from its settled value at the clock's second rise.
+
+The bench also reads the comparators' VDDIO current with the clock stopped and the bias and ladder off (idle_na), and the highest voltage on any OUT over both transients (out_peak_v), where each OUT drives a 1.8 V inverter.
+
+KICK_RESULTS
+
+The temperature comparator misses. Its input, the PTAT node, is the bias generator's R2 (115.7 kOhm) with 15.9 fF of its own, and the select step moves the T taps by 250 mV. The step moves the pair's tail, which pulls the PTAT node through the pair's gate, and that node needs far longer than one settle cycle to recover. The attempts, each at tt, 27 C, 3.3 V in runs of the bench and its variants on 2026-12-21 (each figure the node's distance from its settled value at the second compare):
+
+| Attempt | P | VT | temperature | taps | What else it moved |
+|---|---|---|---|---|---|
+| pairs of 80 and 160 um2 a side, 10 uA tails, select at the clock's next rise (55 ns), 200 kOhm ladder | -5.2 mV | -6.7 mV | -18.6 mV | 22 mV | |
+| the same on the 50 kOhm ladder | -4.7 mV | -7.2 mV | -17.9 mV | 3.2 mV | |
+| pairs of 40 and 80 um2 a side | -0.9 mV | -3.0 mV | -7.9 mV | 1.1 mV | |
+| and the select as the compare's clock falls (30 ns) | -0.3 mV | -1.1 mV | -3.2 mV | 0.3 mV | |
+| and the PTAT node at a quarter of its resistance (R2 two strings of two units, four times the loop current) | -0.4 mV | -1.2 mV | -0.4 mV | 0.4 mV | the bias generator's loop settles slower under the added copies: 11.3 mV of PTAT movement after 800 ns (row sensor_settling, 2 mV) |
+| the PTAT node at half its resistance instead | -0.2 mV | -0.8 mV | -0.8 mV | 0.5 mV | 2.6 mV of PTAT movement after 800 ns; the temperature comparator decided wrong at 2 mV |
+| 20 uA tails, 96 um2 PMOS pairs, with their bulk on VDDIO | -0.3 mV | -0.9 mV | -4.4 mV | 0.7 mV | |
+| two settle cycles (select at 55 ns, compare at 155 ns), first comparators | -0.8 mV | -1.3 mV | -6.1 mV | 0.7 mV | |
+| three settle cycles, first comparators | -0.5 mV | 0.0 mV | -2.0 mV | 0.5 mV | |
+
+With the committed comparators and two settle cycles (the select at 30 ns and the compare at 155 ns) the PTAT node was 0.8 mV from its settled value at tt, 27 C, 3.3 V and 2.4 mV at ss, 125 C, 3.63 V, so the temperature comparator would need three.
+
+The committed design keeps the PTAT node as it was, because the one change that meets the row at tt breaks the sensor_settling row, and takes the select step as the compare's clock falls, which the decider's sequencer must do as well. The row comparator_kickback stays in `signoff/pending` with its best figure. What would close it is a PTAT node about four times quicker together with a bias loop that still settles by the compare instant with the added copies, or more settle cycles for the temperature comparator, which is a change to the sequencer of the plan.
+
+The inverters on VDD keep every OUT under 1.98 V, the specification's stress limit, but not under VDD: out_peak_v is OUTPEAK. The overshoot comes from the gate-drain overlap of the inverter on VDD as its input rises at a reset, and it fell from 2.10 V at tt with fast rises to these figures with the slow ones described under "Comparator".
+
+
+## Comparators as used
+
+AS_USED_SECTION
 
 ## Control up-shifter
 
@@ -41,7 +141,7 @@ One cell serves every control, and the block that it drives takes whichever outp
 | hold device and ENABLE_H inverter | 1/0.5 | 3 |
 | OUT and OUTB inverters | 2 and 4/0.5 | 4 |
 
-The cell is sized for the comparator clock at 20 MHz. Each comparator has its own clock shifter, so one shifter drives one comparator's clock gates (about 50 fF) and their wiring, taken as 100 fF. The design target is a delay and a 10-90 % edge under 2 ns at ss, 125 C and 2.97 V. With the leg shifter's 0.5/1 cross-coupled PMOS, node A rose too slowly behind the larger output inverter's gate and OUT fell 2.23 ns after IN there. At 0.8 um it falls after 1.77 ns, and the pull-down ratio at fs, -40 C and 3.63 V drops from 5.3 to 3.5 against the least of 2. At 1.5 um the ratio would be 1.89. The leg shifter's 2 and 4/0.5 output inverter already drives 100 fF with edges under 1 ns, and doubling the input inverter gained only 0.04 ns, so both keep their sizes.
+The cell is sized for the comparator clock at 20 MHz. One shifter drives the clock inputs of all four comparators (about 16 fF, a 2/0.5 NMOS in each NMOS-input comparator and a 5 V inverter in each PMOS-input one) and their wiring, taken together as 100 fF. The design target is a delay and a 10-90 % edge under 2 ns at ss, 125 C and 2.97 V. With the leg shifter's 0.5/1 cross-coupled PMOS, node A rose too slowly behind the larger output inverter's gate and OUT fell 2.23 ns after IN there. At 0.8 um it falls after 1.77 ns, and the pull-down ratio at fs, -40 C and 3.63 V drops from 5.3 to 3.5 against the least of 2. At 1.5 um the ratio would be 1.89. The leg shifter's 2 and 4/0.5 output inverter already drives 100 fF with edges under 1 ns, and doubling the input inverter gained only 0.04 ns, so both keep their sizes.
 
 The figures below are `tests/cases/ctrl_shift_edges.sp` runs on the netlist of `make netlists` at each point on 2026-12-21. IN is a 20 MHz clock with 0.2 ns edges at VDD = 1.8 V, OUT and OUTB each carry 100 fF, and the third cycle is measured. The ratio comes from a second instance in the same deck, with node A held half-way up, B at VSS and IN at VDD, so the cross-coupled PMOS on A has its whole gate drive against the pull-down. `tests/test_control.py` holds the fs, -40 C, 3.63 V run (ratio at least 2, every delay and edge under 2 ns) and the ss, 125 C, 2.97 V run (every delay and edge under 2 ns).
 
