@@ -53,8 +53,9 @@ cclk clk 0 15f
 set lo_n = -0.05
 set hi_n = 0.05
 
-* Decisions 0 and 1 are the bracket's ends, which must both resolve and in the expected sense, or the run
-* stops with an error and no figure; the rest bisect the bracket.
+* Decisions 0 and 1 are the bracket's ends, which must both resolve and in the expected sense. If
+* one does not, the run stops on a measure that cannot succeed and that offset_mv rests on, so it
+* fails with no figure. The rest bisect the bracket.
 set step = 0
 repeat 11
   if $step eq 0
@@ -76,15 +77,19 @@ repeat 11
 
   if $step eq 0
     if d_n gt -$&half_vddio
-      echo Error: the comparator did not resolve low at -50 mV
+      echo the comparator did not resolve low at -50 mV
       print d_n
+      meas tran bracket_low when v(clk)=1e3
+      let offset_mv = bracket_low
       quit
     end
   end
   if $step eq 1
     if d_n lt $&half_vddio
-      echo Error: the comparator did not resolve high at +50 mV
+      echo the comparator did not resolve high at +50 mV
       print d_n
+      meas tran bracket_high when v(clk)=1e3
+      let offset_mv = bracket_high
       quit
     end
   end

@@ -39,9 +39,9 @@ def own_figure(name):
 
 @pytest.mark.parametrize("name", NAMES)
 @pytest.mark.parametrize("setting, value, message", [
-    ("stuck", -1, "did not decide high"),
-    ("stuck", 1, "did not decide low"),
-    ("dead", 1e6, "did not decide low"),
+    ("stuck", -1, "bracket_high"),
+    ("stuck", 1, "bracket_low"),
+    ("dead", 1e6, "bracket_low"),
 ], ids=["always_low", "always_high", "never_resolves"])
 def test_comparator_that_never_flips_fails(tmp_path, name, setting, value, message):
     with pytest.raises(ngspice.SimulationError, match=message):
@@ -50,7 +50,7 @@ def test_comparator_that_never_flips_fails(tmp_path, name, setting, value, messa
 
 @pytest.mark.parametrize("name", NAMES)
 def test_comparator_that_reads_backwards_fails(tmp_path, name):
-    with pytest.raises(ngspice.SimulationError, match="did not decide low"):
+    with pytest.raises(ngspice.SimulationError, match="bracket_low"):
         run_bench(tmp_path, BENCH_OF[name], **{f"sense_{name}": -1})
 
 
@@ -63,7 +63,7 @@ def test_offset_inside_the_bracket_is_found(tmp_path, name, offset):
 
 
 @pytest.mark.parametrize("name", NAMES)
-@pytest.mark.parametrize("offset, message", [(55, "did not decide high"), (-55, "did not decide low")])
+@pytest.mark.parametrize("offset, message", [(55, "bracket_high"), (-55, "bracket_low")])
 def test_offset_outside_the_bracket_fails(tmp_path, name, offset, message):
     with pytest.raises(ngspice.SimulationError, match=message):
         run_bench(tmp_path, BENCH_OF[name], **{f"offset_{name}": offset})
@@ -72,7 +72,7 @@ def test_offset_outside_the_bracket_fails(tmp_path, name, offset, message):
 # A decision counts as resolved with the outputs more than VDDIO/2 apart.
 @pytest.mark.parametrize("bench", ["offset", "offset_n"])
 def test_half_resolved_latch_fails(tmp_path, bench):
-    with pytest.raises(ngspice.SimulationError, match="did not decide low"):
+    with pytest.raises(ngspice.SimulationError, match="bracket_low"):
         run_bench(tmp_path, bench, swing=0.45)
 
 

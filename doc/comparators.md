@@ -67,7 +67,17 @@ The stand-ins come from small-signal runs at tt, 27 C and 3.3 V (`tests/cases/st
 
 Each tail takes an ideal 2 uA, the bias generator's output at tt. The bias generator itself is left out to keep the deck at 140 instances. Its current moves the preamplifier's gain, and with it only the latch's share of the offset.
 
-OFFSET_TABLE
+The offsets below are from `signoff sim signoff/driver.toml offset` and `signoff sim signoff/driver.toml offset_n` at the five corners, 40 samples each, on the schematics of b869f6c (2026-12-21). Each comparator's own figures are from the values that the bench prints beside offset_mv. The locked rows hold offset_mv to +/- 15 mV at 3 sigma about the mean, and our design target holds each comparator to +/- 8 mV.
+
+| Corner | P: mean, sigma | VT: mean, sigma | temperature: mean, sigma | N: mean, sigma | offset_mv, mean -/+ 3 sigma | offset_n, mean -/+ 3 sigma |
+|---|---|---|---|---|---|---|
+| tt | -0.01, 1.97 mV | -0.01, 1.97 mV | 0.32, 2.17 mV | -0.63, 2.14 mV | -8.17 to 8.96 mV | -7.04 to 5.78 mV |
+| ss | -0.01, 1.96 mV | -0.03, 1.94 mV | 0.28, 2.08 mV | -0.48, 2.11 mV | -7.80 to 8.80 mV | -6.82 to 5.85 mV |
+| ff | 0.00, 2.03 mV | 0.03, 2.07 mV | 0.37, 2.34 mV | -0.84, 2.28 mV | -8.73 to 9.37 mV | -7.67 to 5.99 mV |
+| sf | -0.01, 2.00 mV | -0.01, 1.98 mV | 0.32, 2.17 mV | -0.58, 2.16 mV | -8.18 to 8.99 mV | -7.05 to 5.90 mV |
+| fs | -0.02, 1.99 mV | -0.03, 1.97 mV | 0.32, 2.18 mV | -0.68, 2.15 mV | -8.25 to 8.99 mV | -7.13 to 5.78 mV |
+
+Every comparator's mean +/- 3 sigma lies inside the 8 mV design target at every corner. The worst is the temperature comparator at ff (-6.65 to 7.38 mV) and the N comparator at ff (-7.67 to 5.99 mV). offset_mv, the largest of three with its sign, spreads wider than any one comparator, and its worst row figure is 9.37 mV at ff against the locked 15 mV. Every sample draws the same mismatch at every corner, so the corners move the figures only through the devices' operating points. Each pair alone is held to Pelgrom below ("Hand checks"): it gives about 1.9 mV of each comparator's 2.0 to 2.3 mV sigma, and the loads and the latch the rest.
 
 ## Kickback and the select step
 
@@ -78,7 +88,18 @@ OFFSET_TABLE
 
 The bench also reads the comparators' VDDIO current with the clock stopped and the bias and ladder off (idle_na), and the highest voltage on any OUT over both transients (out_peak_v), where each OUT drives a 1.8 V inverter.
 
-KICK_RESULTS
+`signoff sim signoff/driver.toml comparator` at the 45 points on the schematics of 3f4e215 (2026-12-21, 11.2 minutes on 2 cores) gave:
+
+| Figure | Row | At tt, 27 C, 3.3 V | Over the 45 points |
+|---|---|---|---|
+| resolve_ns | comparator_resolve, at most 20 ns | 3.43 ns | 2.30 to 5.96 ns (ss, 125 C, 2.97 V) |
+| kickback_mv | comparator_kickback, at most 2 mV | 4.44 mV | 1.48 to 21.7 mV (ss, 125 C, 3.63 V), missed at 42 points |
+| the same for the P, VT and N readings alone | | 0.26, 0.72 and 0.02 mV | at most 0.40, 1.27 and 0.03 mV |
+| the same for the tap nodes alone | | 0.56 mV at most | at most 1.90 mV (temperature taps, ss, 125 C, 3.63 V) |
+| idle_na | sensing_idle_comparators, at most 20 nA at tt | 0.46 nA | 13.7 nA at sf, 125 C, 3.63 V |
+| out_peak_v | none | 1.806 V | 1.862 V at most (ss, -40 C, 3.63 V) |
+
+Only the ff points at -40 C meet the 2 mV.
 
 The temperature comparator misses. Its input, the PTAT node, is the bias generator's R2 (115.7 kOhm) with 15.9 fF of its own, and the select step moves the T taps by 250 mV. The step moves the pair's tail, which pulls the PTAT node through the pair's gate, and that node needs far longer than one settle cycle to recover. The attempts, each at tt, 27 C, 3.3 V in runs of the bench and its variants on 2026-12-21 (each figure the node's distance from its settled value at the second compare):
 
@@ -98,12 +119,47 @@ With the committed comparators and two settle cycles (the select at 30 ns and th
 
 The committed design keeps the PTAT node as it was, because the one change that meets the row at tt breaks the sensor_settling row, and takes the select step as the compare's clock falls, which the decider's sequencer must do as well. The row comparator_kickback stays in `signoff/pending` with its best figure. What would close it is a PTAT node about four times quicker together with a bias loop that still settles by the compare instant with the added copies, or more settle cycles for the temperature comparator, which is a change to the sequencer of the plan.
 
-The inverters on VDD keep every OUT under 1.98 V, the specification's stress limit, but not under VDD: out_peak_v is OUTPEAK. The overshoot comes from the gate-drain overlap of the inverter on VDD as its input rises at a reset, and it fell from 2.10 V at tt with fast rises to these figures with the slow ones described under "Comparator".
+The inverters on VDD keep every OUT under 1.98 V, the specification's stress limit, but not under VDD: out_peak_v is 1.806 V at tt and 1.862 V at most. The overshoot comes from the gate-drain overlap of the inverter on VDD as its input rises at a reset, and it fell from 2.10 V at tt with fast rises to these figures with the slow ones described under "Comparator".
 
 
 ## Comparators as used
 
 AS_USED_SECTION
+
+## Hand checks
+
+Two figures of the comparators are compared once with a hand calculation, in `tests/test_comparator_handcalc.py`. The tests read every size from `CMP_N` and `CMP_P`, and each polarity reads at the middle of the taps that it compares against in use (the P taps for cmp_n, the N taps for cmp_p, from `REF_LADDER`). Its five tests passed on 2026-12-21 with `.venv/bin/python -m pytest -q -n 2 tests/test_comparator_handcalc.py` (26 s on two cores).
+
+### Offset of the input pairs
+
+Each comparator's pair is netlisted on its own from its `PairParams` and run in `tests/cases/comparator_pair_n.sp` or `comparator_pair_p.sp`, which work like `benches/pair_mc.sp`. The tail is an ideal 20 uA (the comparator's tail ratio times the bias generator's 2 uA), the loads are equal 100 kOhm resistors, and a gain of 1e4 drives INP until DP equals DN. The PMOS pair has its bulk on its tail, as in cmp_p. Seeds 1 to 40 run at tt with the `tt_mm` section, 27 C and VDDIO = 3.3 V. The estimate is sqrt(2) A_vt / sqrt(W L n) with the kit's A_vt for the device (`offset.kit_avt`), and the test holds it within 30 % of the sample sigma.
+
+| Pair | Common mode | A_vt | Gate area a side | Pelgrom | Monte Carlo mean | Monte Carlo sigma | Pelgrom / sigma |
+|---|---|---|---|---|---|---|---|
+| cmp_n, NMOS, 4 x 5/2 um | 0.579 VDDIO | 8.2 mV um | 40 um2 | 1.834 mV | 0.09 mV | 1.892 mV | 0.97 |
+| cmp_p, PMOS, 4 x 12/2 um | 0.479 VDDIO | 12 mV um | 96 um2 | 1.732 mV | -0.44 mV | 1.850 mV | 0.94 |
+
+The same check applied to a pair with half the fingers must miss, and it does, with estimates of 2.593 and 2.449 mV, 1.37 and 1.32 times the simulated sigmas. Note that `PairParams` cannot put 2 fingers a side in a common centroid, so the half pair enters the estimate by its sizes alone and is not simulated. A factor of sqrt(2) is caught only while the simulated sigma lies below 1.09 times the estimate. The PMOS pair is at 1.07, so its margin is small.
+
+### Resolve time
+
+`tests/cases/comparator_resolve.sp` runs one decision of the comparator at tt, 27 C and 3.3 V, with an ideal clock (0.1 ns edges), the bias generator's 2 uA from an ideal source, INN at the common mode and INP 2 mV above it. The resolve time runs from CLK crossing VDDIO/2 to OA and OB being VDDIO/2 apart.
+
+The estimate is the delay before regeneration plus tau ln((VDDIO/2) / dV0), with tau = C / (gm_n + gm_p). gm and C come from an operating point with the clock high and the inputs equal, where the latch sits in its balanced, unstable state (OA = OB, at 1.457 V in cmp_n and 1.232 V in cmp_p). gm is the sum of the cross-coupled NMOS and PMOS on OA. C is every capacitance on OA (the gate capacitance with both overlaps of the devices driven by OA, and the drain, junction and overlap capacitance of the devices that drive it), with the overlaps between OA and OB counted twice, because the outputs move apart. dV0 is the preamplifier's output difference at 2 mV, from the reset operating point. The delay is read from the run. We take regeneration to start when the outputs have moved off their reset rail by the threshold of the cross-coupled device of the other type (0.943 V in cmp_n and 0.819 V in cmp_p). In cmp_p that delay includes the latch's own clock inverter. The test holds the simulated time within a factor of 1.5 of the estimate.
+
+| Figure | cmp_n | cmp_p |
+|---|---|---|
+| gm_n + gm_p | 99.9 + 55.0 = 154.8 uS | 85.9 + 48.3 = 134.2 uS |
+| C on OA | 16.1 fF | 30.2 fF |
+| tau | 0.104 ns | 0.225 ns |
+| dV0, preamplifier output at 2 mV | 14.4 mV (gain 7.2) | 21.4 mV (gain 10.7) |
+| tau ln((VDDIO/2) / dV0) | 0.493 ns | 0.978 ns |
+| delay before regeneration, from the run | 0.047 ns | 1.424 ns |
+| estimate | 0.540 ns | 2.402 ns |
+| simulated resolve time | 0.796 ns | 2.548 ns |
+| simulated / estimate | 1.47 | 1.06 |
+
+These figures are from the comparators of this change, printed by the test's own functions on 2026-12-21. In `cmp_p` the 0.42/16 PMOS of the inverter on VDDIO adds its gate to OA, which doubles C and lengthens both the delay and the regeneration against the first sizing (0.963 and 1.542 ns then). The run's own growth time constant between 30 and 300 mV apart is 0.144 ns in `cmp_n` and 0.401 ns in `cmp_p`, 1.4 and 1.8 times the hand tau. The estimate leaves out the cross-coupled devices' drain charge in saturation, which follows their gate, and the common mode, which is still moving while the latch regenerates, away from the balanced point. `cmp_n` is at 1.47 against the bound of 1.5, so a further slowing of its latch would fail the check. Regeneration alone, as if it began at the clock's rise, would be 0.493 and 0.978 ns. The check tells that apart, because the simulated times are more than 1.5 times as long.
 
 ## Control up-shifter
 

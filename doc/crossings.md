@@ -79,3 +79,11 @@ In the driver's configuration the lock's slow and fast corners are named ss and 
 | fs, 125 C, 3.3 V | 0.397 to 0.739 | 9.95 ns | 2.30 ns | 1.89 V | 0.0086 uA |
 
 Both rows of the code sweep (bbm_gap, at least 0.1 ns, and code_order) and the power-up row (1 uA) were met at every crossing. The slew spread over the codes is the code study's input, not a row here. The 1.8 V stress stays at 1.93 V or under, against the 1.98 V of the locked stress_1v8 row, which the slew bench will hold (`doc/output_stage.md` gives how the pre-driver was mended for it).
+
+## Comparators
+
+The comparator bench runs at the 45 points in CI, so its crossings are the resistor pairings that the lock leaves out (the fourth line of `make crossings`):
+
+    python -m tumbleslew.sim.crossings signoff/driver.toml comparator --resistors --supply vddio --csv doc/crossings_comparators.csv -j 2
+
+The run was made on 2026-12-21 on the schematics of b869f6c, in 20.7 minutes on 2 cores, over each process's other resistor corners at the nine temperatures and supplies (72 runs, `doc/crossings_comparators.csv`, generated). In that version of the bench the disturbance was read as the second compare's clock crossed VDDIO/2, which takes in the start of that compare's own kick, and the bench now reads it as the clock starts to rise. The slowest decision at 2 mV is 6.08 ns (ss, resistors low, 125 C, 2.97 V), against the 20 ns of row comparator_resolve, and the comparators' idle current is 0.63 nA or less at 27 C (13.7 nA at sf, resistors high, 125 C, 3.63 V, where no row holds it). The disturbance at the next compare misses its 2 mV at every pairing, up to 29.5 mV at ff with resistors high, 125 C, 3.63 V. It is the temperature comparator's PTAT node each time, as in the 45-point run (`doc/comparators.md`, "Kickback and the select step"), and no case was mended.
