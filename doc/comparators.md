@@ -124,7 +124,22 @@ The inverters on VDD keep every OUT under 1.98 V, the specification's stress lim
 
 ## Comparators as used
 
-AS_USED_SECTION
+`tests/test_standin.py` runs the stand-in decks and an as-used deck (`tests/cases/offset_as_used.sp`, the circuit of `benches/comparator.sp`, held to it card for card) in the same five samples at tt, 27 C and 3.3 V (seeds 1 to 5), and holds each comparator's own offset to within 1 mV between the two (*Slew-compensated output driver and layout primitives*, section "References and comparators"). The comparison is made where the as-used deck decides, at the compare against the lower tap one settle cycle after the select step, so the test rewrites the stand-in decks to select the lower tap and bisect about it, with the taps at the as-used deck's values. The as-used deck decides all four comparators at once at s - 1 mV and s + 1 mV, where s is each comparator's stand-in offset in that sample, and twice more to narrow its own bracket.
+
+ngspice draws mismatch in netlist order. Both decks therefore list the comparators and tap gates first and in the same order (P, VT and temperature, then N), and the N comparator's stand-in deck puts the other three comparators and their gates ahead of its own, idle. The test first shows that each preamplifier's offset at its operating point agrees between the decks within 0.01 mV, and only then compares the decisions. The worst difference is 0.007 mV (P, seed 2), and it comes from the tail current: the bias generator gives about 1.92 uA there against the stand-in's 2 uA. The N bench as it stands, with its comparator first, draws other values (0.45 mV apart at seed 1), and a test holds that apart as well.
+
+The run below is the test on the comparators of this change (2026-12-21, table written by the test). Offsets are in mV. The as-used bracket is (highest offset decided low, lowest decided high], and the last two columns are each comparator's input and its preamplifier's outputs, referred to its input, as the second compare starts.
+
+| Comparator | Stand-in offsets, seeds 1 to 5 | As used | Input at the compare | Preamplifier at the compare | Held |
+|---|---|---|---|---|---|
+| P | -1.07, +0.88, -0.29, +0.68, -1.27 | within 0.5 mV above the stand-in's in every sample | +0.34 to +0.42 | -0.37 to -0.45 | yes |
+| VT | +0.49, +0.10, -0.49, -1.07, -1.66 | 1 to 3 mV above | -0.07 to +0.09 | -1.38 to -1.54 | no, listed miss |
+| temperature | -0.29, -2.83, -1.46, -1.27, +2.83 | 5 to 13 mV above | -4.68 to -5.94 | -7.5 to -9.3 | no, listed miss |
+| N | +0.88, +2.83, -2.25, -0.88, +1.27 | 0.5 to 1.0 mV above | -0.27 to -0.34 | -0.62 to -0.72 | yes |
+
+The temperature comparator misses for the reason of the last section: its input is still about 5 mV low at the compare. The VT comparator misses although its input has settled within 0.1 mV, because its preamplifier's outputs have not. They are still recovering from the upper compare and the select step, and they hold the equivalent of 1.4 to 1.5 mV at the input. The comparator bench's kickback_mv reads the input nodes only, so it does not see this, and the VT comparator's 0.72 mV there at tt understates what is left at its decision. The N comparator holds, but with its as-used offset 0.5 to 1.0 mV above the stand-in's in every sample, so its margin is thin.
+
+The test cost 262 CPU-seconds for the five samples in this run, on a shared machine: about 13 s to load the as-used deck and its operating points, 5 s for each stand-in deck, and 24 to 35 s for the as-used transients.
 
 ## Hand checks
 
