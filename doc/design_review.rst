@@ -502,7 +502,7 @@ Planted faults
 --------------
 
 The faults of the plan's fault table are planted as ``[[fault]]`` entries
-with the part they test. The first two are in place.
+with the part they test. The first three are in place.
 
 .. list-table::
    :header-rows: 1
@@ -527,8 +527,17 @@ with the part they test. The first two are in place.
      - Entry ``p1b_half_width`` in ``signoff/driver.toml``, caught in
        signoff's faults check by p1b_share/schematic at 1.098 (1.200
        without the fault).
-   * - P1b drawn at half width, comparator inputs swapped, VREFN net
-       opened
-     - With the stage's layout, the comparators and the ladder.
-     - lvs, pcode_miss and ncode_miss.
+   * - Comparator inputs swapped
+     - ``tests/faults/cmp_swap.patch`` swaps the pair's inputs of
+       ``cmp_n`` in ``tumbleslew/driver/comparators.py``, and the netlists
+       are rebuilt. The comparators have only their schematics so far.
+     - spec:comparator_offset now; pcode_miss and ncode_miss once the top
+       exists.
+     - Entry ``cmp_swap`` in ``signoff/driver.toml``. The P and VT
+       comparators decide high at -50 mV, so every run of the offset bench
+       stops at the bracket with no figure and the row is missed. The rows
+       of the top are listed in ``signoff/pending``.
+   * - P1b drawn at half width, VREFN net opened
+     - With the stage's layout and the ladder's.
+     - lvs.
      - Not built yet; listed in ``signoff/pending``.

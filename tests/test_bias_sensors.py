@@ -4,6 +4,8 @@ from pathlib import Path
 
 import pytest
 
+from library import cells_netlist
+
 from tumbleslew.sim import measure, ngspice
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -232,16 +234,7 @@ def with_comparators(text):
 
 
 def run_built(folder, bench):
-    from tumbleslew.netlist import write_cell
-    from tumbleslew.cells import CELLS as LIBRARY
-    netlists = []
-    for cell in CELLS:
-        path = folder / f"{cell}.spice"
-        write_cell(LIBRARY[cell].params, path, cell)
-        netlists.append(path.read_text())
-    cells = folder / "cells.spice"
-    cells.write_text("".join(netlists))
-    head = ngspice.header(cells, "tt", temp=27, vdd=1.8, params={"vddio": 3.3})
+    head = ngspice.header(cells_netlist(folder, CELLS), "tt", temp=27, vdd=1.8, params={"vddio": 3.3})
     return measure.figures(ngspice.run(ngspice.deck(bench, head), folder / "run"), list(CLOSE))
 
 

@@ -5,9 +5,9 @@ from pathlib import Path
 
 import pytest
 
-from tumbleslew.cells import CELLS
+from library import cells_netlist
+
 from tumbleslew.driver.ladder import REF_LADDER
-from tumbleslew.netlist import write_cell
 from tumbleslew.sim import measure, ngspice
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -53,14 +53,7 @@ def capacitors(path, names):
 
 
 def run(case, cells, folder, figures):
-    netlists = []
-    for cell in cells:
-        path = folder / f"{cell}.spice"
-        write_cell(CELLS[cell].params, path, cell)
-        netlists.append(path.read_text())
-    combined = folder / "cells.spice"
-    combined.write_text("".join(netlists))
-    head = ngspice.header(combined, "tt", temp=27, vdd=1.8, params={"vddio": 3.3})
+    head = ngspice.header(cells_netlist(folder, cells), "tt", temp=27, vdd=1.8, params={"vddio": 3.3})
     return measure.figures(ngspice.run(ngspice.deck((CASES / case).read_text(), head), folder / "run"), figures)
 
 

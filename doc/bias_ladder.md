@@ -36,9 +36,11 @@ Each output is a cascoded copy of the loop mirror's input side, or an NMOS mirro
 | PD | input, VDDIO domain | at VDDIO powers the cell down, at VSS runs it |
 | PTAT | output | the PTAT voltage, for the PMOS-input temperature comparator |
 | BIASP1, BIASP2 | output, sinks | bias currents sunk from the PMOS-side chains' references (P and VT), 1 uA at tt, 27 C |
+| BIASP3, BIASP4 | output, sinks | tail bias of the PMOS-input comparators (N and temperature), sunk from each one's tail diode, 2 uA at tt, 27 C |
 | BIASN1 | output, sources | bias current sourced into the NMOS-side chain's reference (N), 4 uA at tt, 27 C |
+| BIASN2, BIASN3 | output, sources | tail bias of the NMOS-input comparators (P and VT), sourced into each one's tail diode, 2 uA at tt, 27 C |
 
-The counts of BIASP and BIASN outputs and their ratios are parameters (`sinks` and `sources`). The PMOS-side outputs come from an NMOS mirror of 4/16 fingers, fed by a copy of a quarter of the loop current. The N chain's reference multiplies BIASN1 up to the chain's current. All outputs follow the loop current, so they are proportional to absolute temperature and to 1/R1.
+The counts of BIASP and BIASN outputs and their ratios are parameters (`sinks` and `sources`). The PMOS-side outputs come from an NMOS mirror of 4/16 fingers, fed by a copy of a quarter of the loop current. The N chain's reference multiplies BIASN1 up to the chain's current, and each comparator's tail mirror multiplies its 2 uA by ten (`doc/comparators.md`). All outputs follow the loop current, so they are proportional to absolute temperature and to 1/R1.
 
 ### Start-up and power-down
 
@@ -65,8 +67,8 @@ R1 and R2 each stand on an NMOS foot to VSS that PD turns off. With PG at VDDIO,
 | `r1_units`, `r1_parallel` | R1, units in series and strings in parallel | 1, 2 | 1 or more |
 | `r2_units` | R2, units in series | 4 | 1 or more |
 | `ptat_fingers` | fingers of the copy into R2 | 8 (copy ratio 1) | 1 or more |
-| `sources` | fingers of each BIASN copy | (4,) | a tuple of counts of 1 or more |
-| `sinks` | fingers of each BIASP output | (1, 1) | a tuple of counts of 1 or more |
+| `sources` | fingers of each BIASN copy | (4, 2, 2) | a tuple of counts of 1 or more |
+| `sinks` | fingers of each BIASP output | (1, 1, 2, 2) | a tuple of counts of 1 or more |
 | `sink_w`, `sink_l` | sink mirror finger | 4 um, 16 um | as `core_w`, `core_l` |
 | `sink_feed`, `sink_reference` | fingers of the copy into the sink mirror, and of its reference | 2, 2 | 1 or more |
 | `detector_fingers` | fingers of the detector copy | 2 | 1 or more |

@@ -11,7 +11,7 @@ Four clocked comparators hold the sensor readings against the ladder's taps (*Sl
 
 `ComparatorParams` in `tumbleslew/driver/comparators.py` builds both polarities. A continuous-time preamplifier on the pair primitive drives a clocked StrongARM latch, both on VDDIO, and an inverter on VDD shifts the decision down for the logic.
 
-The preamplifier's loads are res_high_po units of 0.69/57 um (27.4 kOhm each at tt), two in series on each drain of `cmp_n` and four on each drain of `cmp_p`. Its tail is a current mirror that takes 2 uA at BIAS from the bias generator (BIASN2 and BIASN3 for the NMOS-input comparators, BIASP3 and BIASP4 for the PMOS-input ones) and runs at ten times that, 20 uA. With the bias powered down BIAS carries no current, so the preamplifier is off with it. At tt each side drops about 0.55 V across its load in `cmp_n` and 1.1 V in `cmp_p`, and the gain is 7.2 and 10.7. The NMOS comparator's loads are limited by headroom, because the VT taps sit at 0.77 of VDDIO and the pair's drains must stay a threshold above its gates less the threshold.
+The preamplifier's loads are res_high_po units of 0.69/57 um (27.4 kOhm each at tt), two in series on each drain of `cmp_n` and four on each drain of `cmp_p`. Its tail is a current mirror that takes 2 uA at BIAS from the bias generator (BIASN2 and BIASN3 for the NMOS-input comparators, BIASP3 and BIASP4 for the PMOS-input ones) and runs at ten times that, 20 uA. With the bias powered down BIAS carries no current, so the preamplifier is off with it. At tt each side drops about 0.55 V across its load in `cmp_n` and 1.1 V in `cmp_p`, and the gain is 7.2 and 10.7. The NMOS comparator's loads are limited by headroom. The VT taps sit at 0.77 of VDDIO, and the pair's drains must stay above its gate voltage less a threshold to keep it in saturation, while the PTAT tail current grows by about a third from 27 C to 125 C.
 
 The latch evaluates while CLK is high and resets while it is low. In `cmp_n` its outputs OA and OB reset to VDDIO and OB falls when INP is above INN. `cmp_p` is the mirror image, with an inverter on VDDIO that makes its active-low clock, outputs that reset to VSS, and its pair's bulk on its tail. In both, OUT is high while CLK is high when INP is above INN, and low while CLK is low.
 
@@ -21,7 +21,7 @@ Three things set the sizes beyond the offset:
 - The preamplifier's outputs must recover from the upper compare before the lower one. The temperature comparator's taps are 250 mV apart, so its preamplifier saturates, and with a 10 uA tail and 0.35 um loads it was still 34 mV (about 4 mV at its input) from its final value at the second compare and decided wrong at 2 mV of overdrive. The 20 uA tail with loads of half the resistance keeps the gain and halves the outputs' time constant.
 - A select step moves the pair's tail, and the tail reaches the sensor through the pair's gate. The pairs are therefore as small as the offset allows: 40 um2 a side in `cmp_n` and 96 um2 in `cmp_p`. At 80 and 160 um2 the P, VT and temperature readings were 4.7, 7.2 and 18 mV off at the next compare (see "Kickback and the select step").
 
-The inverter on VDD is the node where a 1.8 V device comes closest to its limit. A fast rise at its input couples its output above VDD through the gate-drain overlap, to 2.1 V at tt with a 2/0.5 PMOS driving it. Every rise there is therefore slow: the NMOS latch's outputs, which drive their inverters directly because they resolve before they fall to those inverters' threshold, rise through 0.42/8 reset devices, and the PMOS latch's outputs, which rise together through that threshold before they resolve, first drive inverters on VDDIO with 0.42/16 PMOS devices. Each latch output drives the same load, because with OUT's load on one side only the PMOS comparator's offset moved by 2 mV.
+The inverter on VDD is the node where a 1.8 V device comes closest to its limit. A fast rise at its input couples its output above VDD through the gate-drain overlap, to 2.10 V at tt when a 2/0.5 PMOS on VDDIO drove it. Every rise there is therefore slow: the NMOS latch's outputs, which drive their inverters directly because they resolve before they fall to those inverters' threshold, rise through 0.42/8 reset devices, and the PMOS latch's outputs, which rise together through that threshold before they resolve, first drive inverters on VDDIO with 0.42/16 PMOS devices. Each latch output drives the same load, because with OUT's load on one side only the PMOS comparator's offset moved by 2 mV.
 
 | Port | Function |
 |---|---|
