@@ -26,10 +26,10 @@ xgp vddio 0 sel selb tap_p_upper tap_p_lower inn_p tap_gate
 xgvt vddio 0 sel selb tap_vt_upper tap_vt_lower inn_vt tap_gate
 xgt vddio 0 sel selb tap_t_upper tap_t_lower inn_t tap_gate
 
-* tails, at the bias generator's 2 uA
-ibp vddio bias_p 2u
-ibvt vddio bias_vt 2u
-ibt bias_t 0 2u
+* tails, at the bias generator's 1 uA
+ibp vddio bias_p 1u
+ibvt vddio bias_vt 1u
+ibt bias_t 0 1u
 
 * sensor side
 vsp sp 0 {(f_p_upper + f_p_lower)/2*vddio}

@@ -19,8 +19,8 @@ vvdd vdd 0 {vdd}
 xcn vdd vddio 0 inp_n inn_n clk bias_n out_n cmp_p
 xgn vddio 0 sel selb tap_n_upper tap_n_lower inn_n tap_gate
 
-* tail, at the bias generator's 2 uA
-ibn bias_n 0 2u
+* tail, at the bias generator's 1 uA
+ibn bias_n 0 1u
 
 * sensor side
 vsn sn 0 {(f_n_upper + f_n_lower)/2*vddio}

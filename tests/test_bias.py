@@ -91,8 +91,8 @@ def test_feet_keep_the_resistor_ratio(netlist):
 
 def test_copy_ratios():
     assert BIAS_GEN.ptat_copy() == 1.0
-    assert BIAS_GEN.source_ratios() == (0.5, 0.25, 0.25)
-    assert BIAS_GEN.sink_ratios() == (0.125, 0.125, 0.25, 0.25)
+    assert BIAS_GEN.source_ratios() == (0.5, 0.125, 0.125)
+    assert BIAS_GEN.sink_ratios() == (0.125, 0.125, 0.125, 0.125)
     assert BIAS_GEN.r2_over_r1 == 8
 
 

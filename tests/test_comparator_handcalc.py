@@ -17,7 +17,7 @@ from tumbleslew.sim import measure, ngspice, offset
 CASES = Path(__file__).parent / "cases"
 COMPARATORS = {"n": CMP_N, "p": CMP_P}
 VDD, VDDIO, TEMP = 1.8, 3.3, 27
-BIAS_CURRENT = 2e-6
+BIAS_CURRENT = 1e-6
 SEEDS = range(1, 41)
 
 # each polarity at the middle of the taps that it reads

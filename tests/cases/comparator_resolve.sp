@@ -4,7 +4,7 @@ vvddio vddio 0 {vddio}
 vvdd vdd 0 {vdd}
 xdut vdd vddio 0 inp inn clk bias out @CELL@
 
-* the bias generator's 2 uA, into BIAS of an NMOS tail's diode and out of a PMOS one's
+* the bias generator's 1 uA, into BIAS of an NMOS tail's diode and out of a PMOS one's
 ib 0 bias {bias_into}
 
 vinn inn 0 {common_mode*vddio}

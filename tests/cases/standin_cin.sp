@@ -2,10 +2,10 @@ standin_cin: the input capacitance of each comparator at the common mode of its 
 vvddio vddio 0 {vddio}
 vvdd vdd 0 1.8
 vclk clk 0 0
-ibp vddio bp 2u
-ibvt vddio bvt 2u
-ibt bt 0 2u
-ibn bn 0 2u
+ibp vddio bp 1u
+ibvt vddio bvt 1u
+ibt bt 0 1u
+ibn bn 0 1u
 xcp vdd vddio 0 inp_p inn_p clk bp op cmp_n
 xcvt vdd vddio 0 inp_vt inn_vt clk bvt ovt cmp_n
 xct vdd vddio 0 inp_t inn_t clk bt ot cmp_p

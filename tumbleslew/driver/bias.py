@@ -232,7 +232,9 @@ class BiasParams:
         return found
 
 
-# Outputs: BIASP1 and BIASP2 to the P and VT chains, BIASN1 to the N chain, 2 uA each into the
+# Outputs: BIASP1 and BIASP2 to the P and VT chains, BIASN1 to the N chain, 1 uA each into the
 # tails of the NMOS-input comparators (BIASN2 for P, BIASN3 for VT) and of the PMOS-input ones
-# (BIASP3 for N, BIASP4 for the PTAT voltage).
-BIAS_GEN = BiasParams(sources=(4, 2, 2), sinks=(1, 1, 2, 2))
+# (BIASP3 for N, BIASP4 for the PTAT voltage). Every copy on PG slows the loop after an enable:
+# with two fingers for each comparator the PTAT voltage still moved 2.75 mV after the compare
+# instant at ss, 125 C and 2.97 V, so each comparator takes one finger's current.
+BIAS_GEN = BiasParams(sources=(4, 1, 1), sinks=(1, 1, 1, 1))

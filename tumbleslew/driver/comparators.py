@@ -38,7 +38,7 @@ class ComparatorParams:
     filter_fingers: int = 1
     tail_w: float = 40.0
     tail_l: float = 4.0
-    tail_fingers: int = 1
+    tail_fingers: int = 2
     reference_w: float = 4.0
     reference_fingers: int = 1
     input_w: float = 4.0
@@ -169,4 +169,4 @@ class ComparatorParams:
 # P, VT and temperature readings were still 4.7, 7.2 and 18 mV off at the next compare.
 CMP_N = ComparatorParams(polarity="n", pair=PairParams(device=NMOS, w=5.0, l=2.0, fingers=4, rows=2, dummies=1))
 CMP_P = ComparatorParams(polarity="p", pair=PairParams(device=PMOS, w=12.0, l=2.0, fingers=4, rows=2, dummies=1),
-                         load_units=4, filter_l=1.5, tail_w=40.0, tail_l=2.0, reference_w=4.0, buffer_lp=16.0)
+                         load_units=4, filter_l=1.5, tail_w=40.0, tail_l=2.0, buffer_lp=16.0)

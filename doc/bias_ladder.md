@@ -36,11 +36,21 @@ Each output is a cascoded copy of the loop mirror's input side, or an NMOS mirro
 | PD | input, VDDIO domain | at VDDIO powers the cell down, at VSS runs it |
 | PTAT | output | the PTAT voltage, for the PMOS-input temperature comparator |
 | BIASP1, BIASP2 | output, sinks | bias currents sunk from the PMOS-side chains' references (P and VT), 1 uA at tt, 27 C |
-| BIASP3, BIASP4 | output, sinks | tail bias of the PMOS-input comparators (N and temperature), sunk from each one's tail diode, 2 uA at tt, 27 C |
+| BIASP3, BIASP4 | output, sinks | tail bias of the PMOS-input comparators (N and temperature), sunk from each one's tail diode, 1 uA at tt, 27 C |
 | BIASN1 | output, sources | bias current sourced into the NMOS-side chain's reference (N), 4 uA at tt, 27 C |
-| BIASN2, BIASN3 | output, sources | tail bias of the NMOS-input comparators (P and VT), sourced into each one's tail diode, 2 uA at tt, 27 C |
+| BIASN2, BIASN3 | output, sources | tail bias of the NMOS-input comparators (P and VT), sourced into each one's tail diode, 1 uA at tt, 27 C |
 
-The counts of BIASP and BIASN outputs and their ratios are parameters (`sinks` and `sources`). The PMOS-side outputs come from an NMOS mirror of 4/16 fingers, fed by a copy of a quarter of the loop current. The N chain's reference multiplies BIASN1 up to the chain's current, and each comparator's tail mirror multiplies its 2 uA by ten (`doc/comparators.md`). All outputs follow the loop current, so they are proportional to absolute temperature and to 1/R1.
+The counts of BIASP and BIASN outputs and their ratios are parameters (`sinks` and `sources`). The PMOS-side outputs come from an NMOS mirror of 4/16 fingers, fed by a copy of a quarter of the loop current. The N chain's reference multiplies BIASN1 up to the chain's current, and each comparator's tail mirror multiplies its 1 uA by twenty (`doc/comparators.md`). Every copy finger on the loop's gate PG slows the loop after an enable. The sensors bench carries the comparators' inputs and tail mirrors since they were built, and with their copies on PG its row sensor_settling (2 mV) is missed at one point, ss, 125 C and 2.97 V, where the PTAT voltage moves most between the compare instant and 3 us. The attempts, each a `signoff sim signoff/driver.toml bias_sensors` run on 2026-12-21:
+
+| Comparators' bias outputs | PTAT move at ss, 125 C, 2.97 V | Other readings there |
+|---|---|---|
+| none (the bias generator before the comparators, `doc/crossings.md`) | 1.43 mV | |
+| two copy fingers for each comparator, 2 uA into a 1:10 tail mirror (CI run of f1768b8) | 2.751 mV | pout 1.07 mV |
+| one copy finger for each, 1 uA into a 1:20 tail mirror (this change) | 2.002 mV | pout 1.13, TVout 1.11 mV |
+| the same with tail devices of L = 0.5 um, a quarter of the gate area on the bias outputs | 2.001 mV | |
+| the same with the sink mirror fed and referenced by one finger instead of two, one finger less on PG | 1.687 mV | TVout 21.8 mV, pout 4.9 mV, because the sink mirror's node then settles at half the speed |
+
+The gates of the tails make no difference, so what slows the loop is the two copy fingers that it drives for the NMOS-input comparators (the PMOS-input ones take theirs from the sink mirror). The row stays in `signoff/pending` at 2.002 mV. The loop's speed after an enable (its start-up pull on PG, or smaller copies for the comparators' bias) comes with the bias generator's layout. All outputs follow the loop current, so they are proportional to absolute temperature and to 1/R1.
 
 ### Start-up and power-down
 
@@ -67,8 +77,8 @@ R1 and R2 each stand on an NMOS foot to VSS that PD turns off. With PG at VDDIO,
 | `r1_units`, `r1_parallel` | R1, units in series and strings in parallel | 1, 2 | 1 or more |
 | `r2_units` | R2, units in series | 4 | 1 or more |
 | `ptat_fingers` | fingers of the copy into R2 | 8 (copy ratio 1) | 1 or more |
-| `sources` | fingers of each BIASN copy | (4, 2, 2) | a tuple of counts of 1 or more |
-| `sinks` | fingers of each BIASP output | (1, 1, 2, 2) | a tuple of counts of 1 or more |
+| `sources` | fingers of each BIASN copy | (4, 1, 1) | a tuple of counts of 1 or more |
+| `sinks` | fingers of each BIASP output | (1, 1, 1, 1) | a tuple of counts of 1 or more |
 | `sink_w`, `sink_l` | sink mirror finger | 4 um, 16 um | as `core_w`, `core_l` |
 | `sink_feed`, `sink_reference` | fingers of the copy into the sink mirror, and of its reference | 2, 2 | 1 or more |
 | `detector_fingers` | fingers of the detector copy | 2 | 1 or more |

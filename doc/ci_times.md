@@ -4,43 +4,51 @@ CI must finish within 60 minutes on a 2-core machine. The plan holds installing,
 
 ## The whole run
 
-`HOME= taskset -c 0,1 bash .ci/run` on a clean clone of c469aac took 923 s (15.4 minutes). The steps were timed from the files that each one leaves behind and from signoff's `report.json`.
+`HOME= taskset -c 0,1 bash .ci/run` on a clean clone of f1768b8 took 48.8 minutes (2925 s), inside the hour, with the comparators, their benches and their fault. The steps were timed from the log and from signoff's run folders.
 
 | Step | Wall time | Part |
 |---|---|---|
-| installing the venv | 79 s | set-up |
-| building 14 netlists and 6 layouts | 36 s | set-up |
-| ring check and pytest (1147 tests and one listed miss, two xdist workers) | 186 s | set-up |
-| `signoff run signoff/primitives.toml`: DRC 12.7 s, LVS 9.8 s and extraction 9.7 s of checks, beside its spec check (24.8 s) and faults (4.7 s) | 31 s | both |
-| `signoff run signoff/driver.toml`: spec check 508 s, faults 81 s | 591 s | simulation |
+| installing the venv and building 18 netlists and 6 layouts | about 2 minutes | set-up |
+| ring check and pytest (1420 tests and five listed misses, two xdist workers) | 365 s | set-up and simulation |
+| `signoff run signoff/primitives.toml` | about 40 s | both |
+| `signoff run signoff/driver.toml`: spec check 1927 s, faults 470 s | about 40 minutes | simulation |
 
-Set-up came to about 317 s (5.3 minutes, counting 16 s of the primitives' run for DRC, LVS and extraction), inside the plan's 8 minutes. Simulation came to about 606 s on the two cores, 20.2 CPU-minutes. Before this change pytest ran on one core and took 292 s of a 1146 s run.
+pytest took 365 s on the two cores, against 186 s at c469aac. The new test modules account for most of it: the stand-in against as-used test (`tests/test_standin.py`, 262 CPU-seconds alone), the bias and sensors bench with the comparators in place of their stand-ins (about 60 CPU-seconds), the hand checks, the stand-in values and the offset benches' own tests.
 
 ## Simulation against the plan's table
 
-The lines that exist today were measured in the CI run above. A run's time is from signoff's run folder (`run.sp` written to the last line of `run.log`, which includes a bench's post script), so it is the time of one run while the other core runs another. The lines that are not built yet stand at the plan's budget.
+A run's time is from signoff's run folder (`run.sp` written to the last line of `run.log`), taken in the CI run above, so it is the time of one run while the other core runs another. The lines that are not built yet stand at the plan's budget.
 
 | Runs | Count | Plan a run | Plan CPU-min | Measured a run | Measured CPU-min |
 |---|---|---|---|---|---|
-| offset, three comparators on stand-ins, 40 samples at 5 corners | 200 | 4 s | 13.3 | not built | 13.3 |
-| offset_n, one comparator on stand-ins | 200 | 1.3 s | 4.3 | not built | 4.3 |
-| the stand-in against as-used test, five samples of each | 10 | 12 s | 2.0 | not built | 2.0 |
-| comparator, as used, 45 points, then resolve and idle at 5 corners | 45 | 6 s | 4.5, then 0.5 | not built | 0.5 |
+| offset, three comparators on stand-ins, 40 samples at 5 corners | 200 | 4 s | 13.3 | 5.6 s (median) | **18.8** |
+| offset_n, one comparator on stand-ins | 200 | 1.3 s | 4.3 | 2.3 s | **7.5** |
+| the stand-in against as-used test, five samples of each | 5 | 12 s | 2.0 | 52 s a sample | **4.4** |
+| comparator, as used, 45 points and the idle point, until the slew bench reads kickback | 46 | 6 s | 4.5, then 0.5 | 25.0 s | **19.3** |
 | sense, settled start, including code_yield samples | 205 | 6 s | 20.5 | not built | 20.5 |
 | slew, settled start, two edges, 45 points | 45 | 15 s | 11.3 | not built | 11.3 |
 | closed_loop, whole calibration, decider RTL, 7 points | 7 | 60 s | 7.0 | not built | 7.0 |
 | drift, two runs a case at the limiting cases | 8 | 10 s | 1.3 | not built | 1.3 |
 | static, tt | 1 | 30 s | 0.5 | not built | 0.5 |
-| `bias_sensors` and `ladder`, 45 points and the idle point each | 92 | | 9.0 | 14.6 s and 0.5 s (medians) | **11.3** |
-| `code_sweep` at five corners (p1b_share is a row of its tt run), `power_up` at 45 points, each with its stress scan; the `codes` command and signoff's own steps between runs | 50 | | 7.0 | 22.8 s and 4.2 s (medians) | 5.6 |
-| the driver's faults: `p1b_half_width` | 1 | | 2.0 | 81 s (63 s of it `make netlists` on one core, 16 s the sweep) | 1.4 |
+| `bias_sensors` and `ladder`, 45 points and the idle point each | 92 | | 9.0 | 15.4 s and 0.6 s | **12.4** |
+| `code_sweep` at five corners, `power_up` at 45 points, the `codes` command | 50 | | 7.0 | 22.9 s and 4.1 s | 5.6 |
+| the driver's faults: `p1b_half_width`, `cmp_swap` | 201 | | 2.0 | 24 s; 4.0 s a run of 200, with their builds | **15.4** |
 | the cell library's logic and arcs checks | | | 3.0 | not built | 3.0 |
-| primitives' spec check and faults, the tests' own simulations | | | 5.2 | see below | **5.8** |
-| Total | | | 86.9 | | 87.8 |
+| primitives' spec check and faults, the tests' own simulations but the stand-in test | | | 5.2 | about 6 | **6.2** |
+| Total, with the comparator bench at 19.3 | | | 86.9 | | 133.2 |
+| Total, with the comparator bench at its later 0.5 | | | 86.9 | | 114.4 |
 
-The spec check's 508 s on two cores are 16.9 CPU-minutes: 10.9 for `bias_sensors`, 0.4 for `ladder`, 1.9 for `code_sweep`, 3.1 for `power_up`, and 0.6 for the `codes` command and signoff's own steps, which are counted with the code sweep's line. The last line is the primitives' spec check (24.8 s on two cores, 0.8 CPU-minutes, mostly the 40 `pair_mc` samples at 0.4 s each), their `ring_gap` fault (4.7 s, 0.1) and the tests' simulations. pytest took 186 s on the two cores, 6.2 CPU-minutes. In a second run with `--durations=0` (127 s, warm) the test modules that simulate took 190 s of the 237 s of test time, so 80 % of the CI figure, 4.9 CPU-minutes, is counted as simulation.
+The table does not close, and it cannot be rebalanced inside 90 CPU-minutes: the four lines of this change come to 50.0 CPU-minutes against the plan's 24.1, and its fault adds 14.0 to the faults' 2.0. No row, corner or sample count was dropped.
 
-Two lines are over their budget: `bias_sensors` and `ladder` by 2.3 CPU-minutes and the primitives and tests by 0.6. The code sweep's line is under by 1.4 and the driver's faults by 0.6, so the sum stays under 90 with 2.2 to spare, and the table is rebalanced that way. The code sweep and power-up lines, which the output stage's issue could not fit into the old table, are inside the new one.
+### Why the comparators' lines are over
+
+- **Reading the kit's instances.** ngspice's expansion of the kit's subcircuits grows faster than their count (100 lone 5 V NMOS took 0.9 s and 456 took 7.5 s). The comparator bench holds 664 kit instances (bias generator, three chains, ladder, four comparators, four tap gates, two up-shifters and the logic's inverters), and about 8 s of a run alone on a core go to reading them. An offset run holds 145 and spends 1.8 s on them.
+- **One cycle a decision.** The offset decks decide eleven times (the bracket's ends and nine steps of bisection, to 0.2 mV), each a transient of one clock cycle from its own operating point. Each decision costs 0.3 s with three comparators. Guesses for the comparators' inner nodes (`.nodeset`) spare the operating points ngspice's gmin stepping, which saved 1.3 s a run.
+- **The comparator bench's two operating points and two transients.** Its operating points need gmin stepping for the sensing blocks (0.8 s each alone), and guesses for the comparators did not help there. Its second transient spans three clock cycles with steps of at most 1 ns.
+- **The fault.** signoff runs the whole comparator_offset row on the faulty copy, 200 runs, and each stops at its first decision, so the fault costs 200 readings of the deck (13.0 CPU-minutes with its build).
+- **The stand-in against as-used test** loads the as-used deck once a sample and runs four transients of three cycles each in it, at 24 to 35 s a sample, because the as-used deck decides at the second compare after the select step.
+
+The levers left are all of the plan's kind, and none fits this change: fewer kit instances (the VT chain's 60 fingers a stage as fewer, wider ones, which moves its bins and so the sense study's readings), the comparator bench at five corners once the slew bench reads kickback from its own compare cycles (14.4 CPU-minutes less), and fewer bisection steps (each 0.3 s of an offset run). The CI run stays inside the hour for now (48.8 minutes), but the benches still to come would take it past it. This needs a decision on the plan's budget.
 
 ### Why the bias and sensors line is over
 

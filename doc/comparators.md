@@ -11,7 +11,7 @@ Four clocked comparators hold the sensor readings against the ladder's taps (*Sl
 
 `ComparatorParams` in `tumbleslew/driver/comparators.py` builds both polarities. A continuous-time preamplifier on the pair primitive drives a clocked StrongARM latch, both on VDDIO, and an inverter on VDD shifts the decision down for the logic.
 
-The preamplifier's loads are res_high_po units of 0.69/57 um (27.4 kOhm each at tt), two in series on each drain of `cmp_n` and four on each drain of `cmp_p`. Its tail is a current mirror that takes 2 uA at BIAS from the bias generator (BIASN2 and BIASN3 for the NMOS-input comparators, BIASP3 and BIASP4 for the PMOS-input ones) and runs at ten times that, 20 uA. With the bias powered down BIAS carries no current, so the preamplifier is off with it. At tt each side drops about 0.55 V across its load in `cmp_n` and 1.1 V in `cmp_p`, and the gain is 7.2 and 10.7. The NMOS comparator's loads are limited by headroom. The VT taps sit at 0.77 of VDDIO, and the pair's drains must stay above its gate voltage less a threshold to keep it in saturation, while the PTAT tail current grows by about a third from 27 C to 125 C.
+The preamplifier's loads are res_high_po units of 0.69/57 um (27.4 kOhm each at tt), two in series on each drain of `cmp_n` and four on each drain of `cmp_p`. Its tail is a current mirror that takes 1 uA at BIAS from the bias generator (BIASN2 and BIASN3 for the NMOS-input comparators, BIASP3 and BIASP4 for the PMOS-input ones) and runs at twenty times that, in two tail fingers. At tt, 27 C and 3.3 V the tail carries 21.0 uA in `cmp_n` and 15.9 uA in `cmp_p`, whose tail runs near the edge of saturation at the N taps (an operating-point run of both cells on 2026-12-21). The runs quoted below under Offset, Kickback and Comparators as used were made while each tail took 2 uA into one tail finger, 20.9 and 16.9 uA in the same run, and the CI run of this change holds the rows again. The bias generator gives each comparator a single copy finger, because every copy on its loop's gate slows the loop after an enable (`doc/bias_ladder.md`). With the bias powered down BIAS carries no current, so the preamplifier is off with it. At tt each side drops about 0.57 V across its load in `cmp_n` and 0.87 V in `cmp_p`, and the gain is 7.2 and 10.7. The NMOS comparator's loads are limited by headroom. The VT taps sit at 0.77 of VDDIO, and the pair's drains must stay above its gate voltage less a threshold to keep it in saturation, while the PTAT tail current grows by about a third from 27 C to 125 C.
 
 The latch evaluates while CLK is high and resets while it is low. In `cmp_n` its outputs OA and OB reset to VDDIO and OB falls when INP is above INN. `cmp_p` is the mirror image, with an inverter on VDDIO that makes its active-low clock, outputs that reset to VSS, and its pair's bulk on its tail. In both, OUT is high while CLK is high when INP is above INN, and low while CLK is low.
 
@@ -29,7 +29,7 @@ The inverter on VDD is the node where a 1.8 V device comes closest to its limit.
 | INP | the reading: pout, TVout, nout or the PTAT voltage |
 | INN | the tap, from the tap gate |
 | CLK | high to evaluate, low to reset, VDDIO levels from a control up-shifter |
-| BIAS | the tail's 2 uA from the bias generator, into the comparator |
+| BIAS | the tail's 1 uA from the bias generator, into the comparator |
 | OUT | the decision at VDD levels, high when INP is above INN, valid while CLK is high |
 
 | Parameter | Meaning | cmp_n | cmp_p |
@@ -37,7 +37,7 @@ The inverter on VDD is the node where a 1.8 V device comes closest to its limit.
 | `pair` | the input pair, `PairParams` | nfet 4 x 5/2 a side, 2 rows, 1 dummy | pfet 4 x 12/2 a side, 2 rows, 1 dummy |
 | `load_w`, `load_l`, `load_units` | each drain's res_high_po units | 0.69/57, 2 | 0.69/57, 4 |
 | `filter_w`, `filter_l`, `filter_fingers` | the gate capacitor on each drain | 10/3, 1 | 10/1.5, 1 |
-| `tail_w`, `tail_l`, `tail_fingers` | the tail | 40/4, 1 | 40/2, 1 |
+| `tail_w`, `tail_l`, `tail_fingers` | the tail | 40/4, 2 | 40/2, 2 |
 | `reference_w`, `reference_fingers` | the tail's diode on BIAS, at `tail_l` | 4, 1 | 4, 1 |
 | `input_w`, `input_l` | the latch's input pair | 4/1 | 4/1 |
 | `cross_w`, `cross_l` | the latch's cross-coupled pairs | 2/1 | 2/1 |
@@ -46,7 +46,7 @@ The inverter on VDD is the node where a 1.8 V device comes closest to its limit.
 | `buffer_wp`, `buffer_lp`, `buffer_wn`, `buffer_ln` | the inverters on VDDIO of `cmp_p` | unused | 0.42/16, 0.42/1 |
 | `down_wn`, `down_wp`, `down_l` | the inverters on VDD | 0.42 and 0.84/0.5 | 0.42 and 0.84/0.5 |
 
-`cmp_n` has 35 devices and `cmp_p` 45, every finger and resistor unit its own instance. The gate area of the four comparators' pairs is 272 um2 a side.
+`cmp_n` has 36 devices and `cmp_p` 46, every finger and resistor unit its own instance. The gate area of the four comparators' pairs is 272 um2 a side.
 
 ## Offset
 
@@ -65,7 +65,7 @@ The stand-ins come from small-signal runs at tt, 27 C and 3.3 V (`tests/cases/st
 | N taps | 12.49 and 12.46 kOhm | |
 | temperature taps | 10.88 and 9.22 kOhm | |
 
-Each tail takes an ideal 2 uA, the bias generator's output at tt. The bias generator itself is left out to keep the deck at 140 instances. Its current moves the preamplifier's gain, and with it only the latch's share of the offset.
+Each tail takes an ideal 1 uA, the bias generator's output at tt. The bias generator itself is left out to keep the deck at 140 instances. Its current moves the preamplifier's gain, and with it only the latch's share of the offset.
 
 The offsets below are from `signoff sim signoff/driver.toml offset` and `signoff sim signoff/driver.toml offset_n` at the five corners, 40 samples each, on the schematics of b869f6c (2026-12-21). Each comparator's own figures are from the values that the bench prints beside offset_mv. The locked rows hold offset_mv to +/- 15 mV at 3 sigma about the mean, and our design target holds each comparator to +/- 8 mV.
 
@@ -126,7 +126,7 @@ The inverters on VDD keep every OUT under 1.98 V, the specification's stress lim
 
 `tests/test_standin.py` runs the stand-in decks and an as-used deck (`tests/cases/offset_as_used.sp`, the circuit of `benches/comparator.sp`, held to it card for card) in the same five samples at tt, 27 C and 3.3 V (seeds 1 to 5), and holds each comparator's own offset to within 1 mV between the two (*Slew-compensated output driver and layout primitives*, section "References and comparators"). The comparison is made where the as-used deck decides, at the compare against the lower tap one settle cycle after the select step, so the test rewrites the stand-in decks to select the lower tap and bisect about it, with the taps at the as-used deck's values. The as-used deck decides all four comparators at once at s - 1 mV and s + 1 mV, where s is each comparator's stand-in offset in that sample, and twice more to narrow its own bracket.
 
-ngspice draws mismatch in netlist order. Both decks therefore list the comparators and tap gates first and in the same order (P, VT and temperature, then N), and the N comparator's stand-in deck puts the other three comparators and their gates ahead of its own, idle. The test first shows that each preamplifier's offset at its operating point agrees between the decks within 0.01 mV, and only then compares the decisions. The worst difference is 0.007 mV (P, seed 2), and it comes from the tail current: the bias generator gives about 1.92 uA there against the stand-in's 2 uA. The N bench as it stands, with its comparator first, draws other values (0.45 mV apart at seed 1), and a test holds that apart as well.
+ngspice draws mismatch in netlist order. Both decks therefore list the comparators and tap gates first and in the same order (P, VT and temperature, then N), and the N comparator's stand-in deck puts the other three comparators and their gates ahead of its own, idle. The test first shows that each preamplifier's offset at its operating point agrees between the decks within 0.01 mV, and only then compares the decisions. The worst difference is 0.007 mV (P, seed 2), and it comes from the tail current: the bias generator gave about 1.92 uA there against the stand-in's 2 uA, in the run below, made before each comparator's bias went to 1 uA. The N bench as it stands, with its comparator first, draws other values (0.45 mV apart at seed 1), and a test holds that apart as well.
 
 The run below is the test on the comparators of this change (2026-12-21, table written by the test). Offsets are in mV. The as-used bracket is (highest offset decided low, lowest decided high], and the last two columns are each comparator's input and its preamplifier's outputs, referred to its input, as the second compare starts.
 
@@ -147,7 +147,7 @@ Two figures of the comparators are compared once with a hand calculation, in `te
 
 ### Offset of the input pairs
 
-Each comparator's pair is netlisted on its own from its `PairParams` and run in `tests/cases/comparator_pair_n.sp` or `comparator_pair_p.sp`, which work like `benches/pair_mc.sp`. The tail is an ideal 20 uA (the comparator's tail ratio times the bias generator's 2 uA), the loads are equal 100 kOhm resistors, and a gain of 1e4 drives INP until DP equals DN. The PMOS pair has its bulk on its tail, as in cmp_p. Seeds 1 to 40 run at tt with the `tt_mm` section, 27 C and VDDIO = 3.3 V. The estimate is sqrt(2) A_vt / sqrt(W L n) with the kit's A_vt for the device (`offset.kit_avt`), and the test holds it within 30 % of the sample sigma.
+Each comparator's pair is netlisted on its own from its `PairParams` and run in `tests/cases/comparator_pair_n.sp` or `comparator_pair_p.sp`, which work like `benches/pair_mc.sp`. The tail is an ideal 20 uA (the comparator's tail ratio times the bias generator's 1 uA), the loads are equal 100 kOhm resistors, and a gain of 1e4 drives INP until DP equals DN. The PMOS pair has its bulk on its tail, as in cmp_p. Seeds 1 to 40 run at tt with the `tt_mm` section, 27 C and VDDIO = 3.3 V. The estimate is sqrt(2) A_vt / sqrt(W L n) with the kit's A_vt for the device (`offset.kit_avt`), and the test holds it within 30 % of the sample sigma.
 
 | Pair | Common mode | A_vt | Gate area a side | Pelgrom | Monte Carlo mean | Monte Carlo sigma | Pelgrom / sigma |
 |---|---|---|---|---|---|---|---|
@@ -158,7 +158,7 @@ The same check applied to a pair with half the fingers must miss, and it does, w
 
 ### Resolve time
 
-`tests/cases/comparator_resolve.sp` runs one decision of the comparator at tt, 27 C and 3.3 V, with an ideal clock (0.1 ns edges), the bias generator's 2 uA from an ideal source, INN at the common mode and INP 2 mV above it. The resolve time runs from CLK crossing VDDIO/2 to OA and OB being VDDIO/2 apart.
+`tests/cases/comparator_resolve.sp` runs one decision of the comparator at tt, 27 C and 3.3 V, with an ideal clock (0.1 ns edges), the bias generator's 1 uA from an ideal source, INN at the common mode and INP 2 mV above it. The resolve time runs from CLK crossing VDDIO/2 to OA and OB being VDDIO/2 apart.
 
 The estimate is the delay before regeneration plus tau ln((VDDIO/2) / dV0), with tau = C / (gm_n + gm_p). gm and C come from an operating point with the clock high and the inputs equal, where the latch sits in its balanced, unstable state (OA = OB, at 1.457 V in cmp_n and 1.232 V in cmp_p). gm is the sum of the cross-coupled NMOS and PMOS on OA. C is every capacitance on OA (the gate capacitance with both overlaps of the devices driven by OA, and the drain, junction and overlap capacitance of the devices that drive it), with the overlaps between OA and OB counted twice, because the outputs move apart. dV0 is the preamplifier's output difference at 2 mV, from the reset operating point. The delay is read from the run. We take regeneration to start when the outputs have moved off their reset rail by the threshold of the cross-coupled device of the other type (0.943 V in cmp_n and 0.819 V in cmp_p). In cmp_p that delay includes the latch's own clock inverter. The test holds the simulated time within a factor of 1.5 of the estimate.
 
