@@ -39,14 +39,14 @@ cpout pout 0 85f
 ctvout tvout 0 85f
 cnout nout 0 142f
 cptat ptat 0 142f
-xrefp biasn2 biasn2 0 0 sky130_fd_pr__nfet_g5v0d10v5 w=2 l=4 nf=1 mult=1 m=1
-xtailp tail_n biasn2 0 0 sky130_fd_pr__nfet_g5v0d10v5 w=40 l=4 nf=1 mult=1 m=1
-xrefvt biasn3 biasn3 0 0 sky130_fd_pr__nfet_g5v0d10v5 w=2 l=4 nf=1 mult=1 m=1
-xtailvt tail_n biasn3 0 0 sky130_fd_pr__nfet_g5v0d10v5 w=40 l=4 nf=1 mult=1 m=1
-xrefn biasp3 biasp3 vddio_chains vddio_chains sky130_fd_pr__pfet_g5v0d10v5 w=2 l=2 nf=1 mult=1 m=1
-xtailn tail_p biasp3 vddio_chains vddio_chains sky130_fd_pr__pfet_g5v0d10v5 w=40 l=2 nf=1 mult=1 m=1
-xreft biasp4 biasp4 vddio_chains vddio_chains sky130_fd_pr__pfet_g5v0d10v5 w=2 l=2 nf=1 mult=1 m=1
-xtailt tail_p biasp4 vddio_chains vddio_chains sky130_fd_pr__pfet_g5v0d10v5 w=40 l=2 nf=1 mult=1 m=1
+xrefp biasn2 biasn2 0 0 sky130_fd_pr__nfet_g5v0d10v5 w=4 l=4 nf=1 mult=1 m=1
+xtailp tail_n biasn2 0 0 sky130_fd_pr__nfet_g5v0d10v5 w=80 l=4 nf=1 mult=1 m=1
+xrefvt biasn3 biasn3 0 0 sky130_fd_pr__nfet_g5v0d10v5 w=4 l=4 nf=1 mult=1 m=1
+xtailvt tail_n biasn3 0 0 sky130_fd_pr__nfet_g5v0d10v5 w=80 l=4 nf=1 mult=1 m=1
+xrefn biasp3 biasp3 vddio_chains vddio_chains sky130_fd_pr__pfet_g5v0d10v5 w=4 l=2 nf=1 mult=1 m=1
+xtailn tail_p biasp3 vddio_chains vddio_chains sky130_fd_pr__pfet_g5v0d10v5 w=80 l=2 nf=1 mult=1 m=1
+xreft biasp4 biasp4 vddio_chains vddio_chains sky130_fd_pr__pfet_g5v0d10v5 w=4 l=2 nf=1 mult=1 m=1
+xtailt tail_p biasp4 vddio_chains vddio_chains sky130_fd_pr__pfet_g5v0d10v5 w=80 l=2 nf=1 mult=1 m=1
 vtailn tail_n 0 0.8
 vtailp vddio_chains tail_p 0.7
 
