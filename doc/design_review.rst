@@ -363,7 +363,7 @@ found while sizing the comparators, and the comparators wait on it.
        Rows ladder_tap_error, ladder_switch and sensing_idle_ladder of
        ``signoff/driver.toml`` hold the new ladder. With the comparators on
        the string, the ``comparator`` bench reads each tap at the compare
-       after the select step (within 1.9 mV of its settled value at every
+       after the select step (within 1.7 mV of its settled value at every
        point, row comparator_kickback).
 
 Bench and budget review

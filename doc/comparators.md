@@ -11,7 +11,7 @@ Four clocked comparators hold the sensor readings against the ladder's taps (*Sl
 
 `ComparatorParams` in `tumbleslew/driver/comparators.py` builds both polarities. A continuous-time preamplifier on the pair primitive drives a clocked StrongARM latch, both on VDDIO, and an inverter on VDD shifts the decision down for the logic.
 
-The preamplifier's loads are res_high_po units of 0.69/57 um (27.4 kOhm each at tt), two in series on each drain of `cmp_n` and four on each drain of `cmp_p`. Its tail is a current mirror that takes 1 uA at BIAS from the bias generator (BIASN2 and BIASN3 for the NMOS-input comparators, BIASP3 and BIASP4 for the PMOS-input ones) and runs at twenty times that, in two tail fingers. At tt, 27 C and 3.3 V the tail carries 21.0 uA in `cmp_n` and 15.9 uA in `cmp_p`, whose tail runs near the edge of saturation at the N taps (an operating-point run of both cells on 2026-12-21). The runs quoted below under Offset, Kickback and Comparators as used were made while each tail took 2 uA into one tail finger, 20.9 and 16.9 uA in the same run, and the CI run of this change holds the rows again. The bias generator gives each comparator a single copy finger, because every copy on its loop's gate slows the loop after an enable (`doc/bias_ladder.md`). With the bias powered down BIAS carries no current, so the preamplifier is off with it. At tt each side drops about 0.57 V across its load in `cmp_n` and 0.87 V in `cmp_p`, and the gain is 7.2 and 10.7. The NMOS comparator's loads are limited by headroom. The VT taps sit at 0.77 of VDDIO, and the pair's drains must stay above its gate voltage less a threshold to keep it in saturation, while the PTAT tail current grows by about a third from 27 C to 125 C.
+The preamplifier's loads are res_high_po units of 0.69/57 um (27.4 kOhm each at tt), two in series on each drain of `cmp_n` and four on each drain of `cmp_p`. Its tail is a current mirror that takes 1 uA at BIAS from the bias generator (BIASN2 and BIASN3 for the NMOS-input comparators, BIASP3 and BIASP4 for the PMOS-input ones) and runs at twenty times that, in two tail fingers. At tt, 27 C and 3.3 V the tail carries 21.0 uA in `cmp_n` and 15.9 uA in `cmp_p`, whose tail runs near the edge of saturation at the N taps (an operating-point run of both cells on 2026-12-21). Before that each tail took 2 uA into one tail finger (20.9 and 16.9 uA in the same run), and the attempts under Kickback were made with that and with earlier sizes, as their table says. The bias generator gives each comparator a single copy finger, because every copy on its loop's gate slows the loop after an enable (`doc/bias_ladder.md`). With the bias powered down BIAS carries no current, so the preamplifier is off with it. At tt each side drops about 0.57 V across its load in `cmp_n` and 0.87 V in `cmp_p`, and the gain is 7.2 and 10.3. The NMOS comparator's loads are limited by headroom. The VT taps sit at 0.77 of VDDIO, and the pair's drains must stay above its gate voltage less a threshold to keep it in saturation, while the PTAT tail current grows by about a third from 27 C to 125 C.
 
 The latch evaluates while CLK is high and resets while it is low. In `cmp_n` its outputs OA and OB reset to VDDIO and OB falls when INP is above INN. `cmp_p` is the mirror image, with an inverter on VDDIO that makes its active-low clock, outputs that reset to VSS, and its pair's bulk on its tail. In both, OUT is high while CLK is high when INP is above INN, and low while CLK is low.
 
@@ -67,17 +67,17 @@ The stand-ins come from small-signal runs at tt, 27 C and 3.3 V (`tests/cases/st
 
 Each tail takes an ideal 1 uA, the bias generator's output at tt. The bias generator itself is left out to keep the deck at 140 instances. Its current moves the preamplifier's gain, and with it only the latch's share of the offset.
 
-The offsets below are from `signoff sim signoff/driver.toml offset` and `signoff sim signoff/driver.toml offset_n` at the five corners, 40 samples each, on the schematics of b869f6c (2026-12-21). Each comparator's own figures are from the values that the bench prints beside offset_mv. The locked rows hold offset_mv to +/- 15 mV at 3 sigma about the mean, and our design target holds each comparator to +/- 8 mV.
+The offsets below are from `signoff sim signoff/driver.toml offset` and `signoff sim signoff/driver.toml offset_n` at the five corners, 40 samples each, on the schematics of 6825535 (2026-12-21). Each comparator's own figures are from the values that the bench prints beside offset_mv. The locked rows hold offset_mv to +/- 15 mV at 3 sigma about the mean, and our design target holds each comparator to +/- 8 mV.
 
 | Corner | P: mean, sigma | VT: mean, sigma | temperature: mean, sigma | N: mean, sigma | offset_mv, mean -/+ 3 sigma | offset_n, mean -/+ 3 sigma |
 |---|---|---|---|---|---|---|
-| tt | -0.01, 1.97 mV | -0.01, 1.97 mV | 0.32, 2.17 mV | -0.63, 2.14 mV | -8.17 to 8.96 mV | -7.04 to 5.78 mV |
-| ss | -0.01, 1.96 mV | -0.03, 1.94 mV | 0.28, 2.08 mV | -0.48, 2.11 mV | -7.80 to 8.80 mV | -6.82 to 5.85 mV |
-| ff | 0.00, 2.03 mV | 0.03, 2.07 mV | 0.37, 2.34 mV | -0.84, 2.28 mV | -8.73 to 9.37 mV | -7.67 to 5.99 mV |
-| sf | -0.01, 2.00 mV | -0.01, 1.98 mV | 0.32, 2.17 mV | -0.58, 2.16 mV | -8.18 to 8.99 mV | -7.05 to 5.90 mV |
-| fs | -0.02, 1.99 mV | -0.03, 1.97 mV | 0.32, 2.18 mV | -0.68, 2.15 mV | -8.25 to 8.99 mV | -7.13 to 5.78 mV |
+| tt | 0.13, 2.07 mV | -0.25, 2.41 mV | 0.27, 2.36 mV | -0.53, 1.85 mV | -9.62 to 9.70 mV | -6.08 to 5.02 mV |
+| ss | 0.10, 2.01 mV | -0.24, 2.39 mV | 0.21, 2.28 mV | -0.40, 1.84 mV | -9.41 to 9.44 mV | -5.93 to 5.14 mV |
+| ff | 0.15, 2.16 mV | -0.23, 2.47 mV | 0.36, 2.54 mV | -0.67, 1.95 mV | -10.01 to 10.23 mV | -6.52 to 5.18 mV |
+| sf | 0.13, 2.09 mV | -0.24, 2.43 mV | 0.26, 2.38 mV | -0.48, 1.86 mV | -9.67 to 9.76 mV | -6.05 to 5.09 mV |
+| fs | 0.13, 2.05 mV | -0.25, 2.42 mV | 0.28, 2.38 mV | -0.55, 1.88 mV | -9.65 to 9.73 mV | -6.18 to 5.08 mV |
 
-Every comparator's mean +/- 3 sigma lies inside the 8 mV design target at every corner. The worst is the temperature comparator at ff (-6.65 to 7.38 mV) and the N comparator at ff (-7.67 to 5.99 mV). offset_mv, the largest of three with its sign, spreads wider than any one comparator, and its worst row figure is 9.37 mV at ff against the locked 15 mV. Every sample draws the same mismatch at every corner, so the corners move the figures only through the devices' operating points. Each pair alone is held to Pelgrom below ("Hand checks"): it gives about 1.9 mV of each comparator's 2.0 to 2.3 mV sigma, and the loads and the latch the rest.
+Every comparator's mean +/- 3 sigma lies inside the 8 mV design target at every corner, the temperature comparator at ff (-7.27 to 7.98 mV) and the VT comparator at ff (-7.63 to 7.16 mV) by the least. offset_mv, the largest of three with its sign, spreads wider than any one comparator, and its worst row figure is 10.23 mV at ff against the locked 15 mV. Every sample draws the same mismatch at every corner, so the corners move the figures only through the devices' operating points. Each pair alone is held to Pelgrom below ("Hand checks"): it gives about 1.9 mV of each comparator's 1.8 to 2.5 mV sigma, and the loads, the tail mirror and the latch the rest. With each tail fed 2 uA into one finger (b869f6c) the sigmas were 1.97 to 2.34 mV and the worst row figure 9.37 mV.
 
 ## Kickback and the select step
 
@@ -88,16 +88,16 @@ Every comparator's mean +/- 3 sigma lies inside the 8 mV design target at every 
 
 The bench also reads the comparators' VDDIO current with the clock stopped and the bias and ladder off (idle_na), and the highest voltage on any OUT over both transients (out_peak_v), where each OUT drives a 1.8 V inverter.
 
-`signoff sim signoff/driver.toml comparator` at the 45 points on the schematics of 3f4e215 (2026-12-21, 11.2 minutes on 2 cores) gave:
+`signoff sim signoff/driver.toml comparator` at the 45 points on the schematics of 6825535 (2026-12-21, on 4 cores) gave:
 
 | Figure | Row | At tt, 27 C, 3.3 V | Over the 45 points |
 |---|---|---|---|
-| resolve_ns | comparator_resolve, at most 20 ns | 3.43 ns | 2.30 to 5.96 ns (ss, 125 C, 2.97 V) |
-| kickback_mv | comparator_kickback, at most 2 mV | 4.44 mV | 1.48 to 21.7 mV (ss, 125 C, 3.63 V), missed at 42 points |
-| the same for the P, VT and N readings alone | | 0.26, 0.72 and 0.02 mV | at most 0.40, 1.27 and 0.03 mV |
-| the same for the tap nodes alone | | 0.56 mV at most | at most 1.90 mV (temperature taps, ss, 125 C, 3.63 V) |
-| idle_na | sensing_idle_comparators, at most 20 nA at tt | 0.46 nA | 13.7 nA at sf, 125 C, 3.63 V |
-| out_peak_v | none | 1.806 V | 1.862 V at most (ss, -40 C, 3.63 V) |
+| resolve_ns | comparator_resolve, at most 20 ns | 3.39 ns | 2.30 to 5.74 ns (ss, 125 C, 2.97 V) |
+| kickback_mv | comparator_kickback, at most 2 mV | 4.56 mV | 1.68 to 22.1 mV (ss, 125 C, 3.63 V), missed at 42 points |
+| the same for the P, VT and N readings alone | | 0.24, 0.74 and 0.02 mV | at most 0.37, 1.29 and 0.02 mV |
+| the same for the tap nodes alone | | 0.48 mV at most | at most 1.63 mV (temperature taps, ss, 125 C, 3.63 V) |
+| idle_na | sensing_idle_comparators, at most 20 nA at tt | 0.45 nA | 14.2 nA at sf, 125 C, 3.63 V |
+| out_peak_v | none | 1.806 V | 1.857 V at most (fs, -40 C, 3.3 V) |
 
 Only the ff points at -40 C meet the 2 mV.
 
@@ -119,27 +119,27 @@ With the committed comparators and two settle cycles (the select at 30 ns and th
 
 The committed design keeps the PTAT node as it was, because the one change that meets the row at tt breaks the sensor_settling row, and takes the select step as the compare's clock falls, which the decider's sequencer must do as well. The row comparator_kickback stays in `signoff/pending` with its best figure. What would close it is a PTAT node about four times quicker together with a bias loop that still settles by the compare instant with the added copies, or more settle cycles for the temperature comparator, which is a change to the sequencer of the plan.
 
-The inverters on VDD keep every OUT under 1.98 V, the specification's stress limit, but not under VDD: out_peak_v is 1.806 V at tt and 1.862 V at most. The overshoot comes from the gate-drain overlap of the inverter on VDD as its input rises at a reset, and it fell from 2.10 V at tt with fast rises to these figures with the slow ones described under "Comparator".
+The inverters on VDD keep every OUT under 1.98 V, the specification's stress limit, but not under VDD: out_peak_v is 1.806 V at tt and 1.857 V at most. The overshoot comes from the gate-drain overlap of the inverter on VDD as its input rises at a reset, and it fell from 2.10 V at tt with fast rises to these figures with the slow ones described under "Comparator".
 
 
 ## Comparators as used
 
 `tests/test_standin.py` runs the stand-in decks and an as-used deck (`tests/cases/offset_as_used.sp`, the circuit of `benches/comparator.sp`, held to it card for card) in the same five samples at tt, 27 C and 3.3 V (seeds 1 to 5), and holds each comparator's own offset to within 1 mV between the two (*Slew-compensated output driver and layout primitives*, section "References and comparators"). The comparison is made where the as-used deck decides, at the compare against the lower tap one settle cycle after the select step, so the test rewrites the stand-in decks to select the lower tap and bisect about it, with the taps at the as-used deck's values. The as-used deck decides all four comparators at once at s - 1 mV and s + 1 mV, where s is each comparator's stand-in offset in that sample, and twice more to narrow its own bracket.
 
-ngspice draws mismatch in netlist order. Both decks therefore list the comparators and tap gates first and in the same order (P, VT and temperature, then N), and the N comparator's stand-in deck puts the other three comparators and their gates ahead of its own, idle. The test first shows that each preamplifier's offset at its operating point agrees between the decks within 0.01 mV, and only then compares the decisions. The worst difference is 0.007 mV (P, seed 2), and it comes from the tail current: the bias generator gave about 1.92 uA there against the stand-in's 2 uA, in the run below, made before each comparator's bias went to 1 uA. The N bench as it stands, with its comparator first, draws other values (0.45 mV apart at seed 1), and a test holds that apart as well.
+ngspice draws mismatch in netlist order. Both decks therefore list the comparators and tap gates first and in the same order (P, VT and temperature, then N), and the N comparator's stand-in deck puts the other three comparators and their gates ahead of its own, idle. The test first shows that each preamplifier's offset at its operating point agrees between the decks within 0.01 mV, and only then compares the decisions. The worst difference is 0.006 mV (P, seed 2), and it comes from the tail current: in the test's first runs, with 2 uA bias, the bias generator gave about 1.92 uA there against the stand-in's 2 uA. The N bench as it stands, with its comparator first, draws other values (0.45 mV apart at seed 1), and a test holds that apart as well.
 
-The run below is the test on the comparators of this change (2026-12-21, table written by the test). Offsets are in mV. The as-used bracket is (highest offset decided low, lowest decided high], and the last two columns are each comparator's input and its preamplifier's outputs, referred to its input, as the second compare starts.
+The run below is the test in the CI run of 6825535 (2026-12-21, table written by the test). Offsets are in mV. The as-used bracket is (highest offset decided low, lowest decided high], and the last two columns are each comparator's input and its preamplifier's outputs, referred to its input, as the second compare starts.
 
 | Comparator | Stand-in offsets, seeds 1 to 5 | As used | Input at the compare | Preamplifier at the compare | Held |
 |---|---|---|---|---|---|
-| P | -1.07, +0.88, -0.29, +0.68, -1.27 | within 0.5 mV above the stand-in's in every sample | +0.34 to +0.42 | -0.37 to -0.45 | yes |
-| VT | +0.49, +0.10, -0.49, -1.07, -1.66 | 1 to 3 mV above | -0.07 to +0.09 | -1.38 to -1.54 | no, listed miss |
-| temperature | -0.29, -2.83, -1.46, -1.27, +2.83 | 5 to 13 mV above | -4.68 to -5.94 | -7.5 to -9.3 | no, listed miss |
-| N | +0.88, +2.83, -2.25, -0.88, +1.27 | 0.5 to 1.0 mV above | -0.27 to -0.34 | -0.62 to -0.72 | yes |
+| P | -1.86, -0.29, +0.88, +2.44, -0.10 | within 0.5 mV above the stand-in's in every sample | +0.38 to +0.47 | -0.28 to -0.35 | yes |
+| VT | -0.68, -4.00, -0.49, -1.46, -1.86 | 1 to 3 mV above | -0.02 to +0.05 | -1.36 to -1.49 | no, listed miss |
+| temperature | -1.27, +3.03, -4.39, +2.05, -0.10 | 5 to 13 mV above | -4.51 to -5.65 | -7.2 to -8.8 | no, listed miss |
+| N | -2.44, -0.68, -2.64, -0.88, -0.68 | 0.5 to 1.0 mV above | -0.19 to -0.25 | -0.50 to -0.58 | yes |
 
-The temperature comparator misses for the reason of the last section: its input is still about 5 mV low at the compare. The VT comparator misses although its input has settled within 0.1 mV, because its preamplifier's outputs have not. They are still recovering from the upper compare and the select step, and they hold the equivalent of 1.4 to 1.5 mV at the input. The comparator bench's kickback_mv reads the input nodes only, so it does not see this, and the VT comparator's 0.72 mV there at tt understates what is left at its decision. The N comparator holds, but with its as-used offset 0.5 to 1.0 mV above the stand-in's in every sample, so its margin is thin.
+The temperature comparator misses for the reason of the last section: its input is still about 5 mV low at the compare. The VT comparator misses although its input has settled within 0.1 mV, because its preamplifier's outputs have not. They are still recovering from the upper compare and the select step, and they hold the equivalent of 1.4 to 1.5 mV at the input. The comparator bench's kickback_mv reads the input nodes only, so it does not see this, and the VT comparator's 0.74 mV there at tt understates what is left at its decision. The N comparator holds, but with its as-used offset 0.5 to 1.0 mV above the stand-in's in every sample, so its margin is thin.
 
-The test cost 262 CPU-seconds for the five samples in this run, on a shared machine: about 13 s to load the as-used deck and its operating points, 5 s for each stand-in deck, and 24 to 35 s for the as-used transients.
+The test cost 266 CPU-seconds for the five samples in that run: 11 to 16 s to load the as-used deck and its operating points, 5 to 9 s for each stand-in deck, and 22 to 37 s for the as-used transients.
 
 ## Hand checks
 
@@ -164,17 +164,17 @@ The estimate is the delay before regeneration plus tau ln((VDDIO/2) / dV0), with
 
 | Figure | cmp_n | cmp_p |
 |---|---|---|
-| gm_n + gm_p | 99.9 + 55.0 = 154.8 uS | 85.9 + 48.3 = 134.2 uS |
+| gm_n + gm_p | 99.9 + 55.0 = 154.8 uS | 86.2 + 48.4 = 134.5 uS |
 | C on OA | 16.1 fF | 30.2 fF |
 | tau | 0.104 ns | 0.225 ns |
-| dV0, preamplifier output at 2 mV | 14.4 mV (gain 7.2) | 21.4 mV (gain 10.7) |
-| tau ln((VDDIO/2) / dV0) | 0.493 ns | 0.978 ns |
-| delay before regeneration, from the run | 0.047 ns | 1.424 ns |
-| estimate | 0.540 ns | 2.402 ns |
-| simulated resolve time | 0.796 ns | 2.548 ns |
-| simulated / estimate | 1.47 | 1.06 |
+| dV0, preamplifier output at 2 mV | 14.5 mV (gain 7.2) | 20.6 mV (gain 10.3) |
+| tau ln((VDDIO/2) / dV0) | 0.493 ns | 0.984 ns |
+| delay before regeneration, from the run | 0.047 ns | 1.396 ns |
+| estimate | 0.539 ns | 2.380 ns |
+| simulated resolve time | 0.796 ns | 2.527 ns |
+| simulated / estimate | 1.48 | 1.06 |
 
-These figures are from the comparators of this change, printed by the test's own functions on 2026-12-21. In `cmp_p` the 0.42/16 PMOS of the inverter on VDDIO adds its gate to OA, which doubles C and lengthens both the delay and the regeneration against the first sizing (0.963 and 1.542 ns then). The run's own growth time constant between 30 and 300 mV apart is 0.144 ns in `cmp_n` and 0.401 ns in `cmp_p`, 1.4 and 1.8 times the hand tau. The estimate leaves out the cross-coupled devices' drain charge in saturation, which follows their gate, and the common mode, which is still moving while the latch regenerates, away from the balanced point. `cmp_n` is at 1.47 against the bound of 1.5, so a further slowing of its latch would fail the check. Regeneration alone, as if it began at the clock's rise, would be 0.493 and 0.978 ns. The check tells that apart, because the simulated times are more than 1.5 times as long.
+These figures are from the comparators of 6825535, printed by the test's own functions on 2026-12-21. In `cmp_p` the 0.42/16 PMOS of the inverter on VDDIO adds its gate to OA, which doubles C and lengthens both the delay and the regeneration against the first sizing (0.963 and 1.542 ns then). The run's own growth time constant between 30 and 300 mV apart is 0.144 ns in `cmp_n` and 0.398 ns in `cmp_p`, 1.4 and 1.8 times the hand tau. The estimate leaves out the cross-coupled devices' drain charge in saturation, which follows their gate, and the common mode, which is still moving while the latch regenerates, away from the balanced point. `cmp_n` is at 1.48 against the bound of 1.5, so a further slowing of its latch would fail the check. Regeneration alone, as if it began at the clock's rise, would be 0.493 and 0.984 ns. The check tells that apart, because the simulated times are more than 1.5 times as long.
 
 ## Control up-shifter
 
