@@ -84,7 +84,7 @@ Every comparator's mean +/- 3 sigma lies inside the 8 mV design target at every 
 `benches/comparator.sp` runs the four comparators as they are used, on the bias generator, the three chains, the ladder and the tap gates, with the clock and the selects through their up-shifters. Each input carries a zero-volt source in series, set before each transient so that the comparator's input sits 2 mV above a tap while the sensor node keeps its own value and impedance. The deck runs twice from its operating point:
 
 1. With every input 2 mV above its upper tap, one compare. The decision time (resolve_ns) runs from the clock's rise at VDDIO/2 to OUT at VDD/2, the slowest of the four.
-2. With every input 2 mV above its lower tap, a compare against the upper taps from 5 ns, all four selects stepping to the lower taps as that clock falls at 30 ns, one settle cycle, and the compare against the lower taps from 105 ns. kickback_mv is the largest distance of any sensor node or tap node (the tap gate's output) from its settled value at the clock's second rise.
+2. With every input 2 mV above its lower tap, a compare against the upper taps from 5 ns, all four selects stepping to the lower taps as that clock falls at 30 ns, one settle cycle, and the compare against the lower taps from 105 ns. kickback_mv is the largest distance of any sensor node or tap node (the tap gate's output) from its settled value as the clock starts its second rise (at a tenth of VDDIO), before that compare's own kick.
 
 The bench also reads the comparators' VDDIO current with the clock stopped and the bias and ladder off (idle_na), and the highest voltage on any OUT over both transients (out_peak_v), where each OUT drives a 1.8 V inverter.
 
@@ -112,15 +112,14 @@ The temperature comparator misses. Its input, the PTAT node, is the bias generat
 | and the PTAT node at a quarter of its resistance (R2 two strings of two units, four times the loop current) | -0.4 mV | -1.2 mV | -0.4 mV | 0.4 mV | the bias generator's loop settles slower under the added copies: 11.3 mV of PTAT movement after 800 ns (row sensor_settling, 2 mV) |
 | the PTAT node at half its resistance instead | -0.2 mV | -0.8 mV | -0.8 mV | 0.5 mV | 2.6 mV of PTAT movement after 800 ns; the temperature comparator decided wrong at 2 mV |
 | 20 uA tails, 96 um2 PMOS pairs, with their bulk on VDDIO | -0.3 mV | -0.9 mV | -4.4 mV | 0.7 mV | |
-| two settle cycles (select at 55 ns, compare at 155 ns), first comparators | -0.8 mV | -1.3 mV | -6.1 mV | 0.7 mV | |
-| three settle cycles, first comparators | -0.5 mV | 0.0 mV | -2.0 mV | 0.5 mV | |
+| two settle cycles (select at 55 ns, compare at 155 ns), with the first row's comparators | -0.8 mV | -1.3 mV | -6.1 mV | 0.7 mV | |
+| three settle cycles, with the first row's comparators | -0.5 mV | 0.0 mV | -2.0 mV | 0.5 mV | |
 
-With the committed comparators and two settle cycles (the select at 30 ns and the compare at 155 ns) the PTAT node was 0.8 mV from its settled value at tt, 27 C, 3.3 V and 2.4 mV at ss, 125 C, 3.63 V, so the temperature comparator would need three.
+With the comparators of b869f6c and two settle cycles (the select at 30 ns and the compare at 155 ns), in runs through our own runner at tt, 27 C, 3.3 V and with the ss models (without their resistor corner) at 125 C, 3.63 V, the PTAT node was 0.8 and 2.4 mV from its settled value, so the temperature comparator would need three.
 
 The committed design keeps the PTAT node as it was, because the one change that meets the row at tt breaks the sensor_settling row, and takes the select step as the compare's clock falls, which the decider's sequencer must do as well. The row comparator_kickback stays in `signoff/pending` with its best figure. What would close it is a PTAT node about four times quicker together with a bias loop that still settles by the compare instant with the added copies, or more settle cycles for the temperature comparator, which is a change to the sequencer of the plan.
 
 The inverters on VDD keep every OUT under 1.98 V, the specification's stress limit, but not under VDD: out_peak_v is 1.806 V at tt and 1.857 V at most. The overshoot comes from the gate-drain overlap of the inverter on VDD as its input rises at a reset, and it fell from 2.10 V at tt with fast rises to these figures with the slow ones described under "Comparator".
-
 
 ## Comparators as used
 
