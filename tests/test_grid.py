@@ -56,7 +56,7 @@ def test_every_length_is_found():
     assert {"w", "l", "cascode_l", "source_l", "ring.pitch", "ring.space", "ring.width", "res_l",
             "mirror.cascode_l", "chain.source_l", "reset_w", "switch_l", "cross_l", "pull_up.w", "pull_down.l",
             "input_l", "nmos_w", "pmos_l"} <= names
-    assert len(LENGTHS) == 2 + 2 * 5 + 6 + 2 + 4 + (17 + 6) + 2 + 3 * 6 + 11 + 4 + (13 + 11) + (11 + 3) + 4 + 2 * 23
+    assert len(LENGTHS) == 2 + 2 * 5 + 6 + 2 + 4 + (17 + 6) + 2 + 3 * 6 + 11 + 4 + (13 + 11) + (11 + 3) + 4 + 2 * 24
 
 
 @pytest.mark.parametrize("cell, name, default", LENGTHS, ids=[f"{cell}-{name}" for cell, name, _ in LENGTHS])

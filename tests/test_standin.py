@@ -11,8 +11,8 @@ from pathlib import Path
 
 import pytest
 
-from tumbleslew.cells import CELLS
-from tumbleslew.netlist import write_cell
+from library import cells_netlist
+
 from tumbleslew.sim import measure, ngspice
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -207,16 +207,6 @@ def next_input(decisions):
     return low + step if low is not None else high - step
 
 
-def cells(folder):
-    texts = []
-    for name in CELL_NAMES:
-        write_cell(CELLS[name].params, folder / f"{name}.spice", name)
-        texts.append((folder / f"{name}.spice").read_text())
-    path = folder / "cells.spice"
-    path.write_text("".join(texts))
-    return path
-
-
 def children_seconds():
     usage = resource.getrusage(resource.RUSAGE_CHILDREN)
     return usage.ru_utime + usage.ru_stime
@@ -313,7 +303,7 @@ def table(samples):
 
 
 def run_samples(folder):
-    netlist = cells(folder)
+    netlist = cells_netlist(folder, CELL_NAMES)
     found = {seed: run_sample(netlist, seed, folder / f"seed{seed}") for seed in SEEDS}
     (folder / "table.txt").write_text("written by tests/test_standin.py\n\n" + table(found) + "\n")
     return found

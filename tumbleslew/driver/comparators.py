@@ -3,9 +3,9 @@
 from dataclasses import dataclass
 
 from tumbleslew import kit
+from tumbleslew.driver.predriver import HV_N as NMOS, HV_P as PMOS, inverter
 from tumbleslew.params import Instance, PairParams, Resistor, _count, _length
 
-NMOS, PMOS = "nfet_g5v0d10v5", "pfet_g5v0d10v5"
 POLARITIES = ("n", "p")
 
 
@@ -19,8 +19,8 @@ class ComparatorParams:
     its current at BIAS from the bias generator. With the bias powered down BIAS carries no current
     and the tail is off. An NMOS comparator (polarity n) has an NMOS pair with its
     loads to VDDIO and a latch that evaluates into its NMOS tail. A PMOS comparator is its mirror
-    image, with the pair's bulk on its tail, loads to VSS, and a 5 V inverter on VDDIO that makes the
-    latch's active-low clock. In both, CLK high evaluates and CLK low resets the latch.
+    image, with the pair's bulk on its tail, loads to VSS, and a 5 V inverter on VDDIO (its PMOS
+    clock_w, its NMOS inverter_wn) that makes the latch's active-low clock. In both, CLK high evaluates and CLK low resets the latch.
 
     OUT is a 5 V inverter on VDD, driven from one latch output directly in an NMOS comparator and
     through an inverter on VDDIO in a PMOS one, with a twin on the other side so that both outputs
@@ -49,6 +49,7 @@ class ComparatorParams:
     reset_l: float = 8.0
     clock_w: float = 2.0
     clock_l: float = 0.5
+    inverter_wn: float = 1.0
     down_wn: float = 0.42
     down_wp: float = 0.84
     down_l: float = 0.5
@@ -73,7 +74,7 @@ class ComparatorParams:
         for name in ("filter", "tail", "input", "cross", "reset", "clock"):
             _length(f"{name}_w", getattr(self, f"{name}_w"), device.w_min)
             _length(f"{name}_l", getattr(self, f"{name}_l"), device.l_min)
-        for name in ("reference_w", "down_wn", "down_wp", "buffer_wp", "buffer_wn"):
+        for name in ("reference_w", "inverter_wn", "down_wn", "down_wp", "buffer_wp", "buffer_wn"):
             _length(name, getattr(self, name), device.w_min)
         for name in ("down_l", "buffer_lp", "buffer_ln"):
             _length(name, getattr(self, name), device.l_min)
@@ -102,10 +103,9 @@ class ComparatorParams:
 
         # preamplifier
         bulk = "VSS" if self.polarity == "n" else "TAIL"
-        nets = {"INP": "INP", "INN": "INN", "DP": "DP", "DN": "DN", "TAIL": "TAIL", "BULK": bulk}
         for device in self.pair.devices():
-            found.append(Instance(f"in_{device.name}", device.device, nets[device.drain], nets[device.gate],
-                                  nets[device.source], nets[device.bulk], device.w, device.l))
+            drain, gate, source = (bulk if net == "BULK" else net for net in (device.drain, device.gate, device.source))
+            found.append(Instance(f"in_{device.name}", device.device, drain, gate, source, bulk, device.w, device.l))
         for side in ("DP", "DN"):
             for unit in range(self.load_units):
                 upper = side if unit == 0 else f"{side}_{unit}"
@@ -131,8 +131,7 @@ class ComparatorParams:
         # StrongARM latch, resetting its outputs and inner nodes to the load rail
         clock = "CLK" if self.polarity == "n" else "CLKB"
         if self.polarity == "p":
-            found += [Instance("clkp", PMOS, "CLKB", "CLK", "VDDIO", "VDDIO", self.clock_w, self.clock_l),
-                      Instance("clkn", NMOS, "CLKB", "CLK", "VSS", "VSS", self.clock_w / 2, self.clock_l)]
+            found += inverter("clk", "CLKB", "CLK", "VDDIO", self.inverter_wn, self.clock_w, self.clock_l, (NMOS, PMOS))
         found.append(Instance("lclk", same, "LT", clock, tail_rail, tail_rail, self.clock_w, self.clock_l))
         for side, gate, mine, theirs in (("a", "DP", "OA", "OB"), ("b", "DN", "OB", "OA")):
             inner = f"X{side.upper()}"
@@ -159,8 +158,7 @@ class ComparatorParams:
                           Instance(f"bf{side}n", NMOS, out, gate, "VSS", "VSS", self.buffer_wn, self.buffer_ln)]
             drivers = (("a", "QA", "OUT"), ("b", "QB", "OUTB"))
         for side, gate, out in drivers:
-            found += [Instance(f"dn{side}p", PMOS, out, gate, "VDD", "VDD", self.down_wp, self.down_l),
-                      Instance(f"dn{side}n", NMOS, out, gate, "VSS", "VSS", self.down_wn, self.down_l)]
+            found += inverter(f"dn{side}", out, gate, "VDD", self.down_wn, self.down_wp, self.down_l, (NMOS, PMOS))
         return found
 
 

@@ -42,7 +42,8 @@ The inverter on VDD is the node where a 1.8 V device comes closest to its limit.
 | `input_w`, `input_l` | the latch's input pair | 4/1 | 4/1 |
 | `cross_w`, `cross_l` | the latch's cross-coupled pairs | 2/1 | 2/1 |
 | `reset_w`, `reset_l` | the latch's four reset devices | 0.42/8 | 0.42/8 |
-| `clock_w`, `clock_l` | the latch's clocked tail (and the clock inverter of `cmp_p`, its NMOS at half width) | 2/0.5 | 2/0.5 |
+| `clock_w`, `clock_l` | the latch's clocked tail, and the PMOS of the clock inverter of `cmp_p` | 2/0.5 | 2/0.5 |
+| `inverter_wn` | the NMOS of the clock inverter of `cmp_p`, at `clock_l` | unused | 1 |
 | `buffer_wp`, `buffer_lp`, `buffer_wn`, `buffer_ln` | the inverters on VDDIO of `cmp_p` | unused | 0.42/16, 0.42/1 |
 | `down_wn`, `down_wp`, `down_l` | the inverters on VDD | 0.42 and 0.84/0.5 | 0.42 and 0.84/0.5 |
 
