@@ -298,8 +298,8 @@ Comparators
 -----------
 
 C1 and C2 are from *Design review of the architecture plan* (section
-"Review of the comparator plan before the comparators"). C3 is a case we
-found while sizing the comparators, and the comparators wait on it.
+"Review of the comparator plan before the comparators"). C3 and C4 are
+cases we found ourselves, and the comparators wait on C3.
 
 .. list-table::
    :header-rows: 1
@@ -365,6 +365,13 @@ found while sizing the comparators, and the comparators wait on it.
        the string, the ``comparator`` bench reads each tap at the compare
        after the select step (within 1.7 mV of its settled value at every
        point, row comparator_kickback).
+   * - C4
+     - A PMOS-input comparator's rising OUT dips below VSS, as does a
+       pre-driver NAND output when ENABLE_H falls fast. Either puts over
+       1.98 V on a 1.8 V device.
+     - high
+     - Open. ENABLE_H edges of 5 ns or slower.
+     - ``signoff/pending``, stress_1v8
 
 Bench and budget review
 -----------------------

@@ -136,7 +136,7 @@ class PreDriverParams:
         # The down-shifting inverters' inputs swing the whole VDDIO, and their gate-drain capacitance
         # alone threw NANY to 2.03 V and -0.39 V, which put 2.2 V across a 1.8 V device downstream.
         # A gate capacitor on each output, and on NOFF, UP and DN, whose fast edges did the same
-        # one gate further on, keeps every 1.8 V device under 1.98 V.
+        # one gate further on, keeps every 1.8 V device under 1.98 V as DOUT and the codes switch.
         found += [Instance(f"cap{node.lower()}", LOGIC_N, "VSS", node, "VSS", "VSS", self.cap_w, self.cap_l)
                   for node in ("NANY", "NOFF", "POFF", "UP", "DN")]
         return found

@@ -98,7 +98,7 @@ The bench also reads the comparators' VDDIO current with the clock stopped and t
 | the same for the P, VT and N readings alone | | 0.24, 0.74 and 0.02 mV | at most 0.37, 1.29 and 0.02 mV |
 | the same for the tap nodes alone | | 0.48 mV at most | at most 1.63 mV (temperature taps, ss, 125 C, 3.63 V) |
 | idle_na | sensing_idle_comparators, at most 20 nA at tt | 0.45 nA | 14.2 nA at sf, 125 C, 3.63 V |
-| out_peak_v | none | 1.806 V | 1.857 V at most (fs, -40 C, 3.3 V) |
+| out_peak_v, the highest voltage on OUT | none | 1.806 V | 1.857 V at most (fs, -40 C, 3.3 V) |
 
 Only the ff points at -40 C meet the 2 mV.
 
@@ -120,7 +120,7 @@ With the comparators of b869f6c and two settle cycles (the select at 30 ns and t
 
 The committed design keeps the PTAT node as it was, because the one change that meets the row at tt breaks the sensor_settling row, and takes the select step as the compare's clock falls, which the decider's sequencer must do as well. The row comparator_kickback stays in `signoff/pending` with its best figure. What would close it is a PTAT node about four times quicker together with a bias loop that still settles by the compare instant with the added copies, or more settle cycles for the temperature comparator, which is a change to the sequencer of the plan.
 
-The inverters on VDD keep every OUT under 1.98 V, the specification's stress limit, but not under VDD: out_peak_v is 1.806 V at tt and 1.857 V at most. The overshoot comes from the gate-drain overlap of the inverter on VDD as its input rises at a reset, and it fell from 2.10 V at tt with fast rises to these figures with the slow ones described under "Comparator".
+The inverters on VDD keep the highest voltage on every OUT under 1.98 V, the specification's stress limit, but not under VDD: out_peak_v is 1.806 V at tt and 1.857 V at most. The overshoot comes from the gate-drain overlap of the inverter on VDD as its input rises at a reset, and it fell from 2.10 V at tt with fast rises to these figures with the slow ones described under "Comparator". As a PMOS-input comparator's OUT rises, it first dips below VSS, because the fast fall of the VDDIO inverter ahead of it couples through the inverter's gate-drain overlap. The 1.8 V inverter on OUT then sees more than 1.98 V, which fails the specification's stress_1v8 row.
 
 ## Comparators as used
 

@@ -52,7 +52,7 @@ The inverters that shift the read-back down to VDD see the whole VDDIO swing on 
 | VDD, VDDIO, VSS | supplies |
 | DOUT | data, VDD levels |
 | PCODE1 to PCODE3, NCODE1 to NCODE3 | code bits of legs a, b and c, VDD levels |
-| ENABLE_H | VDDIO level, low while VDD is not valid |
+| ENABLE_H | VDDIO level, low while VDD is not valid, with edges of 5 ns or slower, because a faster fall with DOUT high at VDDIO = 3.63 V puts more than 1.98 V across a 1.8 V device of the pre-driver |
 | PGa to PG0, NGa to NG0 | leg gates, to `out_stage` |
 
 ## Code sweep
