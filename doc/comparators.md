@@ -21,7 +21,7 @@ Three things set the sizes beyond the offset:
 - The preamplifier's outputs must recover from the upper compare before the lower one. The temperature comparator's taps are 250 mV apart, so its preamplifier saturates, and with a 10 uA tail and 0.35 um loads it was still 34 mV (about 4 mV at its input) from its final value at the second compare and decided wrong at 2 mV of overdrive. The 20 uA tail with loads of half the resistance keeps the gain and halves the outputs' time constant.
 - A select step moves the pair's tail, and the tail reaches the sensor through the pair's gate. The pairs are therefore as small as the offset allows: 40 um2 a side in `cmp_n` and 96 um2 in `cmp_p`. At 80 and 160 um2 the P, VT and temperature readings were 4.7, 7.2 and 18 mV off at the next compare (see "Kickback and the select step").
 
-The inverter on VDD is the node where a 1.8 V device comes closest to its limit. A fast rise at its input couples its output above VDD through the gate-drain overlap, to 2.10 V at tt when a 2/0.5 PMOS on VDDIO drove it. Every rise there is therefore slow: the NMOS latch's outputs, which drive their inverters directly because they resolve before they fall to those inverters' threshold, rise through 0.42/8 reset devices, and the PMOS latch's outputs, which rise together through that threshold before they resolve, first drive inverters on VDDIO with 0.42/16 PMOS devices. Each latch output drives the same load, because with OUT's load on one side only the PMOS comparator's offset moved by 2 mV.
+The inverter on VDD is the node where a 1.8 V device is most stressed. A fast rise at its input couples its output above VDD through the gate-drain overlap, to 2.10 V at tt when a 2/0.5 PMOS on VDDIO drove it. Every rise there is therefore slow: the NMOS latch's outputs, which drive their inverters directly because they resolve before they fall to those inverters' threshold, rise through 0.42/8 reset devices, and the PMOS latch's outputs, which rise together through that threshold before they resolve, first drive inverters on VDDIO with 0.42/16 PMOS devices. Each latch output drives the same load, because with OUT's load on one side only the PMOS comparator's offset moved by 2 mV.
 
 | Port | Function |
 |---|---|
